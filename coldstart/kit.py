@@ -1,0 +1,42 @@
+import os
+from pathlib import Path
+
+from . import ColdstartError
+
+KIT = "sky130"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet": "sky130_fd_pr__pfet_01v8_lvt",
+}
+TEMPERATURE = 27.0
+
+# the lvt models have no bin under these sizes
+MIN_LENGTH = 0.35
+MIN_FINGER_WIDTH = 0.42
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root)
+
+
+def model_library(kit=KIT):
+    if kit != KIT:
+        raise ColdstartError(f"unknown kit '{kit}': only {KIT} is supported")
+    path = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise ColdstartError(f"kit model library not found: {path}")
+    return path
+
+
+def check_corner(corner):
+    if corner not in CORNERS:
+        raise ColdstartError(f"unknown corner '{corner}': expected one of {', '.join(CORNERS)}")
+    return corner
+
+
+def device_model(device):
+    if device not in DEVICES:
+        raise ColdstartError(f"unknown device '{device}': expected one of {', '.join(DEVICES)}")
+    return DEVICES[device]

@@ -1,0 +1,94 @@
+from dataclasses import dataclass
+
+from . import ColdstartError
+from .kit import DEVICES, MIN_FINGER_WIDTH, MIN_LENGTH
+
+# Node names inside the delay cell
+INPUT, OUTPUT, SUPPLY, GROUND = "in", "out", "vdd", "vss"
+NODE_A, NODE_B = "a", "b"
+PORTS = (INPUT, OUTPUT, SUPPLY, GROUND)
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    finger_width: float
+    fingers: int
+    length: float
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    @property
+    def width(self):
+        return round(self.finger_width * self.fingers, 6)
+
+    @property
+    def model(self):
+        return DEVICES[self.kind]
+
+
+@dataclass(frozen=True)
+class Branch:
+    """One device size: finger width, finger count and length, in um."""
+    finger_width: float
+    fingers: int
+    length: float
+
+    def check(self, what):
+        if self.length < MIN_LENGTH - 1e-9:
+            raise ColdstartError(f"{what}: length {self.length} um is under the {MIN_LENGTH} um bin")
+        if self.finger_width < MIN_FINGER_WIDTH - 1e-9:
+            raise ColdstartError(f"{what}: finger width {self.finger_width} um is under the {MIN_FINGER_WIDTH} um bin")
+        if self.fingers < 1 or int(self.fingers) != self.fingers:
+            raise ColdstartError(f"{what}: finger count {self.fingers} is not a whole number of one or more")
+        return self
+
+    def times(self, factor):
+        return Branch(self.finger_width, self.fingers * factor, self.length)
+
+
+@dataclass(frozen=True)
+class CellSizing:
+    """Sizes of the stacked-inverter delay cell.
+
+    pull_up and pull_down are the INV2 devices (M3 and M4). M5 and M2 copy them, and
+    M1 and M6 have three times their fingers, as in the cold-start paper, Section III-B.
+    """
+    name: str
+    pull_up: Branch
+    pull_down: Branch
+
+    def __post_init__(self):
+        self.pull_up.check(f"{self.name} pull-up")
+        self.pull_down.check(f"{self.name} pull-down")
+
+    @property
+    def ratio(self):
+        """Pull-down to pull-up width ratio k."""
+        return (self.pull_down.finger_width * self.pull_down.fingers) / (self.pull_up.finger_width * self.pull_up.fingers)
+
+    def delay_devices(self):
+        up, down = self.pull_up, self.pull_down
+        wide_up, wide_down = up.times(3), down.times(3)
+        return [
+            _device("M1", "pfet", wide_up, NODE_A, INPUT, SUPPLY, SUPPLY),
+            _device("M2", "nfet", down, NODE_A, INPUT, GROUND, GROUND),
+            _device("M3", "pfet", up, OUTPUT, INPUT, NODE_A, SUPPLY),
+            _device("M4", "nfet", down, OUTPUT, INPUT, NODE_B, GROUND),
+            _device("M5", "pfet", up, NODE_B, INPUT, SUPPLY, SUPPLY),
+            _device("M6", "nfet", wide_down, NODE_B, INPUT, GROUND, GROUND),
+        ]
+
+    def inverter_devices(self):
+        """INV2 alone: M3 and M4 with their sources on the rails."""
+        return [
+            _device("M3", "pfet", self.pull_up, OUTPUT, INPUT, SUPPLY, SUPPLY),
+            _device("M4", "nfet", self.pull_down, OUTPUT, INPUT, GROUND, GROUND),
+        ]
+
+
+def _device(name, kind, branch, drain, gate, source, body):
+    return Device(name, kind, branch.finger_width, branch.fingers, branch.length, drain, gate, source, body)
