@@ -11,6 +11,10 @@ DEVICES = {
 }
 TEMPERATURE = 27.0
 
+# ngspice puts gmin (1e-12 S by default) across every junction, which is as large as the conductance of
+# one lvt finger at 100 mV. Our decks and signoff's use 1e-15 S so that the circuit, not gmin, sets the gain.
+SIMULATOR_OPTIONS = "gmin=1e-15"
+
 # the lvt models have no bin under these sizes
 MIN_LENGTH = 0.35
 MIN_FINGER_WIDTH = 0.42

@@ -41,3 +41,9 @@ def write(path, text):
     spare = path.with_name(path.name + ".tmp")
     spare.write_text(text)
     os.replace(spare, path)
+
+
+def write_cells(sizings, out):
+    for sizing, inverter in sizings:
+        write(Path(out) / f"{sizing.name}.spice", delay_cell(sizing))
+        write(Path(out) / f"{inverter}.spice", plain_inverter(sizing, inverter))

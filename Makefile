@@ -1,0 +1,47 @@
+PYTHON ?= python3
+JOBS ?= 2
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/startup_clock.toml
+
+.PHONY: all venv tables sizing schematics layout update-cells test signoff
+
+all: layout
+
+# ENVIRONMENT
+venv: $(VENV)/ready
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# DEVICE TABLES
+tables: build/tables/ready
+build/tables/ready: $(VENV)/ready coldstart/tables.py coldstart/kit.py coldstart/spice.py
+	$(PY) -m coldstart tables --out build/tables --jobs $(JOBS)
+	touch $@
+
+# SIZING AND VIEWS
+sizing: build/sizing/cells.json
+build/sizing/cells.json: build/tables/ready coldstart/trim.py coldstart/cell.py coldstart/sizing.py
+	$(PY) -m coldstart size --tables build/tables --out build/sizing --report build/doc/sizing.md
+
+schematics: sizing
+	$(PY) -m coldstart cells --sizing build/sizing --out build/cells
+
+layout: schematics
+	$(PY) -m coldstart layout --sizing build/sizing --out build/gds
+
+# Copy the generated schematics and sizing report over the committed ones
+update-cells: schematics
+	cp build/cells/*.spice cells/
+	cp build/doc/sizing.md doc/sizing.md
+
+# TESTS AND SIGN-OFF
+test: all
+	$(PY) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+signoff:
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -1,0 +1,49 @@
+import argparse
+import sys
+
+from . import ColdstartError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m coldstart")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    tables = commands.add_parser("tables", help="device tables from batch ngspice sweeps")
+    tables.add_argument("--out", default="build/tables")
+    tables.add_argument("--jobs", type=int, default=2)
+
+    size = commands.add_parser("size", help="choose the delay cell sizes from the tables")
+    size.add_argument("--tables", default="build/tables")
+    size.add_argument("--out", default="build/sizing")
+    size.add_argument("--report", default="build/doc/sizing.md")
+
+    cells = commands.add_parser("cells", help="write the schematics")
+    cells.add_argument("--sizing", default="build/sizing")
+    cells.add_argument("--out", default="build/cells")
+
+    layout = commands.add_parser("layout", help="draw the layouts")
+    layout.add_argument("--sizing", default="build/sizing")
+    layout.add_argument("--out", default="build/gds")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "tables":
+            from . import tables as module
+            module.build(arguments.out, jobs=arguments.jobs)
+        elif arguments.command == "size":
+            from . import trim
+            trim.write_sizing(arguments.tables, arguments.out, arguments.report)
+        elif arguments.command == "cells":
+            from . import trim, netlist
+            netlist.write_cells(trim.read_sizing(arguments.sizing), arguments.out)
+        elif arguments.command == "layout":
+            from . import trim, layout as drawing
+            drawing.write_cells(trim.read_sizing(arguments.sizing), arguments.out)
+    except ColdstartError as error:
+        print(f"coldstart: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+Design review of the start-up clock
+===================================
+
+The plan was reviewed before any design work, from the specification and the plan alone. The findings and
+the fixes taken into the plan are listed below, with the test or run that covers each one. Where that test or
+run belongs to a part of the block that is not built yet, the part is named and the finding stays open with it
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A passive output select cannot pass half the supply while the unselected rings rest at vdd. With four
+       such paths, clk swings only 0.35 to 0.43 of the supply.
+     - high
+     - Only the selected member is powered. A header and a clamp per member hold an unselected member's
+       supply and output at vss, and each output reaches clk through two series pfets gated by sel_n.
+     - The clock bench with the real buffers and the 100 fF load, and the oscillation row (ring bank, not
+       built yet).
+   * - R2
+     - Equation 1 of the cold-start paper predicts about half the real ring frequency (ratios of 0.39 to 0.58
+       against ngspice).
+     - high
+     - Equation 1 only sets the stage count. The frequency comes from an edge integration on the device
+       tables, with no constant fitted to the rings it is checked against.
+     - A one-point check of the frequency model against ngspice, and the prediction row (frequency model,
+       not built yet).
+   * - R3
+     - A fixed deck cannot know which member the trim selects, so the gain row could be judged on a cell
+       that is not in use.
+     - high
+     - The gain bench is a command. It takes the member for the point and sweeps only that member's cell
+       and its plain inverter at SIGNOFF_VDD.
+     - The ``gain`` bench, which now sweeps the one drawn member (tt class). It moves to the trim search
+       once the ring bank exists, with a test that its choice equals the clock bench's.
+   * - R4
+     - Without device noise a short symmetric ring may sit at its metastable point for seconds of simulated
+       time, so start-up is not tested and run length has no bound.
+     - high
+     - Each bench adds a repeatable trrandom current of kT/C size on one node of each member, seeded from
+       SIGNOFF_SEED, and forces no node. Runs last the start time plus 20 periods.
+     - The clock bench's start time at every corner and sample (not built yet).
+   * - R5
+     - With 0.35 um pull-ups the fs member needs about 10^5 times the pull-up width in its pull-down, which
+       is too large to extract, simulate or power.
+     - high
+     - Members with wide pull-downs take long pull-ups (4 to 20 um) instead, which brings k down to the
+       hundreds. The tool bounds the extracted device count and each member's current.
+     - The tool's device count and member current report, and the supply-current row (trim, not built yet).
+       The tt cell drawn now uses a 4 um pull-up (doc/sizing.md).
+   * - R6
+     - An even-stage bug can land while the oscillation row is open, because only pending items fail.
+     - high
+     - Two fault entries: an own test in ``make test`` that fails on any even ring in the built netlists,
+       and a ``spec:oscillation`` entry once that row is met. Every member output is labelled.
+     - The faults check (rings and the fault patch, not built yet).
+   * - R7
+     - The clock bench needs far more transients than first counted (about 230 at K = 5).
+     - high
+     - One ngspice session per point with alterparam and reset, a search that starts at the predicted code,
+       no schematic rerun in mismatch samples, and 25 s per transient.
+     - The time of each step that CI prints, and ``signoff run`` within 35 minutes (clock bench, not built
+       yet).
+   * - R8
+     - A table grid that stops at -50 mV misses the off devices of the cell, which sit near -85 to -92 mV of
+       gate drive.
+     - medium
+     - The tables span -150 to 150 mV of gate and drain voltage, and a look-up outside the grid is an error.
+     - ``tests/test_tables.py``: look-ups just past each grid edge fail, and one interpolated point is
+       compared with an ngspice operating point.
+   * - R9
+     - A multi-finger device netlisted with m alone gets the mismatch of one finger.
+     - medium
+     - The netlist writer gives one instance per finger, never m alone.
+     - ``tests/test_mismatch.py``: the spread of a ten-finger device against one wide device and one finger
+       with m = 10.
+   * - R10
+     - The on/off ratio of one device at 100 mV is only 5 to 13, lower than first assumed.
+     - medium
+     - The plan uses 5 to 13, and the select is sized on the worst case.
+     - The R1 bench (not built yet).
+   * - C1
+     - A pfet header with an nfet clamp is an inverter from sel_n to the member's supply, so it follows the
+       same p/n spread as the ring. No clamp-to-header ratio both powers the member at sf and holds it off at
+       fs.
+     - high
+     - The clamp is not an nfet. A pfet clamp on a second, complementary strap keeps the ratio within one
+       device type. Both select states are to be checked at all five corners with the ring load.
+     - ``studies/member_supply_switch.sp`` (no ring load) shows the case. The member supply switch is not
+       built yet and stays in ``signoff/pending``.
+
+Notes on C1
+-----------
+
+The study runs a 1/0.35 um pfet header against a clamp of 0.01 to 30,000 times its width, at the five
+corners, with no ring load (``studies/run_study.sh``, ngspice 45). With an nfet clamp, the member's supply
+stays at 0.9 of vdd or more when it is selected at sf only while the clamp is under 10 times the header, and
+falls to 0.1 of vdd or less when it is unselected at fs only while the clamp is more than 30,000 times the
+header. With a pfet clamp of 3 times the header, the selected supply is 0.79 to 0.92 of vdd and the
+unselected one 0.18 to 0.20 of vdd over the five corners. The pfet clamp removes the corner spread but leaves
+an unselected member at about a fifth of the supply, so the select path of R1 must be checked against that
+level before the switch is drawn.
