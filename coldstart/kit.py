@@ -25,9 +25,14 @@ def pdk_root():
     return Path(root)
 
 
-def model_library(kit=KIT):
+def check_kit(kit):
     if kit != KIT:
         raise ColdstartError(f"unknown kit '{kit}': only {KIT} is supported")
+    return kit
+
+
+def model_library(kit=KIT):
+    check_kit(kit)
     path = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise ColdstartError(f"kit model library not found: {path}")

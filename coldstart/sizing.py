@@ -9,6 +9,15 @@ NODE_A, NODE_B = "a", "b"
 PORTS = (INPUT, OUTPUT, SUPPLY, GROUND)
 
 
+def check_size(what, finger_width, fingers, length):
+    if length < MIN_LENGTH - 1e-9:
+        raise ColdstartError(f"{what}: length {length} um is under the {MIN_LENGTH} um bin")
+    if finger_width < MIN_FINGER_WIDTH - 1e-9:
+        raise ColdstartError(f"{what}: finger width {finger_width} um is under the {MIN_FINGER_WIDTH} um bin")
+    if fingers < 1 or int(fingers) != fingers:
+        raise ColdstartError(f"{what}: finger count {fingers} is not a whole number of one or more")
+
+
 @dataclass(frozen=True)
 class Device:
     name: str
@@ -38,12 +47,7 @@ class Branch:
     length: float
 
     def check(self, what):
-        if self.length < MIN_LENGTH - 1e-9:
-            raise ColdstartError(f"{what}: length {self.length} um is under the {MIN_LENGTH} um bin")
-        if self.finger_width < MIN_FINGER_WIDTH - 1e-9:
-            raise ColdstartError(f"{what}: finger width {self.finger_width} um is under the {MIN_FINGER_WIDTH} um bin")
-        if self.fingers < 1 or int(self.fingers) != self.fingers:
-            raise ColdstartError(f"{what}: finger count {self.fingers} is not a whole number of one or more")
+        check_size(what, self.finger_width, self.fingers, self.length)
         return self
 
     def times(self, factor):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ColdstartError, spice
-from .kit import CORNERS, DEVICES, KIT, TEMPERATURE, check_corner, device_model, model_library
+from .kit import CORNERS, DEVICES, KIT, TEMPERATURE, check_corner, check_kit, device_model, model_library
 
 FORMAT = 1
 DEFAULT_FOLDER = "build/tables"
@@ -31,12 +31,6 @@ PROBES = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cdd", "css", "capbd",
 GRIDS = ("lengths", "finger_widths", "vsb", "vgs", "vds")
 POLARITY = {"nfet": 1.0, "pfet": -1.0}
 TOLERANCE = 1e-9  # V, allowed past a grid edge
-
-
-def check_kit(kit):
-    if kit != KIT:
-        raise ColdstartError(f"unknown kit '{kit}': only {KIT} is supported")
-    return kit
 
 
 def table_path(device, corner, folder=DEFAULT_FOLDER):

@@ -77,6 +77,11 @@ def _report(chosen, sweep, tables):
         f"cell at its switching threshold at {SUPPLY * 1000:g} mV stops rising. The gain comes from the cell model "
         "(coldstart/cell.py) on the interpolated tables.",
         "",
+        f"Run: `python -m coldstart size` on {tables['nfet'].path.name} and {tables['pfet'].path.name}, "
+        f"built by `python -m coldstart tables` with {tables['nfet'].simulator} at {tables['nfet'].temperature:g} C. "
+        "tests/test_sizing.py compares the model's threshold and gain for the chosen sizes with an ngspice DC sweep "
+        "at 100 mV and 50 mV.",
+        "",
         "| pull-down fingers | k | threshold (mV) | gain at 100 mV |",
         "| --- | --- | --- | --- |",
     ]

@@ -37,8 +37,9 @@ in ``signoff/pending``.
      - high
      - The gain bench is a command. It takes the member for the point and sweeps only that member's cell
        and its plain inverter at SIGNOFF_VDD.
-     - The ``gain`` bench, which now sweeps the one drawn member (tt class). It moves to the trim search
-       once the ring bank exists, with a test that its choice equals the clock bench's.
+     - The ``gain`` bench. It now takes the one drawn member (tt class) only where that member's cell
+       meets equation 1 for a five-stage ring at 100 mV, and fails where none does. It moves to the trim
+       search once the ring bank exists, with a test that its choice equals the clock bench's.
    * - R4
      - Without device noise a short symmetric ring may sit at its metastable point for seconds of simulated
        time, so start-up is not tested and run length has no bound.

@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 import gdstk
 
 from .. import ColdstartError
-from ..kit import DEVICES, MIN_FINGER_WIDTH, MIN_LENGTH
+from ..kit import DEVICES
+from ..sizing import check_size
 from . import rules
 
 
@@ -106,12 +107,7 @@ def nanometres(value, what):
 def check(device):
     if device.kind not in DEVICES:
         raise ColdstartError(f"layout: device {device.name} has kind '{device.kind}': expected one of {', '.join(DEVICES)}")
-    if device.length < MIN_LENGTH - 1e-9:
-        raise ColdstartError(f"layout: device {device.name} length {device.length} um is under the {MIN_LENGTH} um bin")
-    if device.finger_width < MIN_FINGER_WIDTH - 1e-9:
-        raise ColdstartError(f"layout: device {device.name} finger width {device.finger_width} um is under the {MIN_FINGER_WIDTH} um bin")
-    if device.fingers < 1 or int(device.fingers) != device.fingers:
-        raise ColdstartError(f"layout: device {device.name} finger count {device.fingers} is not a whole number of one or more")
+    check_size(f"layout: device {device.name}", device.finger_width, device.fingers, device.length)
     return device
 
 

@@ -1,0 +1,47 @@
+# coldstart
+
+`coldstart` sizes the start-up clock of a thermoelectric cold-start chip on SkyWater sky130. The clock is a
+ring oscillator of stacked-inverter delay cells ("Integrated Cold Start of a Boost Converter at 57 mV Using
+Cross-Coupled Complementary Charge Pumps and Ultra-Low-Voltage Ring Oscillator", Section III-B) that runs
+from 100 mV on sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt. The tool builds device tables
+from batch ngspice sweeps over the kit corners, chooses the cell sizes from them, writes the schematics and
+draws the layouts with gdstk.
+
+## Commands
+
+On a fresh machine, two commands do everything:
+
+| command | what it does |
+| --- | --- |
+| `make` | creates a virtual environment under build/venv with the packages of requirements.txt, then builds the device tables, the sizing, the schematics (build/cells) and the layouts (build/gds) |
+| `make test` | runs our tests (pytest), then `signoff run signoff/startup_clock.toml` on the whole design, then prints signoff/pending |
+
+`make update-cells` copies the generated schematics and the sizing report over the committed ones in cells/
+and doc/sizing.md. The committed schematics must equal the built ones, which signoff checks.
+
+## What the machine must provide
+
+- ngspice 45, Magic, Netgen and KLayout on the PATH, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
+- `signoff`, the sign-off command of this project. It runs DRC, LVS, extraction and our benches on the
+  extracted netlists, and judges the specification in signoff/startup_clock.limits.toml. Only a last line of
+  `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is an
+  open item in signoff/pending.
+- Python 3.11 or newer. The packages (numpy, gdstk, pytest) come from PyPI through `make`.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| coldstart/ | the sizing tool (`python -m coldstart tables`, `size`, `cells`, `layout`) |
+| benches/gain.py | the gain bench that signoff runs at every corner |
+| cells/ | the generated schematics (committed) |
+| signoff/ | the sign-off configuration, the locked specification and the open items |
+| studies/ | short ngspice studies behind design decisions |
+| doc/ | the design review, the cell report and the generated sizing report |
+| tests/ | our tests; tests/cases holds inputs written here and tests/fixtures files taken from elsewhere |
+
+## Simulator options
+
+ngspice places gmin (1e-12 S by default) across every junction, which is as large as the conductance of one
+lvt finger at 100 mV. With it, the tt cell's gain at 100 mV falls from 5.0 to 3.9 in ngspice. All our decks
+and the signoff configuration therefore set `gmin=1e-15`.
