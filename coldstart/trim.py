@@ -3,8 +3,10 @@ from pathlib import Path
 
 from . import ColdstartError
 from .cell import CellModel
+from .kit import DEVICES
 from .netlist import write as _write
 from .sizing import Branch, CellSizing
+from .tables import load_table
 
 SUPPLY = 0.1
 LOW_SUPPLY = 0.05
@@ -38,8 +40,7 @@ def tt_class(tables):
 
 
 def load_corner(folder, corner):
-    from .tables import load_table
-    return {device: load_table(device, corner, folder) for device in ("nfet", "pfet")}
+    return {device: load_table(device, corner, folder) for device in DEVICES}
 
 
 def write_sizing(table_folder, out, report):
