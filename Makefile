@@ -26,11 +26,15 @@ sizing: build/sizing/cells.json
 build/sizing/cells.json: build/tables/ready coldstart/trim.py coldstart/cell.py coldstart/sizing.py
 	$(PY) -m coldstart size --tables build/tables --out build/sizing --report build/doc/sizing.md
 
-schematics: sizing
+schematics: build/cells/ready
+build/cells/ready: build/sizing/cells.json coldstart/netlist.py
 	$(PY) -m coldstart cells --sizing build/sizing --out build/cells
+	touch $@
 
-layout: schematics
+layout: build/gds/ready
+build/gds/ready: build/cells/ready $(wildcard coldstart/layout/*.py)
 	$(PY) -m coldstart layout --sizing build/sizing --out build/gds
+	touch $@
 
 # Copy the generated schematics and sizing report over the committed ones
 update-cells: schematics
