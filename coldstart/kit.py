@@ -39,6 +39,13 @@ def model_library(kit=KIT):
     return path
 
 
+def deck_header(section, kit=KIT):
+    """Model, temperature and option lines of every deck we run, for a corner or its _mm section."""
+    if section.removesuffix("_mm") not in CORNERS:
+        raise ColdstartError(f"unknown model section '{section}': expected a corner or a corner with _mm")
+    return [f".lib {model_library(kit)} {section}", f".temp {TEMPERATURE:g}", f".option {SIMULATOR_OPTIONS}"]
+
+
 def check_corner(corner):
     if corner not in CORNERS:
         raise ColdstartError(f"unknown corner '{corner}': expected one of {', '.join(CORNERS)}")

@@ -1,18 +1,25 @@
 import os
 from pathlib import Path
 
+from .layout.devices import finger_diffusion
 from .sizing import PORTS
 
 GENERATOR = "coldstart/netlist.py (python -m coldstart cells)"
 
 
 def instance_lines(device):
-    """One instance per finger, never m alone: the kit divides its mismatch by sqrt(l w mult)."""
+    """One instance per finger, never m alone: the kit divides its mismatch by sqrt(l w mult).
+
+    Each finger carries its drawn source and drain, because BSIM4 gives a junction with no area and no
+    perimeter a saturation current of 1e-14 A, about twenty times what the drawn junction leaks.
+    """
     lines = []
-    for finger in range(device.fingers):
+    for finger, diffusion in enumerate(finger_diffusion(device)):
         name = f"X{device.name}" if device.fingers == 1 else f"X{device.name}_{finger}"
         lines.append(f"{name} {device.drain} {device.gate} {device.source} {device.body} {device.model} "
-                     f"w={device.finger_width:g} l={device.length:g}")
+                     f"w={device.finger_width:g} l={device.length:g} "
+                     f"ad={diffusion.drain_area:.6g} as={diffusion.source_area:.6g} "
+                     f"pd={diffusion.drain_perimeter:.6g} ps={diffusion.source_perimeter:.6g}")
     return lines
 
 

@@ -1,6 +1,7 @@
 * Member supply switch: pfet header with an nfet clamp or a pfet clamp, no ring load
 .param supply=0.1
 .include corner.spice
+.option gmin=1e-15
 vdd vdd 0 {supply}
 
 * NFET CLAMP, SEL_N LOW (SELECTED) AND HIGH (UNSELECTED)

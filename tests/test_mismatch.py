@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from coldstart import ColdstartError, spice
-from coldstart.kit import DEVICES, model_library
+from coldstart.kit import DEVICES, deck_header
 
 MODEL = DEVICES["nfet"]
 COPIES = 48
@@ -16,8 +16,7 @@ def mismatch_deck():
     """48 copies each of ten fingers, one wide device and one m=10 device, all at vgs = vds = 0.1 V."""
     lines = ["* finger forms under the tt_mm mismatch model",
              f".options seed={SEED}",
-             f".lib {model_library()} tt_mm",
-             ".temp 27",
+             *deck_header("tt_mm"),
              "vgate g 0 0.1",
              "vdrain d 0 0.1"]
     prints = []

@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 from coldstart import ColdstartError, spice
-from coldstart.kit import CORNERS, DEVICES, model_library
-from coldstart.tables import FORMAT, QUANTITIES, load_table, load_tables, write_table
+from coldstart.kit import CORNERS, DEVICES, SIMULATOR_OPTIONS, deck_header
+from coldstart.tables import (FORMAT, JUNCTION_PARTS, JUNCTION_QUANTITIES, QUANTITIES, junction_deck, load_table,
+                              load_tables, sweep_deck, write_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -28,6 +29,9 @@ def synthetic_arrays(device="nfet", corner="tt"):
     arrays = dict(grids)
     for name in QUANTITIES:
         arrays[name] = np.broadcast_to(plane, shape).copy()
+    arrays["forward"] = np.array([-0.1, 0.0, 0.1])
+    for name in JUNCTION_QUANTITIES:
+        arrays[name] = np.ones((2, len(JUNCTION_PARTS), 3)) * 1e-16
     arrays.update(model=np.array(DEVICES[device]), corner=np.array(corner), kit=np.array("sky130"),
                   temperature=np.array(27.0), simulator=np.array("ngspice-45"), format=np.array(FORMAT))
     return arrays
@@ -74,7 +78,7 @@ def test_garbled_file_fails(tmp_path, damage):
         load_table("pfet", "ss", folder=tmp_path)
 
 
-@pytest.mark.parametrize("name", ["gm", "vsb", "lengths", "format", "model"])
+@pytest.mark.parametrize("name", ["gm", "vsb", "lengths", "format", "model", "forward", "ij"])
 def test_missing_array_fails(tmp_path, name):
     arrays = synthetic_arrays()
     del arrays[name]
@@ -88,6 +92,14 @@ def test_wrong_shape_fails(tmp_path):
     arrays["cgd"] = arrays["cgd"][:, :, :, :, :2]
     write_table(tmp_path / "nfet_tt.npz", arrays)
     with pytest.raises(ColdstartError, match="'cgd' has shape"):
+        load_table("nfet", "tt", folder=tmp_path)
+
+
+def test_wrong_junction_shape_fails(tmp_path):
+    arrays = synthetic_arrays()
+    arrays["gj"] = arrays["gj"][:, :2]
+    write_table(tmp_path / "nfet_tt.npz", arrays)
+    with pytest.raises(ColdstartError, match="'gj' has shape"):
         load_table("nfet", "tt", folder=tmp_path)
 
 
@@ -145,6 +157,12 @@ def test_one_bad_point_in_an_array_fails(tables):
         tables["nfet", "tt"].id(vgs, 0.05, **SIZE)
 
 
+@pytest.mark.parametrize("forward", [0.1501, -0.1501])
+def test_junction_look_up_past_the_grid_fails(tables, forward):
+    with pytest.raises(ColdstartError, match=rf"forward = {forward} V is outside the table range"):
+        tables["pfet", "ss"].junction_values(("ij",), forward, finger_width=0.42, junctions=1, area=0.1, perimeter=1.0)
+
+
 @pytest.mark.parametrize("size, word", [
     ({"length": 0.36, "finger_width": 0.42}, "length 0.36 um is not in the table"),
     ({"length": 3.0, "finger_width": 1.0}, "length 3.0 um is not in the table"),
@@ -163,11 +181,19 @@ OPERATING_POINTS = {
 }
 
 
+# A drain away from the probe geometries of the sweep: two fingers' share of a shared diffusion, 1 um wide
+JUNCTION_POINTS = {
+    "nfet_reverse": ("nfet", -0.0675),
+    "nfet_forward": ("nfet", 0.0325),
+    "pfet_reverse": ("pfet", -0.0675),
+    "pfet_forward": ("pfet", 0.0325),
+}
+JUNCTION_GEOMETRY = {"finger_width": 1.0, "area": 0.28, "perimeter": 1.28}
+
+
 def direct_operating_points(folder):
     """One ngspice run with each device biased by its node voltages, source at ground."""
-    lines = ["* device tables against a direct operating point",
-             f".lib {model_library()} tt",
-             ".temp 27"]
+    lines = ["* device tables against a direct operating point", *deck_header("tt")]
     prints = []
     for device, point in OPERATING_POINTS.items():
         sign = 1 if device == "nfet" else -1
@@ -178,25 +204,61 @@ def direct_operating_points(folder):
                   f"v{device}_d {device}_d 0 {sign * point['vds']:g}",
                   f"v{device}_b {device}_b 0 {-sign * point['vsb']:g}"]
         prints += [f"print @m.{name}.m{DEVICES[device]}[{quantity}]" for quantity in ("id", "gm", "gds")]
+
+    # Junctions: gate, source and body at 0, the drain set to give the forward voltage in the own polarity
+    geometry = JUNCTION_GEOMETRY
+    for name, (device, forward) in JUNCTION_POINTS.items():
+        sign = 1 if device == "nfet" else -1
+        lines += [f"x{name} {name}_d 0 0 0 {DEVICES[device]} w={geometry['finger_width']:g} l=0.35 "
+                  f"ad={geometry['area']:g} as={geometry['area']:g} pd={geometry['perimeter']:g} ps={geometry['perimeter']:g}",
+                  f"v{name} {name}_d 0 {-sign * forward:g}"]
+        prints += [f"print @m.x{name}.m{DEVICES[device]}[{quantity}]" for quantity in ("ibd", "gbd", "capbd")]
     lines += [".control", "set num_threads=1", "option numdgt=8", "op", *prints, ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", folder, "direct")
 
     found = {}
     for match in re.finditer(r"^@m\.x(\w+)\.m\S+\[(\w+)\] = (\S+)$", log, re.M):
         found[match.group(1), match.group(2)] = float(match.group(3))
-    if len(found) != 6:
-        raise ColdstartError(f"direct operating point printed {sorted(found)} instead of id, gm and gds of both devices")
+    if len(found) != 6 + 3 * len(JUNCTION_POINTS):
+        raise ColdstartError(f"direct operating point printed {sorted(found)} instead of every probe")
     return found
 
 
-def test_table_matches_a_direct_operating_point(tables, tmp_path):
-    direct = direct_operating_points(tmp_path)
+@pytest.fixture(scope="module")
+def direct(tmp_path_factory):
+    return direct_operating_points(tmp_path_factory.mktemp("direct"))
+
+
+def test_table_matches_a_direct_operating_point(tables, direct):
     for device, point in OPERATING_POINTS.items():
         table = tables[device, "tt"]
         for quantity in ("id", "gm", "gds"):
             expected = abs(direct[device, quantity])
             found = table.value(quantity, **point)
             assert found == pytest.approx(expected, rel=0.03), f"{device} {quantity}"
+
+
+@pytest.mark.parametrize("name", JUNCTION_POINTS)
+def test_junction_matches_a_direct_operating_point(tables, direct, name):
+    """The sweep's three probe drains, split into parts, give a drain of another geometry."""
+    device, forward = JUNCTION_POINTS[name]
+    found = tables[device, "tt"].junction_values(("ij", "gj", "cj"), forward, junctions=1, **JUNCTION_GEOMETRY)
+    expected = [direct[name, probe] for probe in ("ibd", "gbd", "capbd")]
+    print(f"{name}: table {found}, ngspice {expected}")
+    assert (found[0] > 0) == (forward > 0)
+    for value, reference in zip(found, expected):
+        assert value == pytest.approx(reference, rel=0.03)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_junction_conductance_agrees_with_the_slope_of_the_current(tables, device):
+    table = tables[device, "ss"]
+    forward = table.grid["forward"]
+    for j in range(table.finger_widths.size):
+        for part in range(len(JUNCTION_PARTS)):
+            current, conductance = (table.junctions[name][j, part] for name in ("ij", "gj"))
+            slope = np.gradient(current, forward)[1:-1]
+            assert slope == pytest.approx(conductance[1:-1], rel=0.03, abs=1e-3 * np.max(np.abs(conductance)))
 
 
 @pytest.mark.parametrize("device", DEVICES)
@@ -223,3 +285,21 @@ def test_pfet_over_nfet_current(tables, corner, ratio):
     size = {"length": 0.35, "finger_width": 1.0}
     found = tables["pfet", corner].id(0.1, 0.1, **size) / tables["nfet", corner].id(0.1, 0.1, **size)
     assert ratio / 1.5 < found < ratio * 1.5
+
+
+# SIMULATOR OPTIONS
+
+@pytest.mark.parametrize("deck", [sweep_deck, junction_deck])
+def test_sweeps_set_the_small_gmin(deck):
+    text, _ = deck("nfet", "tt")
+    assert f".option {SIMULATOR_OPTIONS}" in text.splitlines()
+
+
+def test_study_sets_the_small_gmin():
+    study = ROOT / "studies" / "member_supply_switch.sp"
+    assert f".option {SIMULATOR_OPTIONS}" in study.read_text().splitlines()
+
+
+def test_unknown_model_section_fails():
+    with pytest.raises(ColdstartError, match="unknown model section 'nokit_mm'"):
+        deck_header("nokit_mm")

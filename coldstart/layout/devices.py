@@ -64,6 +64,7 @@ class Terminal:
     x: int       # contact column centre
     net: str
     top: int     # local y of the top of its li over the contacts
+    side: str    # source or drain
 
 
 @dataclass
@@ -120,12 +121,37 @@ def finger_row(device, left):
     top = contacts[-1] + rules.CONTACT + rules.LOCAL_ENCLOSURE
     step = rules.TERMINAL + length
     for index in range(device.fingers + 1):
-        net = device.source if index % 2 == 0 else device.drain
-        row.terminals.append(Terminal(left + rules.TERMINAL // 2 + index * step, net, top))
+        side = "source" if index % 2 == 0 else "drain"
+        net = device.source if side == "source" else device.drain
+        row.terminals.append(Terminal(left + rules.TERMINAL // 2 + index * step, net, top, side))
     for index in range(device.fingers):
         gate = left + rules.TERMINAL + index * step
         row.gates.append((gate, gate + length))
     return row
+
+
+@dataclass(frozen=True)
+class Diffusion:
+    """Source and drain of one finger in um2 and um, with the gate edge in the perimeter, as Magic extracts them."""
+    drain_area: float
+    source_area: float
+    drain_perimeter: float
+    source_perimeter: float
+
+
+def finger_diffusion(device):
+    """Each finger's share of its device's diffusion. A source or drain between two gates is split between them."""
+    row = finger_row(device, 0)
+    shares = []
+    for finger in range(device.fingers):
+        sides = {}
+        for index in (finger, finger + 1):
+            share = 1.0 if index in (0, device.fingers) else 0.5
+            area = share * row.width * rules.TERMINAL / 1e6
+            perimeter = share * 2 * (row.width + rules.TERMINAL) / 1e3
+            sides[row.terminals[index].side] = (round(area, 6), round(perimeter, 6))
+        shares.append(Diffusion(sides["drain"][0], sides["source"][0], sides["drain"][1], sides["source"][1]))
+    return shares
 
 
 def place(devices, left=0):
