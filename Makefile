@@ -23,11 +23,11 @@ build/tables/ready: $(VENV)/ready coldstart/tables.py coldstart/kit.py coldstart
 
 # SIZING AND VIEWS
 sizing: build/sizing/cells.json
-build/sizing/cells.json: build/tables/ready coldstart/trim.py coldstart/cell.py coldstart/sizing.py
+build/sizing/cells.json: build/tables/ready coldstart/trim.py coldstart/cell.py coldstart/sizing.py $(wildcard coldstart/layout/*.py)
 	$(PY) -m coldstart size --tables build/tables --out build/sizing --report build/doc/sizing.md
 
 schematics: build/cells/ready
-build/cells/ready: build/sizing/cells.json coldstart/netlist.py
+build/cells/ready: build/sizing/cells.json coldstart/netlist.py $(wildcard coldstart/layout/*.py)
 	$(PY) -m coldstart cells --sizing build/sizing --out build/cells
 	touch $@
 

@@ -75,13 +75,15 @@ def _report(chosen, sweep, tables):
         "",
         f"The pull-up is held at one {up.finger_width:g} um finger of {up.length:g} um length, and the pull-down "
         f"({down.finger_width:g} um fingers of {down.length:g} um) is widened one finger at a time until the gain of the "
-        f"cell at its switching threshold at {SUPPLY * 1000:g} mV stops rising. The gain comes from the cell model "
-        "(coldstart/cell.py) on the interpolated tables.",
+        f"cell at its switching threshold at {SUPPLY * 1000:g} mV stops rising. The cell model (coldstart/cell.py) "
+        "solves the inner nodes on the interpolated channel and junction currents, and forms the gain by nodal analysis "
+        "from the tabulated gm, gds, gmbs and junction conductances.",
         "",
         f"Run: `python -m coldstart size` on {tables['nfet'].path.name} and {tables['pfet'].path.name}, "
         f"built by `python -m coldstart tables` with {tables['nfet'].simulator} at {tables['nfet'].temperature:g} C. "
-        "tests/test_sizing.py compares the model's threshold and gain for the chosen sizes with an ngspice DC sweep "
-        "at 100 mV and 50 mV.",
+        "tests/test_sizing.py compares the model's threshold and gain for the chosen sizes and for one pull-down "
+        "finger either side with ngspice DC sweeps at tt, ss and ff, at 100 mV and 50 mV, and holds them within "
+        "0.3 mV and 2%.",
         "",
         "| pull-down fingers | k | threshold (mV) | gain at 100 mV |",
         "| --- | --- | --- | --- |",

@@ -1,17 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-from coldstart import ColdstartError, trim, vtc
-from coldstart.sizing import Branch, CellSizing
-
-ROOT = Path(__file__).resolve().parents[1]
-TABLES = ROOT / "build" / "tables"
-
-loader = importlib.util.spec_from_file_location("gain_bench", ROOT / "benches" / "gain.py")
-bench = importlib.util.module_from_spec(loader)
-loader.loader.exec_module(bench)
+from coldstart import ColdstartError, trim
+from conftest import BUILT_CORNERS, SUPPLIES, built_neighbours
+from ngspice_sweep import check_model
 
 
 def fake_gains(monkeypatch, gains):
@@ -45,29 +36,13 @@ def test_garbled_sizing_file_fails(tmp_path):
         trim.read_sizing(tmp_path / "absent")
 
 
-@pytest.fixture(scope="module")
-def tt_tables():
-    if not (TABLES / "nfet_tt.npz").is_file():
-        pytest.fail(f"device tables are missing from {TABLES}: run make tables first")
-    return trim.load_corner(TABLES, "tt")
-
-
-@pytest.mark.parametrize("supply", [0.1, 0.05])
-def test_cell_model_against_an_ngspice_sweep(tt_tables, tmp_path, supply):
-    sizing = CellSizing("delay_cell_tt", Branch(0.42, 1, 4.0), Branch(0.42, 2, 0.35))
-    level, gain = trim.gain_at(sizing, tt_tables, supply)
-    inverter_level, inverter_gain = trim.gain_at(sizing, tt_tables, supply, inverter=True)
-
-    from coldstart import netlist
-    netlist.write(tmp_path / "cell.spice", netlist.delay_cell(sizing))
-    netlist.write(tmp_path / "inverter.spice", netlist.plain_inverter(sizing, "inverter"))
-    setting = bench.Setting(tmp_path, bench.local_header(tmp_path, "tt"),
-                            (tmp_path / "cell.spice", tmp_path / "inverter.spice"), supply)
-    search_curve, cell_curve, inverter_curve = bench.curves("delay_cell_tt", "inverter", setting)
-    cell = vtc.measure(*cell_curve)
-    inverter = vtc.measure(*inverter_curve)
-    print(f"{supply} V: model {level * 1e3:.2f} mV gain {gain:.3f}, ngspice {cell.threshold * 1e3:.2f} mV gain {cell.gain:.3f}; "
-          f"inverter model {inverter_level * 1e3:.2f} mV {inverter_gain:.3f}, ngspice {inverter.threshold * 1e3:.2f} mV {inverter.gain:.3f}")
-    assert level == pytest.approx(cell.threshold, abs=0.002 * supply / 0.1)
-    assert gain == pytest.approx(cell.gain, rel=0.08)
-    assert inverter_gain == pytest.approx(inverter.gain, rel=0.08)
+@pytest.mark.parametrize("supply", SUPPLIES)
+@pytest.mark.parametrize("corner", BUILT_CORNERS)
+@pytest.mark.parametrize("neighbour", ["chosen", "less", "more"])
+def test_built_class_against_an_ngspice_sweep(corner_tables, ngspice_crossings, corner, neighbour, supply):
+    """The chosen sizes from build/sizing and one pull-down finger either side."""
+    sizings = built_neighbours()
+    if neighbour not in sizings:
+        pytest.fail(f"the built class has no neighbour with one finger {neighbour}")
+    sizing = sizings[neighbour]
+    assert check_model(sizing, corner_tables[corner], supply, ngspice_crossings[corner, sizing.name, supply]) == []

@@ -1,0 +1,70 @@
+import csv
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from coldstart import kit, trim
+from coldstart.sizing import Branch, CellSizing
+from ngspice_sweep import transfer_curves
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+SIZING = ROOT / "build" / "sizing"
+CASES = ROOT / "tests" / "cases" / "cell_model_cases.csv"
+SUPPLIES = (0.1, 0.05)
+JOBS = 2
+
+# the tt class is compared where its cell switches at 100 mV
+BUILT_CORNERS = ("tt", "ss", "ff")
+
+
+def read_cases():
+    rows = [line for line in CASES.read_text().splitlines() if line and not line.startswith("#")]
+    cases = []
+    for row in csv.DictReader(rows):
+        sizing = CellSizing(row["name"],
+                            Branch(float(row["up_width"]), int(row["up_fingers"]), float(row["up_length"])),
+                            Branch(float(row["down_width"]), int(row["down_fingers"]), float(row["down_length"])))
+        cases.append((row["corner"], sizing))
+    return cases
+
+
+def built_neighbours():
+    """The built tt class and the same cell with one pull-down finger less and more."""
+    if not (SIZING / trim.SIZING_FILE).is_file():
+        pytest.fail(f"the sizing is missing from {SIZING}: run make sizing first")
+    chosen = trim.read_sizing(SIZING)[0][0]
+    down = chosen.pull_down
+    found = {"chosen": chosen}
+    for offset, label in ((-1, "less"), (1, "more")):
+        if down.fingers + offset >= 1:
+            found[label] = CellSizing(f"{chosen.name}_{label}", chosen.pull_up,
+                                      Branch(down.finger_width, down.fingers + offset, down.length))
+    return found
+
+
+@pytest.fixture(scope="session")
+def corner_tables():
+    if not (TABLES / "nfet_tt.npz").is_file():
+        pytest.fail(f"device tables are missing from {TABLES}: run make tables first")
+    return {corner: trim.load_corner(TABLES, corner) for corner in kit.CORNERS}
+
+
+@pytest.fixture(scope="session")
+def ngspice_crossings(tmp_path_factory):
+    """Crossings of every case cell and of the built class with its neighbours, one ngspice run per corner."""
+    by_corner = {corner: [] for corner in kit.CORNERS}
+    for corner, sizing in read_cases():
+        by_corner[corner].append(sizing)
+    for corner in BUILT_CORNERS:
+        by_corner[corner] += list(built_neighbours().values())
+
+    def run(corner):
+        return transfer_curves(tmp_path_factory.mktemp(f"transfer_{corner}"), corner, SUPPLIES, by_corner[corner])
+
+    found = {}
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        for corner, crossings in zip(by_corner, pool.map(run, by_corner)):
+            found.update({(corner, *key): value for key, value in crossings.items()})
+    return found

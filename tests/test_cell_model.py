@@ -1,0 +1,48 @@
+import re
+
+import pytest
+
+from coldstart import ColdstartError, cell, kit, netlist, spice
+from coldstart.layout.devices import Diffusion
+from coldstart.sizing import Device
+from conftest import SUPPLIES, read_cases
+from ngspice_sweep import check_model
+
+CELL_CASES = read_cases()
+
+
+# AGAINST NGSPICE
+
+@pytest.mark.parametrize("supply", SUPPLIES)
+@pytest.mark.parametrize("corner, sizing", CELL_CASES, ids=[sizing.name for _, sizing in CELL_CASES])
+def test_model_matches_an_ngspice_sweep(corner_tables, ngspice_crossings, corner, sizing, supply):
+    assert check_model(sizing, corner_tables[corner], supply, ngspice_crossings[corner, sizing.name, supply]) == []
+
+
+def test_junction_currents_into_a_node_against_ngspice(corner_tables, tmp_path):
+    """Each device has its drain and source on one node, so its channel carries nothing and the node sees
+    only its junctions: an nfet leaking into vss and a pfet fed from vdd."""
+    node = 0.05
+    devices = {"nfet": Device("M1", "nfet", 0.42, 4, 0.35, "out", "in", "out", "vss"),
+               "pfet": Device("M2", "pfet", 0.42, 3, 0.35, "out", "in", "out", "vdd")}
+    lines = ["* junctions of one device on one node", *kit.deck_header("ss"), "vgate in 0 0", "vdd vdd 0 0.1"]
+    for kind, device in devices.items():
+        moved = Device(device.name, kind, device.finger_width, device.fingers, device.length,
+                       kind, "in", kind, device.body)
+        lines += netlist.instance_lines(moved) + [f"v{kind} {kind} 0 {node!r}"]
+    lines += [".control", "set num_threads=1", "option numdgt=10", "op", "print i(vnfet) i(vpfet)", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", tmp_path, "junctions")
+
+    for kind, device in devices.items():
+        found = cell.CellModel([device], corner_tables["ss"], 0.1).residual(0.0, [node])[0]
+        expected = float(re.search(rf"^i\(v{kind}\) = (\S+)$", log, re.M).group(1))
+        print(f"{kind}: model {found:.4e} A into the node, ngspice {expected:.4e} A")
+        assert (found < 0) == (kind == "nfet")
+        assert found == pytest.approx(expected, rel=0.02)
+
+
+def test_finger_without_junction_geometry_is_refused(monkeypatch):
+    device = Device("M4", "nfet", 0.42, 2, 0.35, "out", "in", "b", "vss")
+    monkeypatch.setattr(cell, "finger_diffusion", lambda device: [Diffusion(0.0588, 0.0, 0.7, 0.0)] * device.fingers)
+    with pytest.raises(ColdstartError, match="M4 finger 0: source of 0 um2 and 0 um is outside the junction tables"):
+        cell.junctions(device)
