@@ -80,7 +80,7 @@ in ``signoff/pending``.
      - medium
      - The netlist writer gives one instance per finger, never m alone.
      - ``tests/test_mismatch.py``: the spread of a ten-finger device against one wide device and one finger
-       with m = 10.
+       with m = 10. ``tests/test_netlist.py``: the writer gives exactly one instance per finger and no m.
    * - R10
      - The on/off ratio of one device at 100 mV is only 5 to 13, lower than first assumed.
      - medium
@@ -100,10 +100,11 @@ Notes on C1
 -----------
 
 The study runs a 1/0.35 um pfet header against a clamp of 0.01 to 30,000 times its width, at the five
-corners, with no ring load (``studies/run_study.sh``, ngspice 45). With an nfet clamp, the member's supply
-stays at 0.9 of vdd or more when it is selected at sf only while the clamp is under 10 times the header, and
-falls to 0.1 of vdd or less when it is unselected at fs only while the clamp is more than 30,000 times the
-header. With a pfet clamp of 3 times the header, the selected supply is 0.79 to 0.92 of vdd and the
-unselected one 0.18 to 0.20 of vdd over the five corners. The pfet clamp removes the corner spread but leaves
+corners, with no ring load and gmin = 1e-15 (``studies/run_study.sh``, ngspice 45). With an nfet clamp, the
+member's supply stays at 0.9 of vdd or more when it is selected at sf only while the clamp is under 10 times
+the header, and at fs an unselected member still rests at 0.19 of vdd with a clamp of 30,000 times the header,
+the widest in the study. With a pfet clamp of 3 times the header, the selected supply is 0.79 to 0.92 of vdd
+and the unselected one 0.18 to 0.19 of vdd over the five corners. With ngspice's default gmin the study read
+0.18 to 0.20, and a 30,000 times pfet clamp at sf read 0.21 of vdd selected against 0.04 with 1e-15. The pfet clamp removes the corner spread but leaves
 an unselected member at about a fifth of the supply, so the select path of R1 must be checked against that
 level before the switch is drawn.

@@ -38,10 +38,14 @@ and doc/sizing.md. The committed schematics must equal the built ones, which sig
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | studies/ | short ngspice studies behind design decisions |
 | doc/ | the design review, the cell report and the generated sizing report |
-| tests/ | our tests; tests/cases holds inputs written here and tests/fixtures files taken from elsewhere |
+| tests/ | our tests; tests/cases holds inputs written here, and files taken from elsewhere go in tests/fixtures (there are none yet) |
 
 ## Simulator options
 
 ngspice places gmin (1e-12 S by default) across every junction, which is as large as the conductance of one
-lvt finger at 100 mV. With it, the tt cell's gain at 100 mV falls from 5.0 to 3.9 in ngspice. All our decks
-and the signoff configuration therefore set `gmin=1e-15`.
+lvt finger at 100 mV. With it, the tt cell's gain at 100 mV falls from 5.0 to 3.9 in ngspice. All our decks,
+the table sweep and the signoff configuration therefore set `gmin=1e-15` (coldstart/kit.py gives the header
+lines).
+
+Every finger is netlisted with its drawn source and drain area and perimeter. BSIM4 gives a junction with
+neither a saturation current of 1e-14 A, about twenty times what the drawn one leaks (doc/cells.md).
