@@ -46,3 +46,16 @@ def test_finger_without_junction_geometry_is_refused(monkeypatch):
     monkeypatch.setattr(cell, "finger_diffusion", lambda device: [Diffusion(0.0588, 0.0, 0.7, 0.0)] * device.fingers)
     with pytest.raises(ColdstartError, match="M4 finger 0: source of 0 um2 and 0 um is outside the junction tables"):
         cell.junctions(device)
+
+
+@pytest.mark.parametrize("perimeter, refused", [(0.4199, True), (0.42, False)])
+def test_junction_perimeter_limit(monkeypatch, perimeter, refused):
+    device = Device("M6", "nfet", 0.42, 3, 0.35, "b", "in", "vss", "vss")
+    monkeypatch.setattr(cell, "finger_diffusion",
+                        lambda device: [Diffusion(0.0588, 0.0588, 0.7, perimeter)] * device.fingers)
+    if refused:
+        with pytest.raises(ColdstartError, match="M6 finger 0: source of 0.0588 um2 and 0.4199 um"):
+            cell.junctions(device)
+    else:
+        drain, source = cell.junctions(device)
+        assert (source.count, source.area, source.perimeter) == (3, pytest.approx(0.1764), pytest.approx(1.26))
