@@ -57,8 +57,9 @@ def ngspice_crossings(tmp_path_factory):
     by_corner = {corner: [] for corner in kit.CORNERS}
     for corner, sizing in read_cases():
         by_corner[corner].append(sizing)
+    built = list(built_neighbours().values())
     for corner in BUILT_CORNERS:
-        by_corner[corner] += list(built_neighbours().values())
+        by_corner[corner] += built
 
     def run(corner):
         return transfer_curves(tmp_path_factory.mktemp(f"transfer_{corner}"), corner, SUPPLIES, by_corner[corner])

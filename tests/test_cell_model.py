@@ -1,3 +1,4 @@
+import dataclasses
 import re
 
 import pytest
@@ -27,8 +28,7 @@ def test_junction_currents_into_a_node_against_ngspice(corner_tables, tmp_path):
                "pfet": Device("M2", "pfet", 0.42, 3, 0.35, "out", "in", "out", "vdd")}
     lines = ["* junctions of one device on one node", *kit.deck_header("ss"), "vgate in 0 0", "vdd vdd 0 0.1"]
     for kind, device in devices.items():
-        moved = Device(device.name, kind, device.finger_width, device.fingers, device.length,
-                       kind, "in", kind, device.body)
+        moved = dataclasses.replace(device, drain=kind, source=kind)
         lines += netlist.instance_lines(moved) + [f"v{kind} {kind} 0 {node!r}"]
     lines += [".control", "set num_threads=1", "option numdgt=10", "op", "print i(vnfet) i(vpfet)", ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", tmp_path, "junctions")
