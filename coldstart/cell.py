@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import ColdstartError
-from .layout.devices import finger_diffusion
+from .layout.plan import cell_diffusion
 from .sizing import GROUND, INPUT, NODE_A, NODE_B, OUTPUT, SUPPLY
 
 UNKNOWNS = (NODE_A, NODE_B, OUTPUT)
@@ -24,13 +24,12 @@ class Junctions:
     perimeter: float  # um, with the gate edge
 
 
-def junctions(device):
-    """Drain and source junctions of the device, from the geometry the netlist writer and the layout give it.
+def junctions(device, shares):
+    """Drain and source junctions of the device's fingers, from the geometry the layout gives each of them.
 
     The tables split a junction into a fixed part and parts per area and per perimeter, which holds while
     the perimeter covers the gate edge, so a finger with less is refused.
     """
-    shares = finger_diffusion(device)
     for finger, share in enumerate(shares):
         for side, area, perimeter in (("drain", share.drain_area, share.drain_perimeter),
                                       ("source", share.source_area, share.source_perimeter)):
@@ -45,13 +44,15 @@ def junctions(device):
 class CellModel:
     """DC and small-signal model of a cell built from the device tables of one corner."""
 
-    def __init__(self, devices, tables, supply):
+    def __init__(self, devices, tables, supply, diffusion=None):
         self.devices = devices
         self.tables = tables
         self.supply = supply
         self.unknowns = [node for node in UNKNOWNS if any(node in (d.drain, d.source) for d in devices)]
         self.index = {node: place for place, node in enumerate(self.unknowns)}
-        self.junctions = {device.name: junctions(device) for device in devices}
+        if diffusion is None:
+            diffusion = cell_diffusion("model", devices)
+        self.junctions = {device.name: junctions(device, diffusion[device.name]) for device in devices}
 
     def evaluate(self, vin, values):
         """Net current into each unknown node, its derivatives by the unknowns, and its derivative by vin.

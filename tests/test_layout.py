@@ -4,10 +4,18 @@ import gdstk
 import pytest
 
 from coldstart import ColdstartError
-from coldstart.layout import rules, write_cell
-from coldstart.sizing import PORTS, Branch, CellSizing
+from coldstart.layout import plan_cell, rules, write_cell
+from coldstart.sizing import PORTS, Branch, CellSizing, Device
 
 SIZING = CellSizing("delay_cell_tt", Branch(0.42, 1, 4.0), Branch(0.42, 3, 0.35))
+
+# Sizes that take the generator's other paths: an odd and an even pull-down count, wide fingers, two long
+# pull-ups, and a wide pull-down whose out link needs a met1 jog in the channel
+SIZINGS = [SIZING,
+           CellSizing("delay_cell_wide", Branch(1.0, 1, 4.0), Branch(1.0, 2, 0.35)),
+           CellSizing("delay_cell_long", Branch(0.42, 2, 8.0), Branch(1.0, 5, 0.35)),
+           CellSizing("delay_cell_short", Branch(0.42, 1, 0.35), Branch(0.42, 1, 0.35)),
+           CellSizing("delay_cell_k10", Branch(0.42, 1, 0.35), Branch(0.42, 10, 0.35))]
 
 
 def polygons(cell, layer):
@@ -18,10 +26,12 @@ def area(found):
     return sum(polygon.area() for polygon in found)
 
 
-@pytest.fixture(scope="module", params=["delay", "inverter"])
+@pytest.fixture(scope="module", params=[(sizing, kind) for sizing in SIZINGS for kind in ("delay", "inverter")],
+                ids=lambda param: f"{param[0].name}-{param[1]}")
 def drawn(request, tmp_path_factory):
-    devices = SIZING.delay_devices() if request.param == "delay" else SIZING.inverter_devices()
-    name = "delay_cell_tt" if request.param == "delay" else "plain_inverter_tt"
+    sizing, kind = request.param
+    devices = sizing.delay_devices() if kind == "delay" else sizing.inverter_devices()
+    name = sizing.name if kind == "delay" else sizing.name.replace("delay_cell", "plain_inverter")
     path = write_cell(tmp_path_factory.mktemp("gds") / f"{name}.gds", name, devices)
     library = gdstk.read_gds(path)
     return name, devices, library
@@ -77,3 +87,33 @@ def test_layout_refuses_bad_device(tmp_path, change):
     with pytest.raises(ColdstartError):
         write_cell(tmp_path / "bad.gds", "bad", devices)
     assert not (tmp_path / "bad.gds").exists()
+
+
+@pytest.mark.parametrize("sizing", SIZINGS, ids=lambda sizing: sizing.name)
+def test_folded_row_sits_under_terminals_of_the_same_net(sizing):
+    plan = plan_cell(sizing.name, sizing.delay_devices())
+    first = {terminal.x: terminal.net for chain in plan.chains for terminal in chain.terminals}
+    for chain in plan.folded:
+        for terminal in chain.terminals:
+            assert first.get(terminal.x) == terminal.net
+    drawn = {}
+    for column in plan.columns:
+        drawn.setdefault(column.device.name, []).append(column.finger)
+    for chain in plan.chains + plan.folded:
+        for gate in chain.gates:
+            drawn.setdefault(gate.device.name, []).append(gate.finger)
+    for device in sizing.delay_devices():
+        assert sorted(drawn[device.name]) == list(range(device.fingers)), device.name
+
+
+def test_pull_ups_of_different_lengths_are_refused():
+    devices = SIZING.delay_devices()
+    devices[0] = dataclasses.replace(devices[0], length=2.0)
+    with pytest.raises(ColdstartError, match="one gate plate needs one length"):
+        plan_cell("bad", devices)
+
+
+def test_source_net_on_no_drain_is_refused():
+    devices = SIZING.inverter_devices() + [Device("M9", "nfet", 0.42, 1, 0.35, "out", "in", "c", "vss")]
+    with pytest.raises(ColdstartError, match="source net c on no drain"):
+        plan_cell("bad", devices)

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from coldstart import netlist
 from coldstart.layout import rules, write_cell
 from coldstart.sizing import Branch, CellSizing
+from conftest import ROOT
 
 SIZING = CellSizing("delay_cell_x", Branch(0.42, 2, 4.0), Branch(1.0, 3, 0.35))
 INSTANCE = re.compile(r"^X(M\d)(?:_(\d+))? (\S+) (\S+) (\S+) (\S+) (\S+)((?: \w+=\S+)*)$")
@@ -54,3 +56,30 @@ def test_junctions_add_up_to_the_drawn_diffusion(tmp_path):
     perimeter = sum(float(item["pd"]) + float(item["ps"]) for item in parameters)
     assert area == pytest.approx(sum(piece.area() for piece in terminals), rel=1e-6)
     assert perimeter == pytest.approx(sum(piece.perimeter() for piece in terminals), rel=1e-6)
+
+
+def junction_sums(path):
+    """Drain and source area and perimeter of every net, summed over the device lines of a netlist."""
+    sums = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        drain, source = words[1], words[3]
+        parameters = dict(word.split("=") for word in words[6:])
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            found = sums.setdefault(net, [0.0, 0.0])
+            found[0] += float(parameters[area])
+            found[1] += float(parameters[perimeter])
+    return sums
+
+
+@pytest.mark.parametrize("cell", ["delay_cell_tt", "plain_inverter_tt"])
+def test_schematic_junctions_match_the_extraction_per_net(cell):
+    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not extracted.is_file():
+        pytest.fail(f"{cell} has not been extracted: run make first")
+    schematic, magic = junction_sums(ROOT / "cells" / f"{cell}.spice"), junction_sums(extracted)
+    assert set(schematic) == set(magic)
+    for net in schematic:
+        assert schematic[net] == pytest.approx(magic[net], rel=1e-6), net

@@ -1,9 +1,9 @@
 from pathlib import Path
 
 from .cells import CellLayout, draw_cell, write_cell
-from .devices import FingerRow, finger_row, place
+from .plan import cell_diffusion, plan_cell
 
-__all__ = ["CellLayout", "FingerRow", "draw_cell", "finger_row", "place", "write_cell", "write_cells"]
+__all__ = ["CellLayout", "cell_diffusion", "draw_cell", "plan_cell", "write_cell", "write_cells"]
 
 
 def write_cells(sizings, out):
