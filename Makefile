@@ -4,9 +4,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/startup_clock.toml
 
-.PHONY: all venv tables sizing schematics layout update-cells test signoff
+.PHONY: all venv tables sizing schematics layout wiring update-cells test signoff
 
-all: layout
+all: layout wiring
 
 # ENVIRONMENT
 venv: $(VENV)/ready
@@ -36,10 +36,17 @@ build/gds/ready: build/cells/ready $(wildcard coldstart/layout/*.py)
 	$(PY) -m coldstart layout --sizing build/sizing --out build/gds
 	touch $@
 
+# WIRING OF THE DRAWN CELLS, FROM THEIR EXTRACTION
+wiring: build/doc/wiring.md
+build/doc/wiring.md: build/gds/ready $(wildcard cells/*.spice) coldstart/wiring.py
+	signoff extract $(CONFIG)
+	$(PY) -m coldstart wiring --sizing build/sizing --extracted build/extracted --report $@ --data build/sizing/wiring.json
+
 # Copy the generated schematics and sizing report over the committed ones
 update-cells: schematics
 	cp build/cells/*.spice cells/
 	cp build/doc/sizing.md doc/sizing.md
+	cp build/doc/wiring.md doc/wiring.md
 
 # TESTS AND SIGN-OFF
 test: all

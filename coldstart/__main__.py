@@ -25,6 +25,12 @@ def main(argv=None):
     layout.add_argument("--sizing", default="build/sizing")
     layout.add_argument("--out", default="build/gds")
 
+    wiring = commands.add_parser("wiring", help="report the wiring capacitance of each net from the extracted cells")
+    wiring.add_argument("--sizing", default="build/sizing")
+    wiring.add_argument("--extracted", default="build/extracted")
+    wiring.add_argument("--report", default="build/doc/wiring.md")
+    wiring.add_argument("--data", default="build/sizing/wiring.json")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "tables":
@@ -39,6 +45,10 @@ def main(argv=None):
         elif arguments.command == "layout":
             from . import trim, layout as drawing
             drawing.write_cells(trim.read_sizing(arguments.sizing), arguments.out)
+        elif arguments.command == "wiring":
+            from . import trim, wiring as module
+            cells = [name for sizing, inverter in trim.read_sizing(arguments.sizing) for name in (sizing.name, inverter)]
+            module.write_report(cells, arguments.extracted, arguments.report, arguments.data)
     except ColdstartError as error:
         print(f"coldstart: {error}", file=sys.stderr)
         return 1
