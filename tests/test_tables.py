@@ -295,9 +295,9 @@ def test_sweeps_set_the_small_gmin(deck):
     assert f".option {SIMULATOR_OPTIONS}" in text.splitlines()
 
 
-def test_study_sets_the_small_gmin():
-    study = ROOT / "studies" / "member_supply_switch.sp"
-    assert f".option {SIMULATOR_OPTIONS}" in study.read_text().splitlines()
+@pytest.mark.parametrize("study", ["member_supply_switch.sp", "ring_extraction.sp"])
+def test_study_sets_the_small_gmin(study):
+    assert f".option {SIMULATOR_OPTIONS}" in (ROOT / "studies" / study).read_text().splitlines()
 
 
 def test_unknown_model_section_fails():

@@ -13,17 +13,18 @@ On a fresh machine, two commands do everything:
 
 | command | what it does |
 | --- | --- |
-| `make` | creates a virtual environment under build/venv with the packages of requirements.txt, then builds the device tables, the sizing, the schematics (build/cells) and the layouts (build/gds) |
+| `make` | creates a virtual environment under build/venv with the packages of requirements.txt, then builds the device tables, the sizing, the schematics (build/cells) and the layouts (build/gds), extracts the layouts with `signoff extract` and reports the wiring capacitance of each net (build/doc/wiring.md) |
 | `make test` | runs our tests (pytest), then `signoff run signoff/startup_clock.toml` on the whole design, then prints signoff/pending |
 
-`make update-cells` copies the generated schematics and the sizing report over the committed ones in cells/
-and doc/sizing.md. The committed schematics must equal the built ones, which signoff checks.
+`make update-cells` copies the generated schematics and the sizing and wiring reports over the committed ones in
+cells/, doc/sizing.md and doc/wiring.md. The committed files must equal the built ones, which signoff checks.
 
 ## What the machine must provide
 
 - ngspice 45, Magic, Netgen and KLayout on the PATH, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
 - `signoff`, the sign-off command of this project. It runs DRC, LVS, extraction and our benches on the
-  extracted netlists, and judges the specification in signoff/startup_clock.limits.toml. Only a last line of
+  extracted netlists, and judges the specification in signoff/startup_clock.limits.toml. `make` also uses its
+  `signoff extract`, whose netlists are the ones that signoff simulates. Only a last line of
   `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is an
   open item in signoff/pending.
 - Python 3.11 or newer. The packages (numpy, gdstk, pytest) come from PyPI through `make`.
@@ -36,8 +37,8 @@ and doc/sizing.md. The committed schematics must equal the built ones, which sig
 | benches/gain.py | the gain bench that signoff runs at every corner |
 | cells/ | the generated schematics (committed) |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
-| studies/ | short ngspice studies behind design decisions |
-| doc/ | the design review, the cell report and the generated sizing report |
+| studies/ | short studies behind design decisions: the member supply switch, the extracted ring against its schematic, and cells of other sizes from the layout generator |
+| doc/ | the design review, the cell report and the generated sizing and wiring reports |
 | tests/ | our tests; tests/cases holds inputs written here, and files taken from elsewhere go in tests/fixtures (there are none yet) |
 
 ## Simulator options
