@@ -34,7 +34,7 @@ def _gap(first, second):
 
 
 class Drawing:
-    """The plan of a cell turned into shapes, with y = 0 at the bottom of the pull-down diffusion."""
+    """The plan of a cell turned into shapes, with y = 0 at the bottom of the second pull-down row."""
 
     def __init__(self, plan):
         self.plan = plan

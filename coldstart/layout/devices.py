@@ -36,12 +36,11 @@ class Shapes:
     def cell(self, name):
         cell = gdstk.Cell(name)
         for layer, boxes in sorted(self.boxes.items()):
+            if layer in rules.CUTS:
+                boxes = sorted(set(boxes))  # a cut placed twice is one cut
             shapes = [gdstk.rectangle((box[0] / 1000, box[1] / 1000), (box[2] / 1000, box[3] / 1000),
                                       layer=layer[0], datatype=layer[1]) for box in boxes]
-            if layer in rules.CUTS:
-                shapes = [gdstk.rectangle((box[0] / 1000, box[1] / 1000), (box[2] / 1000, box[3] / 1000),
-                                          layer=layer[0], datatype=layer[1]) for box in sorted(set(boxes))]
-            else:
+            if layer not in rules.CUTS:
                 shapes = gdstk.boolean(shapes, [], "or", layer=layer[0], datatype=layer[1])
             cell.add(*shapes)
         for text, (number, purpose), x, y in self.labels:

@@ -4,10 +4,6 @@ from .. import ColdstartError
 from . import rules
 from .devices import Diffusion, check, nanometres
 
-# Pull-ups are drawn as columns, one finger each, with the channel length along y, so that every pull-up gate
-# lies in one poly plate. Pull-downs are chains of fingers on shared diffusion under a poly bar. The drains of
-# both meet in the channel between them; sources face the rails.
-
 
 @dataclass
 class Terminal:
@@ -55,6 +51,8 @@ class Column:
 
 @dataclass
 class Plan:
+    """Where every finger of a cell goes. Drains face the channel between the pull-ups and the pull-downs, and
+    sources face the rails."""
     name: str
     columns: list
     chains: list       # the pull-down row next to the channel
@@ -126,8 +124,8 @@ def first_row(fingers):
 
 
 def _chains(pull_down):
-    """Chain half the fingers of each pull-down, in the given device order, sharing a terminal wherever the nets
-    allow. A device with an even count in the row starts on its source, so that it has fewer drains."""
+    """Chain the first-row fingers of each pull-down, in the given device order, sharing a terminal wherever the
+    nets allow. A device with an even count in the row starts on its source, so that it has fewer drains."""
     chains, left = [], 0
     for device in pull_down:
         width = nanometres(device.finger_width, f"layout: device {device.name} finger width")
@@ -154,8 +152,8 @@ def _chains(pull_down):
 
 
 def _fold(chains):
-    """The second row: the rest of each device's fingers under the first of its places in the first row, on
-    diffusion broken wherever a place is empty, so that every terminal sits under one of the same net."""
+    """The second row: the rest of each device's fingers under its first places in the first row, on diffusion
+    broken wherever a place is empty, so that every terminal sits under one of the same net."""
     folded = []
     for chain in chains:
         segment = None
@@ -168,11 +166,11 @@ def _fold(chains):
             if segment is None:
                 start = chain.terminals[index]
                 segment = Chain(start.x - rules.TERMINAL // 2, chain.width)
-                segment.terminals.append(Terminal(start.x, start.net, start.up, start.down))
+                segment.terminals.append(Terminal(start.x, start.net, False, False))
                 folded.append(segment)
             end = chain.terminals[index + 1]
             segment.gates.append(Gate(gate.left, gate.right, device, first + gate.finger))
-            segment.terminals.append(Terminal(end.x, end.net, end.up, end.down))
+            segment.terminals.append(Terminal(end.x, end.net, False, False))
     return folded
 
 
@@ -205,9 +203,9 @@ def _columns(pull_up):
 
 
 def _order(pull_up, pull_down, supply):
-    """Pull-ups left to right: those that meet no other pull-up, then the drains of the sources that are not the
-    supply, then the pull-ups with such sources, which end the row so that their source can reach round the plate.
-    Pull-downs follow the pull-up drains."""
+    """Pull-ups left to right: the rest, then those whose drain is the source of another pull-up, then the
+    pull-ups with a source other than the supply, which end the row so that the source reaches round the plate.
+    Pull-downs follow the order of the pull-up drains."""
     upper_sources = {device.source for device in pull_up if device.source != supply}
     last = [device for device in pull_up if device.source != supply]
     middle = [device for device in pull_up if device.source == supply and device.drain in upper_sources]
@@ -232,7 +230,7 @@ def plan_cell(name, devices):
     _sides(chains + folded)
     if len({chain.width for chain in chains}) != 1:
         raise ColdstartError(f"layout: cell {name} has pull-down finger widths {sorted({c.width for c in chains})} nm: "
-                             f"one row is drawn, so they must be equal")
+                             f"both rows are drawn at one width")
     pull_down_drains = {terminal.net for chain in chains for terminal in chain.terminals if terminal.up}
     if set(channel) != pull_down_drains:
         raise ColdstartError(f"layout: cell {name} has pull-up drains {', '.join(channel)} and pull-down drains "
