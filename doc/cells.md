@@ -108,7 +108,17 @@ over rises 4 to 12 of the first stage output) on the schematic and on the netlis
 | this change, 1 um fingers (delay_cell_w1 of the sizes study) | 74.7 um2 | 4.48 fF | 202.6 Hz | 185.0 Hz | 0.913 |
 
 The wiring on one stage output is that of `out` and `in` together, since a ring joins the `out` of one cell
-to the `in` of the next. The study's deck on the extracted tt cell with every capacitor on `in` or `out`
+to the `in` of the next. Per net of the delay cell (doc/wiring.md from the build of this change, and the
+capacitors of the 8597916 signoff extraction), each capacitor counted on both of its nets:
+
+| net | 8597916 | this change | largest parts now |
+| --- | --- | --- | --- |
+| in | 6.22 fF | 3.33 fF | vdd 1.40, vss 1.28, a 0.36 |
+| out | 7.22 fF | 0.26 fF | a 0.08, vss 0.07, in 0.05 |
+| a | 5.62 fF | 1.13 fF | in 0.36, vdd 0.32, vss 0.31 |
+| b | 6.73 fF | 1.82 fF | vss 1.39, in 0.24, vdd 0.09 |
+
+The study's deck on the extracted tt cell with every capacitor on `in` or `out`
 deleted ran at 193.8 Hz, so the remaining loss is the gate net and the output. By the area and edge
 capacitance above, about 1.2 fF of the 3.33 fF on `in` is the plate (the gaps between the five 4 um columns
 and its two ends) and about 0.6 fF the bar, and both are set by the finger count and length. With 0.42 um
