@@ -81,7 +81,7 @@ class Drawing:
         net as nearly as the plate's strip allows, which lands on a first-row gate."""
         columns, chains = self.plan.columns, self.plan.chains
         net = columns[-1].device.drain
-        target = max(terminal.x for chain in chains for terminal in chain.terminals if terminal.net == net)
+        target = max(terminal.x for terminal in self.terminals(net))
         aim = target - (columns[-1].left + columns[-1].width // 2 - columns[0].left)
         best = None
         for gate in (gate for chain in chains for gate in chain.gates):
@@ -130,11 +130,11 @@ class Drawing:
         plan, supply = self.plan, self.plan.supply
         for column in plan.columns:
             self.box(rules.DIFF, column.left, self.column_bottom, column.right, self.column_top)
-            for x in self.column_contacts(column):
+            xs = self.column_contacts(column)
+            for x in xs:
                 self.cut(rules.LICON, x, self.lower_contact)
                 self.cut(rules.LICON, x, self.upper_contact)
             if column.device.source == supply:
-                xs = self.column_contacts(column)
                 self.box(rules.LOCAL, xs[0] - rules.LOCAL_ENCLOSURE, self.upper_contact,
                          xs[-1] + rules.CONTACT + rules.LOCAL_ENCLOSURE, self.supply_rail + HALF)
         for net, columns in plan.upper.items():
@@ -181,14 +181,17 @@ class Drawing:
         last = max(gate.right for chain in plan.chains for gate in chain.gates)
         self.box(rules.POLY, self.gate_left, self.bar, last, self.bar_top)
 
+    def terminals(self, net):
+        """First-row terminals of the net, left to right; the second row's share their li."""
+        return [terminal for chain in self.plan.chains for terminal in chain.terminals if terminal.net == net]
+
     def up_terminals(self, net):
-        return [terminal for chain in self.plan.chains for terminal in chain.terminals if terminal.up and terminal.net == net]
+        return [terminal for terminal in self.terminals(net) if terminal.up]
 
     # SOURCE NETS ON THE PULL-DOWN SIDE: A TRACK UNDER THE ROW THROUGH EVERY TERMINAL OF THE NET
     def draw_lower(self):
         for net in self.plan.lower:
-            xs = sorted({terminal.x - HALF for chain in self.plan.chains for terminal in chain.terminals
-                         if terminal.net == net})
+            xs = [terminal.x - HALF for terminal in self.terminals(net)]
             for x in xs:
                 self.cut(rules.MCON, x, self.track - HALF)
             self.wire([(xs[0], self.track - HALF), (xs[-1], self.track - HALF)])
@@ -224,8 +227,7 @@ class Drawing:
         for net in plan.channel:
             contacts = [(x, x + rules.CONTACT) for x in self.drain_contacts(net)]
             if net in plan.lower:
-                terminals = [t for chain in plan.chains for t in chain.terminals if t.net == net]
-                candidates = [(link, t) for t in terminals for link in [(t.x - HALF, t.x + HALF)] + contacts]
+                candidates = [(link, t) for t in self.terminals(net) for link in [(t.x - HALF, t.x + HALF)] + contacts]
             else:
                 candidates = [(link, None) for link in contacts]
                 candidates += [((t.x - HALF, t.x + HALF), None) for t in self.up_terminals(net)]

@@ -62,7 +62,7 @@ class Plan:
     gate: str
     channel: list      # nets that join pull-up drains to pull-down drains, left to right
     upper: dict        # pull-up source net other than the supply: columns that carry it
-    lower: dict        # pull-down source net other than the ground: terminals that carry it
+    lower: list        # pull-down source nets other than the ground, each on a track under the rows
 
     @property
     def finger_width(self):
@@ -240,11 +240,11 @@ def plan_cell(name, devices):
     for column in columns:
         if column.device.source != supply:
             upper.setdefault(column.device.source, []).append(column)
-    lower = {}
+    lower = []
     for chain in chains:
         for terminal in chain.terminals:
-            if terminal.down and terminal.net != ground:
-                lower.setdefault(terminal.net, []).append(terminal)
+            if terminal.down and terminal.net != ground and terminal.net not in lower:
+                lower.append(terminal.net)
     for net in [*upper, *lower]:
         if net not in channel:
             raise ColdstartError(f"layout: cell {name} has source net {net} on no drain: it is not drawn")
