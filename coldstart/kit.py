@@ -5,10 +5,20 @@ from . import ColdstartError
 
 KIT = "sky130"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+# PROCESS POINTS
+# The kit's corner_factor moves a corner's parameter shifts linearly from tt (0) to the corner (1). A .param after
+# the .lib line overrides the section's own value.
+NOMINAL = "tt"
+BETWEEN_FACTORS = (0.5,)
+BETWEEN = {f"{corner}_{factor:g}": (corner, factor)
+           for factor in BETWEEN_FACTORS for corner in CORNERS if corner != NOMINAL}
+POINTS = CORNERS + tuple(BETWEEN)
 DEVICES = {
     "nfet": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet": "sky130_fd_pr__pfet_01v8_lvt",
 }
+POLARITY = {"nfet": 1.0, "pfet": -1.0}
 TEMPERATURE = 27.0
 
 # ngspice puts gmin (1e-12 S by default) across every junction, which is as large as the conductance of
@@ -40,16 +50,36 @@ def model_library(kit=KIT):
 
 
 def deck_header(section, kit=KIT):
-    """Model, temperature and option lines of every deck we run, for a corner or its _mm section."""
-    if section.removesuffix("_mm") not in CORNERS:
-        raise ColdstartError(f"unknown model section '{section}': expected a corner or a corner with _mm")
-    return [f".lib {model_library(kit)} {section}", f".temp {TEMPERATURE:g}", f".option {SIMULATOR_OPTIONS}"]
+    """Model, temperature and option lines of every deck we run, for a process point or a corner's _mm section."""
+    if section in POINTS:
+        corner, factor = split_point(section)
+    elif section.removesuffix("_mm") in CORNERS:
+        corner, factor = section, None
+    else:
+        raise ColdstartError(f"unknown model section '{section}': expected a process point ({', '.join(POINTS)}) "
+                             "or a corner with _mm")
+    lines = [f".lib {model_library(kit)} {corner}"]
+    if factor is not None:
+        lines.append(f".param corner_factor={factor:g}")
+    return lines + [f".temp {TEMPERATURE:g}", f".option {SIMULATOR_OPTIONS}"]
 
 
 def check_corner(corner):
     if corner not in CORNERS:
         raise ColdstartError(f"unknown corner '{corner}': expected one of {', '.join(CORNERS)}")
     return corner
+
+
+def check_point(point):
+    if point not in POINTS:
+        raise ColdstartError(f"unknown process point '{point}': expected one of {', '.join(POINTS)}")
+    return point
+
+
+def split_point(point):
+    """Kit section and corner_factor of a process point. The factor is None at a corner, which keeps the kit's own."""
+    check_point(point)
+    return BETWEEN.get(point, (point, None))
 
 
 def device_model(device):

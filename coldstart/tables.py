@@ -3,19 +3,29 @@ import os
 import re
 import zipfile
 from bisect import bisect_right
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
-from . import ColdstartError, spice
-from .kit import CORNERS, DEVICES, KIT, TEMPERATURE, check_corner, check_kit, deck_header, device_model
+from . import ColdstartError, mismatch, spice
+from .kit import CORNERS, DEVICES, KIT, POINTS, POLARITY, TEMPERATURE, check_kit, check_point, deck_header, device_model
 
-FORMAT = 2
+FORMAT = 3
 DEFAULT_FOLDER = "build/tables"
 
-LENGTHS = (0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0)
-FINGER_WIDTHS = (0.42, 1.0, 2.0)
+# SIZES
+# Lengths and finger widths, um. The tables between corners and the mismatch table hold only the sizes that the
+# balance classes use.
+CORNER_SIZES = {
+    "nfet": ((0.35, 1.0), (0.42, 1.0, 2.0)),
+    "pfet": ((0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0), (0.42, 1.0)),
+}
+BETWEEN_SIZES = {
+    "nfet": ((0.35,), (0.42, 1.0, 2.0)),
+    "pfet": ((0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0), (0.42,)),
+}
+
 SWEEP = tuple(round(0.005 * step, 6) for step in range(-30, 31))  # vgs and vds, V
 BODY = tuple(round(0.025 * step, 6) for step in range(-2, 7))  # vsb, V
 
@@ -31,6 +41,7 @@ QUANTITIES = {
 }
 PROBES = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cdd", "css", "capbd", "cgdo", "cgso")
 GRIDS = ("lengths", "finger_widths", "vsb", "vgs", "vds")
+SIZE_GRIDS = ("lengths", "finger_widths")
 
 # JUNCTIONS
 # BSIM4 gives a source or drain junction the saturation current Aeff Js + Peff Jsw + Weff Jswg, with Peff = pd
@@ -47,22 +58,33 @@ JUNCTION_PROBES = {"ij": "ibd", "gj": "gbd", "cj": "capbd"}
 JUNCTION_PARTS = ("fixed", "area", "perimeter")  # per junction, per um2 of area, per um of perimeter
 JUNCTION_LENGTH = 0.35
 REFERENCE_EXTENT = 0.28  # um of diffusion beside the gate in the reference geometry
-POLARITY = {"nfet": 1.0, "pfet": -1.0}
 TOLERANCE = 1e-9  # V, allowed past a grid edge
 
+# Gate, drain and body nodes of each device in the shared decks. The nfet's are driven by the swept sources and
+# the pfet's by VCVS of gain -1 from them, so both see the same bias in their own polarity.
+TERMINALS = ("gate", "drain", "body")
+NODES = {"nfet": ("g", "d", "b"), "pfet": ("gp", "dp", "bp")}
 
-def table_path(device, corner, folder=DEFAULT_FOLDER):
-    return Path(folder) / f"{device}_{corner}.npz"
+
+def table_path(device, point, folder=DEFAULT_FOLDER):
+    return Path(folder) / f"{device}_{point}.npz"
+
+
+def size_grid(device, point):
+    """Lengths and finger widths (um) of the table of one device at one process point."""
+    device_model(device)
+    check_point(point)
+    return (CORNER_SIZES if point in CORNERS else BETWEEN_SIZES)[device]
 
 
 # SWEEP DECK
 
-def instance_name(length_index, width_index):
-    return f"xl{length_index}w{width_index}"
+def instance_name(device, length_index, width_index):
+    return f"x{device[0]}l{length_index}w{width_index}"
 
 
-def junction_name(width_index, variant):
-    return f"xj{width_index}g{variant}"
+def junction_name(device, width_index, variant):
+    return f"x{device[0]}j{width_index}g{variant}"
 
 
 def reference_geometries(width):
@@ -79,38 +101,52 @@ def probe_vector(device, name, probe):
     return f"@m.{name}.m{device_model(device)}[{probe}]"
 
 
-def sweep_deck(device, corner, kit=KIT):
-    model = device_model(device)
-    check_corner(corner)
-    names = [instance_name(i, j) for i in range(len(LENGTHS)) for j in range(len(FINGER_WIDTHS))]
+def bias_vectors():
+    return [f"v({node})" for device in DEVICES for node in NODES[device]]
 
-    # Each source is written so that its value is the bias in the device's own polarity.
-    if POLARITY[device] > 0:
-        gate, drain, body = "g 0", "d 0", "0 b"
-    else:
-        gate, drain, body = "0 g", "0 d", "b 0"
 
-    lines = [f"* {device} {corner} sweep for the device tables", *deck_header(corner, kit)]
-    for i, length in enumerate(LENGTHS):
-        for j, width in enumerate(FINGER_WIDTHS):
-            lines.append(f"{instance_name(i, j)} d g 0 b {model} w={width:g} l={length:g}")
-    lines += [f"vgate {gate} 0", f"vdrain {drain} 0", f"vbody {body} 0"]
+def sweep_names(device, point):
+    lengths, widths = size_grid(device, point)
+    return [instance_name(device, i, j) for i in range(len(lengths)) for j in range(len(widths))]
 
-    vectors = ["v(g)", "v(d)", "v(b)"] + [probe_vector(device, name, probe) for name in names for probe in PROBES]
+
+def mirror_lines(terminals):
+    """VCVS that drive the pfet's nodes from the nfet's."""
+    lines = []
+    for terminal in terminals:
+        index = TERMINALS.index(terminal)
+        lines.append(f"e{terminal} {NODES['pfet'][index]} 0 {NODES['nfet'][index]} 0 -1")
+    return lines
+
+
+def sweep_deck(point, kit=KIT):
+    """Every size of both devices at one process point, on one vgs, vds and vsb sweep."""
+    lines = [f"* {point} sweep for the device tables", *deck_header(point, kit)]
+    for device in DEVICES:
+        gate, drain, body = NODES[device]
+        lengths, widths = size_grid(device, point)
+        for i, length in enumerate(lengths):
+            for j, width in enumerate(widths):
+                lines.append(f"{instance_name(device, i, j)} {drain} {gate} 0 {body} {device_model(device)} "
+                             f"w={width:g} l={length:g}")
+
+    # each source's value is the nfet's bias, vbody's being vsb
+    lines += ["vgate g 0 0", "vdrain d 0 0", "vbody 0 b 0", *mirror_lines(("gate", "drain", "body"))]
+
+    vectors = bias_vectors() + [probe_vector(device, name, probe)
+                                for device in DEVICES for name in sweep_names(device, point) for probe in PROBES]
     lines += [f".save {vector}" for vector in vectors]
 
     low, high = SWEEP[0], SWEEP[-1]
     step = round(SWEEP[1] - SWEEP[0], 6)
     lines += [".control",
               "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=8",
+              "set filetype=binary",
               "version -s",
               f"foreach vsb {' '.join(body_label(value) for value in BODY)}",
               "alter vbody dc = $vsb",
               f"dc vgate {low:g} {high:g} {step:g} vdrain {low:g} {high:g} {step:g}",
-              f"wrdata body_$vsb {' '.join(vectors)}",
+              f"write body_$vsb {' '.join(vectors)}",
               "destroy",
               "end",
               ".endc",
@@ -118,30 +154,28 @@ def sweep_deck(device, corner, kit=KIT):
     return "\n".join(lines) + "\n", vectors
 
 
-def junction_deck(device, corner, kit=KIT):
-    """Drains of the reference geometries swept from -150 to 150 mV with gate, source and body at 0."""
-    model = device_model(device)
-    check_corner(corner)
-    drain = "d 0" if POLARITY[device] > 0 else "0 d"
-    lines = [f"* {device} {corner} junction sweep for the device tables", *deck_header(corner, kit)]
-    for j, width in enumerate(FINGER_WIDTHS):
-        for variant, (area, perimeter) in enumerate(reference_geometries(width)):
-            lines.append(f"{junction_name(j, variant)} d 0 0 0 {model} w={width:g} l={JUNCTION_LENGTH:g} "
-                         f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
-    lines.append(f"vdrain {drain} 0")
+def junction_deck(point, kit=KIT):
+    """Drains of the reference geometries of both devices swept from -150 to 150 mV with gate, source and body at 0."""
+    lines = [f"* {point} junction sweep for the device tables", *deck_header(point, kit)]
+    vectors = ["v(d)", "v(dp)"]
+    for device in DEVICES:
+        drain = NODES[device][1]
+        for j, width in enumerate(size_grid(device, point)[1]):
+            for variant, (area, perimeter) in enumerate(reference_geometries(width)):
+                name = junction_name(device, j, variant)
+                lines.append(f"{name} {drain} 0 0 0 {device_model(device)} w={width:g} l={JUNCTION_LENGTH:g} "
+                             f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+                vectors += [probe_vector(device, name, probe) for probe in JUNCTION_PROBES.values()]
+    lines += ["vdrain d 0 0", *mirror_lines(("drain",))]
 
-    vectors = ["v(d)"] + [probe_vector(device, junction_name(j, variant), probe)
-                          for j in range(len(FINGER_WIDTHS)) for variant in range(3) for probe in JUNCTION_PROBES.values()]
     low, high = SWEEP[0], SWEEP[-1]
     step = round(SWEEP[1] - SWEEP[0], 6)
     lines += [f".save {vector}" for vector in vectors]
     lines += [".control",
               "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=8",
+              "set filetype=binary",
               f"dc vdrain {low:g} {high:g} {step:g}",
-              f"wrdata junctions {' '.join(vectors)}",
+              f"write junctions {' '.join(vectors)}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", vectors
@@ -150,19 +184,30 @@ def junction_deck(device, corner, kit=KIT):
 # SWEEP RESULTS
 
 def read_pass(path, vectors, points=len(SWEEP) ** 2):
+    """Read one binary rawfile of a dc sweep, with the sweep value in the first column."""
     if not path.is_file():
         raise ColdstartError(f"sweep output {path} was not written")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise ColdstartError(f"sweep output {path} is garbled: {error}") from None
+    blob = path.read_bytes()
+    marker = b"Binary:\n"
+    at = blob.find(marker)
+    if at < 0:
+        raise ColdstartError(f"sweep output {path} is garbled: no Binary: line")
+    header = blob[:at].decode("ascii", errors="replace").splitlines()
+    if "Flags: real" not in header or "Variables:" not in header:
+        raise ColdstartError(f"sweep output {path} is garbled: not a real rawfile")
+
+    # ngspice writes a name as v(name) or i(name) by its type
+    names = [line.split("\t")[2] if line.count("\t") >= 3 else line for line in header[header.index("Variables:") + 1:]]
     expected = ["v-sweep"] + vectors
-    if header != expected:
-        raise ColdstartError(f"sweep output {path} has columns {header[:4]}... instead of {expected[:4]}...")
-    if data.shape != (points, len(expected)):
-        raise ColdstartError(f"sweep output {path} has shape {data.shape} instead of {(points, len(expected))}")
+    found = [name[2:-1] if name[2:-1] == wanted and name[:2] in ("v(", "i(") else name
+             for name, wanted in zip(names, expected)]
+    if len(names) != len(expected) or found != expected:
+        raise ColdstartError(f"sweep output {path} has columns {names[:4]}... instead of {expected[:4]}...")
+
+    data = np.frombuffer(blob[at + len(marker):], dtype=np.float64)
+    if data.size != points * len(expected):
+        raise ColdstartError(f"sweep output {path} holds {data.size} numbers instead of {points} x {len(expected)}")
+    data = data.reshape(points, len(expected))
     if not np.all(np.isfinite(data)):
         raise ColdstartError(f"sweep output {path} holds values that are not finite")
     return data
@@ -198,80 +243,82 @@ def own_polarity(probes, forward):
     }
 
 
-def sweep(device, corner, folder, kit=KIT):
-    """Run the sweep of one device and corner and return the table arrays."""
+def run_sweep(point, folder, kit=KIT):
+    """Run the sweep deck of one process point. Returns the simulator version and each device's quantities."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in [*folder.glob("body_*"), folder / "junctions"]:
-        stale.unlink(missing_ok=True)
+    for stale in folder.glob("body_*"):
+        stale.unlink()
 
-    deck, vectors = sweep_deck(device, corner, kit)
+    deck, vectors = sweep_deck(point, kit)
     log = spice.run(deck, folder, "sweep")
     version = re.search(r"\bngspice-\S+", log)
     if not version:
         raise ColdstartError(f"no ngspice version line in the log of {folder / 'sweep.sp'}")
 
     sweep_values = np.array(SWEEP)
-    shape = (len(LENGTHS), len(FINGER_WIDTHS), len(BODY), len(SWEEP), len(SWEEP))
-    quantities = {name: np.empty(shape, dtype=np.float32) for name in QUANTITIES}
-    polarity = POLARITY[device]
+    quantities = {}
+    for device in DEVICES:
+        lengths, widths = size_grid(device, point)
+        shape = (len(lengths), len(widths), len(BODY), len(SWEEP), len(SWEEP))
+        quantities[device] = {name: np.empty(shape, dtype=np.float32) for name in QUANTITIES}
 
     # Rows run over vgs fastest, then vds.
     vgs = np.tile(sweep_values, len(SWEEP))
     vds = np.repeat(sweep_values, len(SWEEP))
     forward = (vds >= 0).reshape(len(SWEEP), len(SWEEP)).T
+    column = {vector: index + 1 for index, vector in enumerate(vectors)}
 
     for body_index, vsb in enumerate(BODY):
         path = folder / f"body_{body_label(vsb)}"
         data = read_pass(path, vectors)
-        column = {vector: index + 1 for index, vector in enumerate(vectors)}
-        check_bias(path, "vgs", polarity * data[:, column["v(g)"]], vgs)
-        check_bias(path, "vds", polarity * data[:, column["v(d)"]], vds)
-        check_bias(path, "vsb", -polarity * data[:, column["v(b)"]], np.full_like(vgs, vsb))
+        for device in DEVICES:
+            polarity = POLARITY[device]
+            gate, drain, body = NODES[device]
+            check_bias(path, f"{device} vgs", polarity * data[:, column[f"v({gate})"]], vgs)
+            check_bias(path, f"{device} vds", polarity * data[:, column[f"v({drain})"]], vds)
+            check_bias(path, f"{device} vsb", -polarity * data[:, column[f"v({body})"]], np.full_like(vgs, vsb))
 
-        for i in range(len(LENGTHS)):
-            for j in range(len(FINGER_WIDTHS)):
-                name = instance_name(i, j)
-                probes = {}
-                for probe in PROBES:
-                    values = data[:, column[probe_vector(device, name, probe)]]
-                    probes[probe] = values.reshape(len(SWEEP), len(SWEEP)).T
-                for quantity, values in own_polarity(probes, forward).items():
-                    quantities[quantity][i, j, body_index] = values
+            lengths, widths = size_grid(device, point)
+            for i in range(len(lengths)):
+                for j in range(len(widths)):
+                    name = instance_name(device, i, j)
+                    probes = {}
+                    for probe in PROBES:
+                        values = data[:, column[probe_vector(device, name, probe)]]
+                        probes[probe] = values.reshape(len(SWEEP), len(SWEEP)).T
+                    for quantity, values in own_polarity(probes, forward).items():
+                        quantities[device][quantity][i, j, body_index] = values
         path.unlink()
+    return version.group(0), quantities
 
-    # JUNCTIONS
-    # With the body and source at 0, the drain junction's forward voltage is -vds, so the rows are reversed.
-    deck, vectors = junction_deck(device, corner, kit)
-    spice.run(deck, folder, "junctions")
+
+def run_junctions(point, folder, kit=KIT):
+    """Run the junction deck of one process point and split each device's curves into their parts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / "junctions"
+    path.unlink(missing_ok=True)
+
+    deck, vectors = junction_deck(point, kit)
+    spice.run(deck, folder, "junctions")
     data = read_pass(path, vectors, len(SWEEP))
     column = {vector: index + 1 for index, vector in enumerate(vectors)}
-    check_bias(path, "vds", polarity * data[:, column["v(d)"]], sweep_values)
-    junctions = {name: np.empty((len(FINGER_WIDTHS), len(JUNCTION_PARTS), len(SWEEP))) for name in JUNCTION_QUANTITIES}
-    for j, width in enumerate(FINGER_WIDTHS):
-        for name, probe in JUNCTION_PROBES.items():
-            curves = [data[::-1, column[probe_vector(device, junction_name(j, variant), probe)]] for variant in range(3)]
-            junctions[name][j] = junction_parts(curves, width)
-    path.unlink()
 
-    arrays = {
-        "lengths": np.array(LENGTHS),
-        "finger_widths": np.array(FINGER_WIDTHS),
-        "vsb": np.array(BODY),
-        "vgs": sweep_values,
-        "vds": sweep_values,
-        "model": np.array(device_model(device)),
-        "corner": np.array(corner),
-        "kit": np.array(kit),
-        "temperature": np.array(TEMPERATURE),
-        "simulator": np.array(version.group(0)),
-        "format": np.array(FORMAT),
-    }
-    arrays.update(quantities)
-    arrays["forward"] = sweep_values
-    arrays.update({name: values.astype(np.float32) for name, values in junctions.items()})
-    return arrays
+    # With the body and source at 0, the drain junction's forward voltage is -vds, so the rows are reversed.
+    found = {}
+    for device in DEVICES:
+        check_bias(path, f"{device} vds", POLARITY[device] * data[:, column[f"v({NODES[device][1]})"]], np.array(SWEEP))
+        widths = size_grid(device, point)[1]
+        junctions = {name: np.empty((len(widths), len(JUNCTION_PARTS), len(SWEEP))) for name in JUNCTION_QUANTITIES}
+        for j, width in enumerate(widths):
+            for name, probe in JUNCTION_PROBES.items():
+                curves = [data[::-1, column[probe_vector(device, junction_name(device, j, variant), probe)]]
+                          for variant in range(3)]
+                junctions[name][j] = junction_parts(curves, width)
+        found[device] = junctions
+    path.unlink()
+    return found
 
 
 def junction_parts(curves, width):
@@ -284,6 +331,28 @@ def junction_parts(curves, width):
     return np.stack([fixed, per_area, per_perimeter])
 
 
+def table_arrays(device, point, simulator, quantities, junctions, kit=KIT):
+    lengths, widths = size_grid(device, point)
+    sweep_values = np.array(SWEEP)
+    arrays = {
+        "lengths": np.array(lengths),
+        "finger_widths": np.array(widths),
+        "vsb": np.array(BODY),
+        "vgs": sweep_values,
+        "vds": sweep_values,
+        "model": np.array(device_model(device)),
+        "corner": np.array(point),
+        "kit": np.array(kit),
+        "temperature": np.array(TEMPERATURE),
+        "simulator": np.array(simulator),
+        "format": np.array(FORMAT),
+    }
+    arrays.update(quantities)
+    arrays["forward"] = sweep_values
+    arrays.update({name: values.astype(np.float32) for name, values in junctions.items()})
+    return arrays
+
+
 def write_table(path, arrays):
     """Write through a temporary name, so a failed run leaves the last good table."""
     path = Path(path)
@@ -294,36 +363,65 @@ def write_table(path, arrays):
     os.replace(spare, path)
 
 
-def build_one(device, corner, folder, kit=KIT):
-    folder = Path(folder)
-    arrays = sweep(device, corner, folder / "runs" / f"{device}_{corner}", kit)
-    path = table_path(device, corner, folder)
-    write_table(path, arrays)
-    return path
+# BUILD
 
-
-def build(folder=DEFAULT_FOLDER, corners=CORNERS, devices=tuple(DEVICES), jobs=2, kit=KIT):
-    """Build every table of the given devices and corners, jobs ngspice runs at a time."""
+def build(folder=DEFAULT_FOLDER, points=POINTS, jobs=2, kit=KIT, with_mismatch=True):
+    """Build the tables of both devices at the given points, and the mismatch table, jobs ngspice runs at a time."""
     check_kit(kit)
-    for corner in corners:
-        check_corner(corner)
-    for device in devices:
-        device_model(device)
+    for point in points:
+        check_point(point)
     if jobs < 1:
         raise ColdstartError(f"--jobs must be at least 1, not {jobs}")
+    folder = Path(folder)
+    runs = folder / "runs"
 
-    runs = [(device, corner) for corner in corners for device in devices]
+    # Longest decks first, so the two jobs end close together
+    tasks = {}
+    for point in points:
+        if point in CORNERS:
+            tasks["sweep", point] = (run_sweep, point, runs / point, kit)
+    decks = []
+    if with_mismatch:
+        sizes = {device: [(length, width) for length in BETWEEN_SIZES[device][0] for width in BETWEEN_SIZES[device][1]]
+                 for device in DEVICES}
+        decks = mismatch.plan(sizes)
+        for deck in decks:
+            tasks["mismatch", deck.name] = (mismatch.run_deck, deck, runs / "mismatch", kit)
+    for point in points:
+        if point not in CORNERS:
+            tasks["sweep", point] = (run_sweep, point, runs / point, kit)
+    for point in points:
+        tasks["junctions", point] = (run_junctions, point, runs / point, kit)
+
+    written, results = [], {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(build_one, device, corner, folder, kit) for device, corner in runs]
-        paths = []
-        try:
-            for future in futures:
-                paths.append(future.result())
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return paths
+        pending = {pool.submit(*task): key for key, task in tasks.items()}
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                key = pending.pop(future)
+                try:
+                    results[key] = future.result()
+                except BaseException:
+                    for other in pending:
+                        other.cancel()
+                    raise
+                kind, point = key
+                if kind != "mismatch" and ("sweep", point) in results and ("junctions", point) in results:
+                    simulator, quantities = results.pop(("sweep", point))
+                    junctions = results.pop(("junctions", point))
+                    for device in DEVICES:
+                        path = table_path(device, point, folder)
+                        arrays = table_arrays(device, point, simulator, quantities[device], junctions[device], kit)
+                        write_table(path, arrays)
+                        written.append(path)
+
+    if with_mismatch:
+        record = mismatch.record([results["mismatch", deck.name] for deck in decks], kit)
+        path = mismatch.table_path(folder)
+        mismatch.write_record(path, record)
+        written.append(path)
+    return written
 
 
 # LOOK-UP
@@ -504,8 +602,9 @@ def check_arrays(path, device, corner, kit, arrays):
 
     for name in GRIDS + ("forward",):
         grid = arrays[name]
-        if grid.ndim != 1 or grid.size < 2 or grid.dtype.kind not in "fi":
-            raise fault(f"grid '{name}' is not a list of two or more numbers")
+        least = 1 if name in SIZE_GRIDS else 2
+        if grid.ndim != 1 or grid.size < least or grid.dtype.kind not in "fi":
+            raise fault(f"grid '{name}' is not a list of {'one' if least == 1 else 'two'} or more numbers")
         if not np.all(np.isfinite(grid)) or not np.all(np.diff(grid) > 0):
             raise fault(f"grid '{name}' is not finite and increasing")
 
@@ -528,17 +627,17 @@ def check_arrays(path, device, corner, kit, arrays):
             raise fault(f"array '{name}' does not hold finite floating-point numbers")
 
 
-def load_table(device, corner, folder=DEFAULT_FOLDER, kit=KIT):
+def load_table(device, point, folder=DEFAULT_FOLDER, kit=KIT):
     check_kit(kit)
     device_model(device)
-    check_corner(corner)
-    path = table_path(device, corner, folder)
+    check_point(point)
+    path = table_path(device, point, folder)
     if not path.is_file():
         raise ColdstartError(f"device table not found: {path} (build it with python -m coldstart tables)")
     arrays = read_arrays(path)
-    check_arrays(path, device, corner, kit, arrays)
-    return DeviceTable(device, corner, path, arrays)
+    check_arrays(path, device, point, kit, arrays)
+    return DeviceTable(device, point, path, arrays)
 
 
-def load_tables(folder=DEFAULT_FOLDER, kit=KIT):
-    return {(device, corner): load_table(device, corner, folder, kit) for device in DEVICES for corner in CORNERS}
+def load_tables(folder=DEFAULT_FOLDER, kit=KIT, points=POINTS):
+    return {(device, point): load_table(device, point, folder, kit) for device in DEVICES for point in points}

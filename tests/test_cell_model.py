@@ -29,7 +29,7 @@ def test_junction_currents_into_a_node_against_ngspice(corner_tables, tmp_path):
     node = 0.05
     devices = {"nfet": Device("M1", "nfet", 0.42, 4, 0.35, "out", "in", "out", "vss"),
                "pfet": Device("M2", "pfet", 0.42, 3, 0.35, "out", "in", "out", "vdd")}
-    lines = ["* junctions of one device on one node", *kit.deck_header("ss"), "vgate in 0 0", "vdd vdd 0 0.1"]
+    lines = ["* junctions of one device on one node", *kit.deck_header("ss"), "vgate in 0 0", "vdd vdd 0 0.1", "vss vss 0 0"]
     for kind, device in devices.items():
         moved = dataclasses.replace(device, drain=kind, source=kind)
         lines += netlist.instance_lines(moved, LONE[kind]) + [f"v{kind} {kind} 0 {node!r}"]
@@ -41,7 +41,7 @@ def test_junction_currents_into_a_node_against_ngspice(corner_tables, tmp_path):
         expected = float(re.search(rf"^i\(v{kind}\) = (\S+)$", log, re.M).group(1))
         print(f"{kind}: model {found:.4e} A into the node, ngspice {expected:.4e} A")
         assert (found < 0) == (kind == "nfet")
-        assert found == pytest.approx(expected, rel=0.02)
+        assert found == pytest.approx(expected, rel=0.02, abs=0)
 
 
 def test_finger_without_junction_geometry_is_refused():

@@ -1,4 +1,5 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -44,8 +45,10 @@ def drain_currents(folder):
 
 @pytest.fixture(scope="module")
 def currents(tmp_path_factory):
-    first = drain_currents(tmp_path_factory.mktemp("mismatch"))
-    second = drain_currents(tmp_path_factory.mktemp("mismatch"))
+    """The same deck twice, side by side."""
+    folders = [tmp_path_factory.mktemp("mismatch") for _ in range(2)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first, second = pool.map(drain_currents, folders)
     return first, second
 
 
