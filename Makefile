@@ -4,9 +4,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/startup_clock.toml
 
-.PHONY: all venv tables sizing schematics layout wiring update-cells test signoff
+.PHONY: all venv tables sizing plot schematics layout wiring update-cells test signoff
 
-all: layout wiring
+all: layout wiring plot
 
 # ENVIRONMENT
 venv: $(VENV)/ready
@@ -17,14 +17,19 @@ $(VENV)/ready: requirements.txt
 
 # DEVICE TABLES
 tables: build/tables/ready
-build/tables/ready: $(VENV)/ready coldstart/tables.py coldstart/kit.py coldstart/spice.py
+build/tables/ready: $(VENV)/ready coldstart/tables.py coldstart/mismatch.py coldstart/kit.py coldstart/spice.py
 	$(PY) -m coldstart tables --out build/tables --jobs $(JOBS)
 	touch $@
 
 # SIZING AND VIEWS
 sizing: build/sizing/cells.json
-build/sizing/cells.json: build/tables/ready coldstart/trim.py coldstart/cell.py coldstart/sizing.py $(wildcard coldstart/layout/*.py)
-	$(PY) -m coldstart size --tables build/tables --out build/sizing --report build/doc/sizing.md
+build/sizing/cells.json: build/tables/ready coldstart/trim.py coldstart/balance.py coldstart/reports.py coldstart/cell.py coldstart/sizing.py $(wildcard coldstart/layout/*.py)
+	$(PY) -m coldstart size --tables build/tables --out build/sizing --reports build/doc --jobs $(JOBS)
+
+# Balance plot of the sizing run
+plot: build/doc/balance.png
+build/doc/balance.png: build/sizing/cells.json doc/balance_plot.py
+	$(PY) doc/balance_plot.py --data build/sizing/balance.json --out $@
 
 schematics: build/cells/ready
 build/cells/ready: build/sizing/cells.json coldstart/netlist.py $(wildcard coldstart/layout/*.py)
@@ -42,11 +47,11 @@ build/doc/wiring.md: build/gds/ready $(wildcard cells/*.spice) coldstart/wiring.
 	signoff extract $(CONFIG)
 	$(PY) -m coldstart wiring --sizing build/sizing --extracted build/extracted --report $@ --data build/sizing/wiring.json
 
-# Copy the generated schematics and sizing report over the committed ones
-update-cells: schematics
+# Copy the generated schematics, reports and plot over the committed ones
+update-cells: schematics wiring plot
+	rm -f cells/*.spice
 	cp build/cells/*.spice cells/
-	cp build/doc/sizing.md doc/sizing.md
-	cp build/doc/wiring.md doc/wiring.md
+	cp build/doc/sizing.md build/doc/balance.md build/doc/balance.png build/doc/wiring.md doc/
 
 # TESTS AND SIGN-OFF
 test: all

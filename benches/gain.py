@@ -8,14 +8,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from coldstart import ColdstartError, kit, spice, vtc  # noqa: E402
+from coldstart import ColdstartError, kit, spice, trim, vtc  # noqa: E402
 
 STEPS = 1000
 
-# The trim search selects at the corners' 100 mV. Until the clock bench exists, a member counts as
-# selectable where its cell meets equation 1 for the shortest ring of the bank, A cos(pi/n) >= 1.
+# Until the clock bench's trim search exists, the member is the one that the tool's trim table predicts for
+# the corner. It must still meet equation 1 at 100 mV for the shortest ring of the bank, A cos(pi/n) >= 1,
+# or the search would pass it by.
 SEARCH_SUPPLY = 0.1
 LEAST_STAGES = 5
+TRIM_TABLE = ROOT / "build" / "sizing"
 
 
 @dataclass(frozen=True)
@@ -24,6 +26,7 @@ class Setting:
     header: Path
     netlists: tuple
     vdd: float
+    process: str
 
 
 def local_header(folder, corner):
@@ -92,28 +95,40 @@ def selectable(search_crossing):
     return search_crossing.gain * math.cos(math.pi / LEAST_STAGES) >= 1.0
 
 
-def figures(members, setting):
-    """Figures of the first member, in the given order, that the search at 100 mV can select."""
-    refused = []
-    for cell, inverter in members:
-        search_curve, cell_curve, inverter_curve = curves(cell, inverter, setting)
-        search_crossing = vtc.measure(*search_curve, what=f"{cell} at {SEARCH_SUPPLY:g} V")
-        if not selectable(search_crossing):
-            refused.append(f"{cell} has a gain of {search_crossing.gain:.3g} at {search_crossing.threshold * 1e3:.3g} mV")
-            continue
-        cell_crossing = vtc.measure(*cell_curve, what=cell)
-        inverter_crossing = vtc.measure(*inverter_curve, what=inverter)
-        return {
-            "search_gain": search_crossing.gain,
-            "cell_threshold_mv": cell_crossing.threshold * 1e3,
-            "cell_gain": cell_crossing.gain,
-            "inverter_threshold_mv": inverter_crossing.threshold * 1e3,
-            "inverter_gain": inverter_crossing.gain,
-            "cell_over_inverter": vtc.gain_ratio(cell_crossing.gain, inverter_crossing.gain),
-        }
-    least = 1 / math.cos(math.pi / LEAST_STAGES)
-    raise ColdstartError(f"no member can be selected at {SEARCH_SUPPLY * 1e3:g} mV, where a gain of {least:.3g} "
-                         f"is needed for a {LEAST_STAGES}-stage ring: " + "; ".join(refused))
+def figures(cell, inverter, setting):
+    """Figures of the member's cell and plain inverter, which must be selectable at 100 mV."""
+    search_curve, cell_curve, inverter_curve = curves(cell, inverter, setting)
+    search_crossing = vtc.measure(*search_curve, what=f"{cell} at {SEARCH_SUPPLY:g} V")
+    if not selectable(search_crossing):
+        least = 1 / math.cos(math.pi / LEAST_STAGES)
+        raise ColdstartError(f"{cell}, the member that the trim table predicts at {setting.process}, has a gain of "
+                             f"{search_crossing.gain:.3g} at {SEARCH_SUPPLY * 1e3:g} mV, under the {least:.3g} that a "
+                             f"{LEAST_STAGES}-stage ring needs")
+    cell_crossing = vtc.measure(*cell_curve, what=cell)
+    inverter_crossing = vtc.measure(*inverter_curve, what=inverter)
+    return {
+        "member": member_index(cell),
+        "search_gain": search_crossing.gain,
+        "cell_threshold_mv": cell_crossing.threshold * 1e3,
+        "cell_gain": cell_crossing.gain,
+        "inverter_threshold_mv": inverter_crossing.threshold * 1e3,
+        "inverter_gain": inverter_crossing.gain,
+        "cell_over_inverter": vtc.gain_ratio(cell_crossing.gain, inverter_crossing.gain),
+    }
+
+
+def member_index(cell):
+    prefix, _, index = cell.rpartition("_m")
+    if not prefix or not index.isdigit():
+        raise ColdstartError(f"member name {cell!r} does not end in _m and its index")
+    return int(index)
+
+
+def predicted(process, folder=TRIM_TABLE):
+    table = trim.read_trim(folder)
+    if process not in table:
+        raise ColdstartError(f"the trim table in {folder} predicts no member for {process}")
+    return table[process]
 
 
 def setting_from(arguments):
@@ -125,29 +140,32 @@ def setting_from(arguments):
             return Setting(Path(os.environ["SIGNOFF_DIR"]).resolve(),
                            existing(os.environ["SIGNOFF_HEADER"], "signoff header"),
                            (existing(os.environ["SIGNOFF_NETLIST"], "signoff netlist"),),
-                           supply(os.environ["SIGNOFF_VDD"]))
+                           supply(os.environ["SIGNOFF_VDD"]),
+                           kit.check_corner(os.environ["SIGNOFF_PROCESS"]))
         except KeyError as missing:
             raise ColdstartError(f"signoff variable {missing} is not set") from None
 
     vdd = supply(arguments.vdd or "0.05")
     corner = kit.check_corner(arguments.corner or "tt")
-    netlists = arguments.netlist or [ROOT / "cells" / f"{name}.spice" for name in arguments.cells]
+    netlists = arguments.netlist or sorted((ROOT / "cells").glob("*.spice"))
     netlists = tuple(existing(path, "netlist") for path in netlists)
     folder = Path(arguments.folder or ROOT / "build" / "gain" / corner).resolve()
-    return Setting(folder, local_header(folder, corner), netlists, vdd)
+    return Setting(folder, local_header(folder, corner), netlists, vdd, corner)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Gain of the delay cell over the plain inverter at the switching threshold.")
-    parser.add_argument("cells", nargs=2, metavar="CELL", help="delay cell, then plain inverter")
+    parser = argparse.ArgumentParser(description="Gain of the predicted member's delay cell over its plain inverter "
+                                                 "at the switching threshold.")
+    parser.add_argument("--trim", default=str(TRIM_TABLE), help="folder of the tool's trim table (build/sizing)")
     parser.add_argument("--corner", help="outside signoff: process corner (tt)")
     parser.add_argument("--vdd", help="outside signoff: supply in V (0.05)")
-    parser.add_argument("--netlist", action="append", help="outside signoff: subcircuit file, may repeat (cells/CELL.spice)")
+    parser.add_argument("--netlist", action="append", help="outside signoff: subcircuit file, may repeat (cells/*.spice)")
     parser.add_argument("--folder", help="outside signoff: work folder (build/gain/CORNER)")
     arguments = parser.parse_args(argv)
 
     try:
-        values = figures([tuple(arguments.cells)], setting_from(arguments))
+        setting = setting_from(arguments)
+        values = figures(*predicted(setting.process, arguments.trim), setting)
     except ColdstartError as error:
         print(f"gain: {error}", file=sys.stderr)
         return 1

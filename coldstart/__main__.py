@@ -12,10 +12,11 @@ def main(argv=None):
     tables.add_argument("--out", default="build/tables")
     tables.add_argument("--jobs", type=int, default=2)
 
-    size = commands.add_parser("size", help="choose the delay cell sizes from the tables")
+    size = commands.add_parser("size", help="choose the members of the ring bank and the trim table from the tables")
     size.add_argument("--tables", default="build/tables")
     size.add_argument("--out", default="build/sizing")
-    size.add_argument("--report", default="build/doc/sizing.md")
+    size.add_argument("--reports", default="build/doc")
+    size.add_argument("--jobs", type=int, default=2)
 
     cells = commands.add_parser("cells", help="write the schematics")
     cells.add_argument("--sizing", default="build/sizing")
@@ -38,7 +39,7 @@ def main(argv=None):
             module.build(arguments.out, jobs=arguments.jobs)
         elif arguments.command == "size":
             from . import trim
-            trim.write_sizing(arguments.tables, arguments.out, arguments.report)
+            trim.size(arguments.tables, arguments.out, arguments.reports, jobs=arguments.jobs)
         elif arguments.command == "cells":
             from . import trim, netlist
             netlist.write_cells(trim.read_sizing(arguments.sizing), arguments.out)

@@ -1,9 +1,15 @@
 import json
+import math
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import ColdstartError
+import numpy as np
+
+from . import ColdstartError, balance, cell, reports
 from .cell import CellModel
-from .kit import DEVICES
+from .kit import CORNERS, DEVICES, POINTS, split_point
+from .mismatch import load_mismatch
 from .netlist import write as _write
 from .sizing import Branch, CellSizing
 from .tables import load_table
@@ -11,11 +17,21 @@ from .tables import load_table
 SUPPLY = 0.1
 LOW_SUPPLY = 0.05
 SIZING_FILE = "cells.json"
+TRIM_FILE = "trim.json"
 
-# TT BALANCE CLASS
-TT_PULL_UP = Branch(0.42, 1, 4.0)
-TT_PULL_DOWN_FINGER = (0.42, 0.35)
-MOST_FINGERS = 40
+# MEMBER CHOICE
+STAGES = 5               # the shortest ring of the bank sets the gain each window must meet
+MISMATCH_SIGMAS = 3.0
+MOST_RATIO = 300.0       # largest pull-down to pull-up width ratio of a member
+NARROW_FINGERS = 4       # 0.42 um pull-down fingers per pull-up finger; wider pull-downs take 2 um fingers
+UP_FINGERS = (1, 2, 4)   # pull-up fingers, more of them to cut the mismatch
+
+# The layout generator taps the n-well only above the pull-up columns, and LU.3 keeps every p-diff within 15 um
+# of an n-tap, so a member's pull-up is 8 um long at most. The study still shows 20 um.
+MEMBER_LENGTHS = tuple(length for length in balance.PULL_UP_LENGTHS if length <= 8.0)
+MOST_MEMBERS = 8
+ENOUGH_SPARE = math.log(2)  # ln k beyond the mismatch margin; past it, fewer fingers count for more
+RATIO_FLOOR = 1.05          # the cell over its plain inverter at 50 mV at a corner, with room for the model's 2%
 
 
 def gain_at(sizing, tables, supply, inverter=False):
@@ -23,33 +39,284 @@ def gain_at(sizing, tables, supply, inverter=False):
     return CellModel(devices, tables, supply).threshold()
 
 
-def tt_class(tables):
-    """Widen the pull-down under a long pull-up until the cell's gain at 100 mV peaks."""
-    width, length = TT_PULL_DOWN_FINGER
-    sweep = []
-    for fingers in range(1, MOST_FINGERS + 1):
-        sizing = CellSizing("delay_cell_tt", TT_PULL_UP, Branch(width, fingers, length))
-        level, gain = gain_at(sizing, tables, SUPPLY)
-        sweep.append((sizing, level, gain))
-        if len(sweep) >= 3 and sweep[-1][2] < sweep[-2][2] < sweep[-3][2]:
-            break
-    best = max(range(len(sweep)), key=lambda index: sweep[index][2])
-    if best == len(sweep) - 1:
-        raise ColdstartError(f"tt class: the cell gain at {SUPPLY * 1000:g} mV did not peak within {MOST_FINGERS} pull-down fingers")
-    return sweep[best][0], sweep
-
-
 def load_corner(folder, corner):
     return {device: load_table(device, corner, folder) for device in DEVICES}
 
 
-def write_sizing(table_folder, out, report):
-    tables = load_corner(table_folder, "tt")
-    chosen, sweep = tt_class(tables)
-    classes = [{"name": chosen.name, "inverter": "plain_inverter_tt", "corner": "tt",
-                "pull_up": vars(chosen.pull_up), "pull_down": vars(chosen.pull_down)}]
-    _write(Path(out) / SIZING_FILE, json.dumps(classes, indent=2) + "\n")
-    _write(report, _report(chosen, sweep, tables))
+# CANDIDATES
+
+@dataclass(frozen=True)
+class Point:
+    """A process point, placed by the p/n current ratio of two unit fingers there."""
+    name: str
+    ratio: float
+
+    @property
+    def position(self):
+        return math.log(self.ratio)
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """A member that could be built: its family, its pull-down and pull-up finger counts and its mismatch margin in
+    ln k. The width ratio k is that of the family's reference cell scaled, so both finger counts can grow together
+    to cut the mismatch without moving the window."""
+    family: balance.Family
+    fingers: int
+    margin: float
+    up_fingers: int = 1
+
+    @property
+    def ratio(self):
+        return self.fingers * self.family.pull_down_width / (self.up_fingers * balance.PULL_UP_WIDTH)
+
+    @property
+    def label(self):
+        return f"{self.family.label}, {self.up_fingers} up and {self.fingers} down fingers, k {self.ratio:.3g}"
+
+    @property
+    def cell_fingers(self):
+        """Fingers of one delay cell: M1 and M6 have three times those of M3 and M4."""
+        return 5 * (self.up_fingers + self.fingers)
+
+    def sizing(self, name):
+        family = self.family
+        return CellSizing(name, Branch(balance.PULL_UP_WIDTH, self.up_fingers, family.pull_up_length),
+                          Branch(family.pull_down_width, self.fingers, balance.PULL_DOWN_LENGTH))
+
+
+def mismatch_margin(sigma, family, fingers, up_fingers=1):
+    """MISMATCH_SIGMAS standard deviations of ln(Ip / In) between the INV2 pull-up and pull-down, whose fingers
+    draw independently."""
+    pull_up = sigma("pfet", family.pull_up_length, balance.PULL_UP_WIDTH)
+    pull_down = sigma("nfet", balance.PULL_DOWN_LENGTH, family.pull_down_width)
+    return MISMATCH_SIGMAS * math.sqrt(pull_up ** 2 / up_fingers + pull_down ** 2 / fingers)
+
+
+def candidates(sigma, lengths=MEMBER_LENGTHS):
+    narrow = min(balance.PULL_DOWN_WIDTHS)
+    found = []
+    for length in lengths:
+        for width in balance.PULL_DOWN_WIDTHS:
+            family = balance.Family(length, width)
+            for up in UP_FINGERS:
+                most = NARROW_FINGERS * up if width == narrow else int(MOST_RATIO * up * balance.PULL_UP_WIDTH / width + 1e-9)
+                found += [Candidate(family, fingers, mismatch_margin(sigma, family, fingers, up), up)
+                          for fingers in range(1, most + 1)]
+    return found
+
+
+# SELECTION
+
+def spare(candidate, window):
+    """ln k from the candidate to the nearer window edge, less its mismatch margin; -inf without a window."""
+    if window is None:
+        return -math.inf
+    return window.spare(candidate.ratio) - candidate.margin
+
+
+def reach(candidate, point, window):
+    """The span of ln p/n ratio that the candidate covers, seen from one point, less its margin at each end."""
+    if window is None:
+        return math.inf, -math.inf
+    ratio = candidate.ratio
+    return (point.position + math.log(ratio / window.high) + candidate.margin,
+            point.position + math.log(ratio / window.low) - candidate.margin)
+
+
+@dataclass(frozen=True)
+class Selection:
+    members: tuple      # candidates in order of the points they serve
+    path: tuple         # the candidate that serves each point, in point order
+    points: tuple       # points in order of their p/n ratio
+    worst: float        # least spare or overlap on the path, ln k
+
+
+def choose(points, candidates, windows, admits=None, most=MOST_MEMBERS):
+    """The fewest members that cover every point with their margin, neighbouring windows overlapping.
+
+    windows maps (family, point name) to a balance.Window or None. admits(candidate, point), where given, may
+    refuse a candidate at a point for another reason. Among paths of the least member count the one with the
+    largest least spare is taken, and past a spare of ENOUGH_SPARE the one with the fewest fingers. Ties go to the
+    first in a fixed order, so the order of the inputs does not matter.
+    """
+    if not points:
+        raise ColdstartError("no process points to cover")
+    order = sorted(points, key=lambda point: (point.ratio, point.name))
+    pool = sorted(set(candidates), key=lambda item: (item.family.pull_up_length, item.family.pull_down_width,
+                                                      item.up_fingers, item.fingers, item.margin))
+    if not pool:
+        raise ColdstartError("no candidates to choose members from")
+
+    def window(candidate, point):
+        key = (candidate.family, point.name)
+        if key not in windows:
+            raise ColdstartError(f"no window of {candidate.family.label} at {point.name}")
+        return windows[key]
+
+    # spare, reach and admission of every candidate at every point
+    size = len(pool)
+    spares = np.empty((len(order), size))
+    low = np.empty((len(order), size))
+    high = np.empty((len(order), size))
+    for row, point in enumerate(order):
+        for column, candidate in enumerate(pool):
+            found = window(candidate, point)
+            spares[row, column] = spare(candidate, found)
+            low[row, column], high[row, column] = reach(candidate, point, found)
+        covering = spares[row] >= 0
+        usable = covering & np.array([admits is None or not covering[column] or admits(candidate, point)
+                                      for column, candidate in enumerate(pool)])
+        if not usable.any():
+            best = int(np.argmax(spares[row]))
+            refused = f", and {int(covering.sum())} that cover it are refused" if covering.any() else ""
+            raise ColdstartError(f"no member covers {point.name} with its mismatch margin: the closest is "
+                                 f"{pool[best].label} at {spares[row, best]:.3g} in ln k{refused}")
+        spares[row, ~usable] = -np.inf
+    fingers = np.array([candidate.cell_fingers for candidate in pool], float)
+
+    # One path is kept for each last member: the fewest members, then the largest least spare up to ENOUGH_SPARE,
+    # then the fewest fingers.
+    count = np.where(spares[0] >= 0, 1.0, np.inf)
+    least = spares[0].copy()
+    total = fingers.copy()
+    links = []
+    for row in range(1, len(order)):
+        link = high[row - 1][:, None] - low[row][None, :]
+        joined = np.isfinite(count)[:, None] & (link >= 0) & (spares[row] >= 0)[None, :]
+        new = ~np.eye(size, dtype=bool)
+        counts = np.where(joined, count[:, None] + new, np.inf)
+        leasts = np.minimum(np.minimum(least[:, None], link), spares[row][None, :])
+        totals = total[:, None] + new * fingers[None, :]
+
+        fewest = counts.min(axis=0)
+        if not np.isfinite(fewest).any():
+            raise ColdstartError(f"no member set bridges {order[row - 1].name} and {order[row].name}: the windows of "
+                                 f"the members that cover them do not overlap by their mismatch margins")
+        capped = np.where(counts == fewest[None, :], np.minimum(leasts, ENOUGH_SPARE), -np.inf)
+        best = capped.max(axis=0)
+        totals = np.where((capped == best[None, :]) & np.isfinite(counts), totals, np.inf)
+        chosen = totals.argmin(axis=0)
+        columns = np.arange(size)
+        count = np.where(np.isfinite(fewest), fewest, np.inf)
+        least = np.where(np.isfinite(fewest), leasts[chosen, columns], -np.inf)
+        total = np.where(np.isfinite(fewest), totals[chosen, columns], np.inf)
+        links.append(chosen)
+
+    ranked = np.lexsort((total, -np.minimum(least, ENOUGH_SPARE), count))
+    last = int(ranked[0])
+    if not np.isfinite(count[last]):
+        raise ColdstartError("no member set covers every point")
+    if count[last] > most:
+        raise ColdstartError(f"covering the points takes {int(count[last])} members, more than {most}")
+    path = [last]
+    for chosen in reversed(links):
+        path.append(int(chosen[path[-1]]))
+    path = tuple(pool[index] for index in reversed(path))
+    return Selection(tuple(dict.fromkeys(path)), path, tuple(order), float(least[last]))
+
+
+# WINDOWS OF EVERY FAMILY AT EVERY POINT
+
+_loaded = {}
+
+
+def _point_tables(folder, point):
+    key = (str(folder), point)
+    if key not in _loaded:
+        _loaded[key] = load_corner(folder, point)
+    return _loaded[key]
+
+
+def _scan_task(task):
+    folder, point, family, supply, requirement, inverter = task
+    sweep = balance.Sweep(family.reference(), _point_tables(folder, point), supply, inverter=inverter)
+    return balance.scan(sweep, requirement)
+
+
+def scan_families(folder, points, families, supply, requirement, jobs, inverter=False):
+    """balance.Scan of every family at every point, keyed by (family, point name), jobs processes at a time."""
+    tasks = [(str(folder), point, family, supply, requirement, inverter) for point in points for family in families]
+    if jobs <= 1:
+        found = list(map(_scan_task, tasks))
+    else:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            found = list(pool.map(_scan_task, tasks))
+    return {(task[2], task[1]): result for task, result in zip(tasks, found)}
+
+
+# MEMBERS AND THE TRIM TABLE
+
+@dataclass(frozen=True)
+class Member:
+    name: str
+    inverter: str
+    candidate: Candidate
+    sizing: CellSizing
+
+
+@dataclass(frozen=True)
+class Prediction:
+    point: Point
+    order: tuple        # members by their spare at the point, largest first
+    spares: dict        # member name -> spare of the built member's own window, ln k
+    windows: dict       # member name -> balance.Window of the built member, or None
+
+    @property
+    def member(self):
+        return self.order[0]
+
+
+def members_of(selection):
+    found = []
+    for index, candidate in enumerate(selection.members):
+        name = f"delay_cell_m{index}"
+        found.append(Member(name, f"plain_inverter_m{index}", candidate, candidate.sizing(name)))
+    return found
+
+
+def _member_task(task):
+    folder, point, sizing, supply, requirement = task
+    return balance.scan(balance.Sweep(sizing, _point_tables(folder, point), supply), requirement).window
+
+
+def predict(members, points, folder, supply, requirement, jobs=1):
+    """Scan each built member at each point and order the members there by their spare."""
+    tasks = [(str(folder), point.name, member.sizing, supply, requirement) for point in points for member in members]
+    if jobs <= 1:
+        found = list(map(_member_task, tasks))
+    else:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            found = list(pool.map(_member_task, tasks))
+    found = iter(found)
+    predictions = []
+    for point in points:
+        windows = {member.name: next(found) for member in members}
+        spares = {member.name: spare(member.candidate, windows[member.name]) for member in members}
+        order = tuple(sorted(members, key=lambda member: (-spares[member.name], member.name)))
+        if spares[order[0].name] < 0:
+            raise ColdstartError(f"at {point.name} no built member keeps its mismatch margin: the best is "
+                                 f"{order[0].name} at {spares[order[0].name]:.3g} in ln k")
+        predictions.append(Prediction(point, order, spares, windows))
+    return predictions
+
+
+def write_sizing(members, out):
+    entries = [{"name": member.name, "inverter": member.inverter,
+                "pull_up": vars(member.sizing.pull_up), "pull_down": vars(member.sizing.pull_down),
+                "margin": member.candidate.margin}
+               for member in members]
+    _write(Path(out) / SIZING_FILE, json.dumps(entries, indent=2) + "\n")
+
+
+def write_trim(predictions, out):
+    entries = [{"point": prediction.point.name, "ratio": prediction.point.ratio,
+                "order": [member.name for member in prediction.order],
+                "inverters": [member.inverter for member in prediction.order],
+                "spares": {name: value for name, value in prediction.spares.items()}}
+               for prediction in predictions]
+    table = {"stages": STAGES, "requirement": balance.required_gain(STAGES), "supply": SUPPLY, "points": entries}
+    _write(Path(out) / TRIM_FILE, json.dumps(table, indent=2) + "\n")
 
 
 def read_sizing(folder):
@@ -64,37 +331,104 @@ def read_sizing(folder):
         raise ColdstartError(f"sizing file {path} is garbled: {error}") from None
 
 
-def _report(chosen, sweep, tables):
-    low_level, low_gain = gain_at(chosen, tables, LOW_SUPPLY)
-    inverter_level, inverter_gain = gain_at(chosen, tables, LOW_SUPPLY, inverter=True)
-    up, down = chosen.pull_up, chosen.pull_down
-    lines = [
-        "# Delay cell sizing, tt balance class",
-        "",
-        "Generated by coldstart/trim.py (`python -m coldstart size`) from the tt device tables. Do not edit.",
-        "",
-        f"The pull-up is held at one {up.finger_width:g} um finger of {up.length:g} um length, and the pull-down "
-        f"({down.finger_width:g} um fingers of {down.length:g} um) is widened one finger at a time until the gain of the "
-        f"cell at its switching threshold at {SUPPLY * 1000:g} mV stops rising. The cell model (coldstart/cell.py) "
-        "solves the inner nodes on the interpolated channel and junction currents, and forms the gain by nodal analysis "
-        "from the tabulated gm, gds, gmbs and junction conductances.",
-        "",
-        f"Run: `python -m coldstart size` on {tables['nfet'].path.name} and {tables['pfet'].path.name}, "
-        f"built by `python -m coldstart tables` with {tables['nfet'].simulator} at {tables['nfet'].temperature:g} C. "
-        "tests/test_sizing.py compares the model's threshold and gain for the chosen sizes and for one pull-down "
-        "finger either side with ngspice DC sweeps at tt, ss and ff, at 100 mV and 50 mV, and holds them within "
-        "0.3 mV and 2%.",
-        "",
-        "| pull-down fingers | k | threshold (mV) | gain at 100 mV |",
-        "| --- | --- | --- | --- |",
-    ]
-    for sizing, level, gain in sweep:
-        mark = " (chosen)" if sizing == chosen else ""
-        lines.append(f"| {sizing.pull_down.fingers}{mark} | {sizing.ratio:.3g} | {level * 1000:.1f} | {gain:.2f} |")
-    lines += [
-        "",
-        f"At {LOW_SUPPLY * 1000:g} mV the chosen cell has a gain of {low_gain:.2f} at {low_level * 1000:.1f} mV, and the plain "
-        f"inverter of the same sizes {inverter_gain:.2f} at {inverter_level * 1000:.1f} mV (ratio {low_gain / inverter_gain:.2f}).",
-        "",
-    ]
-    return "\n".join(lines)
+def read_trim(folder):
+    """{point: (cell, inverter) of the member predicted there} from the trim table."""
+    path = Path(folder) / TRIM_FILE
+    if not path.is_file():
+        raise ColdstartError(f"trim table {path} is missing: run python -m coldstart size first")
+    try:
+        table = json.loads(path.read_text())
+        return {entry["point"]: (entry["order"][0], entry["inverters"][0]) for entry in table["points"]}
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        raise ColdstartError(f"trim table {path} is garbled: {error}") from None
+
+
+# SIZING RUN
+
+def low_supply_ratio(candidate, corner, cell_scans, inverter_scans):
+    """The cell's gain over its plain inverter's at the low supply, from the scans of its family; None without both."""
+    key = (candidate.family, corner)
+    cell = balance.gain_between(cell_scans[key], candidate.ratio)
+    inverter = balance.gain_between(inverter_scans[key], candidate.ratio)
+    if cell is None or inverter is None or not inverter > 0:
+        return None
+    return cell / inverter
+
+
+@dataclass(frozen=True)
+class CornerFigures:
+    member: Member
+    high: tuple          # threshold and gain at SUPPLY
+    cell: tuple          # threshold and gain at LOW_SUPPLY
+    inverter: tuple      # the plain inverter's threshold and gain at LOW_SUPPLY
+    stage: object        # cell.Stage at SUPPLY
+    alone: object        # cell.InverterImpedance of INV2 alone at SUPPLY
+
+
+def corner_figures(predictions, folder):
+    """The predicted member's gains, output impedance and node capacitance at each corner."""
+    found = {}
+    for prediction in predictions:
+        if prediction.point.name not in CORNERS:
+            continue
+        member, tables = prediction.member, _point_tables(folder, prediction.point.name)
+        found[prediction.point.name] = CornerFigures(
+            member, gain_at(member.sizing, tables, SUPPLY), gain_at(member.sizing, tables, LOW_SUPPLY),
+            gain_at(member.sizing, tables, LOW_SUPPLY, inverter=True),
+            cell.stage(CellModel(member.sizing.delay_devices(), tables, SUPPLY)),
+            cell.inverter_impedance(member.sizing, tables, SUPPLY))
+    return found
+
+
+def curve_data(points, scans, low_scans, members, predictions):
+    """The scans behind the balance plot, for doc/balance_plot.py."""
+    def curves(found):
+        return [{"point": name, "pull_up_length": family.pull_up_length, "pull_down_width": family.pull_down_width,
+                 "ratios": list(scan.ratios), "gains": list(scan.gains)}
+                for (family, name), scan in found.items() if family.pull_down_width == min(balance.PULL_DOWN_WIDTHS)]
+    return {"generated_by": "python -m coldstart size (coldstart/trim.py)",
+            "supply": SUPPLY, "low_supply": LOW_SUPPLY, "requirement": balance.required_gain(STAGES),
+            "points": [{"name": point.name, "ratio": point.ratio} for point in points],
+            "curves": curves(scans), "low_curves": curves(low_scans),
+            "members": [{"name": member.name, "pull_up_length": member.sizing.pull_up.length,
+                         "ratio": member.sizing.ratio,
+                         "points": [prediction.point.name for prediction in predictions if prediction.member == member]}
+                        for member in members]}
+
+
+def size(table_folder, out, report_folder, jobs=2):
+    points = [Point(name, balance.unit_ratio(_point_tables(table_folder, name))) for name in POINTS]
+    sigma = load_mismatch(table_folder).sigma
+    requirement = balance.required_gain(STAGES)
+    families = [balance.Family(length, width) for length in balance.PULL_UP_LENGTHS for width in balance.PULL_DOWN_WIDTHS]
+
+    scans = scan_families(table_folder, POINTS, families, SUPPLY, requirement, jobs)
+    low_scans = scan_families(table_folder, CORNERS, families, LOW_SUPPLY, math.inf, jobs)
+    inverter_scans = scan_families(table_folder, CORNERS, families, LOW_SUPPLY, math.inf, jobs, inverter=True)
+
+    def admits(candidate, point):
+        if point.name not in CORNERS:
+            return True
+        found = low_supply_ratio(candidate, point.name, low_scans, inverter_scans)
+        return found is not None and found >= RATIO_FLOOR
+
+    selection = choose(points, candidates(sigma), {key: scan.window for key, scan in scans.items()}, admits)
+    members = members_of(selection)
+    predictions = predict(members, points, table_folder, SUPPLY, requirement, jobs)
+    figures = corner_figures(predictions, table_folder)
+    for corner, found in figures.items():
+        if found.cell[1] < found.inverter[1]:
+            raise ColdstartError(f"at {corner} the predicted member {found.member.name} has a gain of {found.cell[1]:.3g} "
+                                 f"at {LOW_SUPPLY * 1000:g} mV, under its plain inverter's {found.inverter[1]:.3g}")
+
+    out, report_folder = Path(out), Path(report_folder)
+    tables = _point_tables(table_folder, "tt")
+    sections = {name: split_point(name) for name in POINTS}
+    write_sizing(members, out)
+    write_trim(predictions, out)
+    _write(out / "balance.json", json.dumps(curve_data(points, scans, low_scans, members, predictions)) + "\n")
+    _write(report_folder / "balance.md",
+           reports.balance_report(tables, points, sections, scans, low_scans, selection, requirement))
+    _write(report_folder / "sizing.md",
+           reports.sizing_report(tables, members, selection, predictions, figures, sigma, requirement, MOST_RATIO))
+    return members, predictions

@@ -3,7 +3,7 @@
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
-cell=${1:-delay_cell_tt}
+cell=${1:-delay_cell_m1}
 corner=${2:-tt}
 work=$root/build/studies/ring_extraction/$cell-$corner
 library=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice

@@ -13,14 +13,11 @@ TABLES = ROOT / "build" / "tables"
 SIZING = ROOT / "build" / "sizing"
 CASES = ROOT / "tests" / "cases" / "cell_model_cases.csv"
 SUPPLIES = (0.1, 0.05)
+COMMITTED_CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.spice"))
 JOBS = 2
 
-# the tt class is compared where its cell switches at 100 mV
-BUILT_CORNERS = ("tt", "ss", "ff")
-
-
-def read_cases():
-    rows = [line for line in CASES.read_text().splitlines() if line and not line.startswith("#")]
+def read_cases(path=CASES):
+    rows = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
     cases = []
     for row in csv.DictReader(rows):
         sizing = CellSizing(row["name"],
@@ -30,17 +27,23 @@ def read_cases():
     return cases
 
 
-def built_neighbours():
-    """The built tt class and the same cell with one pull-down finger less and more."""
-    if not (SIZING / trim.SIZING_FILE).is_file():
-        pytest.fail(f"the sizing is missing from {SIZING}: run make sizing first")
-    chosen = trim.read_sizing(SIZING)[0][0]
-    down = chosen.pull_down
-    found = {"chosen": chosen}
-    for offset, label in ((-1, "less"), (1, "more")):
-        if down.fingers + offset >= 1:
-            found[label] = CellSizing(f"{chosen.name}_{label}", chosen.pull_up,
-                                      Branch(down.finger_width, down.fingers + offset, down.length))
+def built_members():
+    """{corner: [the member predicted there, and the same cell with one pull-down finger less and more]}."""
+    for name in (trim.SIZING_FILE, trim.TRIM_FILE):
+        if not (SIZING / name).is_file():
+            pytest.fail(f"{name} is missing from {SIZING}: run make sizing first")
+    members = {sizing.name: sizing for sizing, _ in trim.read_sizing(SIZING)}
+    found = {}
+    for corner, (cell, _) in trim.read_trim(SIZING).items():
+        if corner not in kit.CORNERS:
+            continue
+        chosen = members[cell]
+        down = chosen.pull_down
+        found[corner] = {"chosen": chosen}
+        for offset, label in ((-1, "less"), (1, "more")):
+            if down.fingers + offset >= 1:
+                found[corner][label] = CellSizing(f"{chosen.name}_{label}", chosen.pull_up,
+                                                  Branch(down.finger_width, down.fingers + offset, down.length))
     return found
 
 
@@ -57,9 +60,8 @@ def ngspice_crossings(tmp_path_factory):
     by_corner = {corner: [] for corner in kit.CORNERS}
     for corner, sizing in read_cases():
         by_corner[corner].append(sizing)
-    built = list(built_neighbours().values())
-    for corner in BUILT_CORNERS:
-        by_corner[corner] += built
+    for corner, sizings in built_members().items():
+        by_corner[corner] += list(sizings.values())
 
     def run(corner):
         return transfer_curves(tmp_path_factory.mktemp(f"transfer_{corner}"), corner, SUPPLIES, by_corner[corner])

@@ -1,0 +1,166 @@
+import json
+import math
+
+import pytest
+
+from coldstart import ColdstartError, balance, trim
+from coldstart.balance import Family, Window
+from coldstart.trim import Candidate, Point
+
+LOW_FAMILY = Family(0.35, 0.42)
+HIGH_FAMILY = Family(20.0, 2.0)
+POINTS = [Point("sf", 1.0), Point("tt", 100.0), Point("fs", 10000.0)]
+
+
+def window(low, high):
+    return Window(low, high, False, False, math.sqrt(low * high), 4.0)
+
+
+def windows_for(entries):
+    """{(family, point): Window} from {(family, point name): (low, high) or None}."""
+    return {(family, name): None if edges is None else window(*edges) for (family, name), edges in entries.items()}
+
+
+def drifting(family, centre, half_width=100.0):
+    """Windows of k that move with the p/n ratio of each point, as a real family's do."""
+    return windows_for({(family, point.name): (centre * point.ratio / half_width, centre * point.ratio * half_width)
+                        for point in POINTS})
+
+
+# LOW_FAMILY serves sf at k = 1, and HIGH_FAMILY serves tt and fs near k = 48 (ten 2 um fingers).
+BASE = drifting(LOW_FAMILY, 1.0) | drifting(HIGH_FAMILY, 0.0476)
+LOW = Candidate(LOW_FAMILY, 1, 0.1)
+CENTRED = Candidate(HIGH_FAMILY, 10, 1.7)
+OFF_CENTRE = Candidate(HIGH_FAMILY, 6, 1.7)
+
+
+def test_required_gain_follows_equation_one():
+    assert balance.required_gain(5) == pytest.approx(1.0 / math.cos(math.pi / 5))
+    assert balance.required_gain(3) == pytest.approx(2.0)
+    for stages in (4, 1, 0):
+        with pytest.raises(ColdstartError, match="odd"):
+            balance.required_gain(stages)
+
+
+def test_mismatch_margin_against_a_hand_calculation():
+    def sigma(device, length, width):
+        return {"pfet": 0.04, "nfet": 0.3}[device]
+    margin = trim.mismatch_margin(sigma, LOW_FAMILY, 4)
+    assert margin == pytest.approx(3 * math.sqrt(0.04 ** 2 + 0.3 ** 2 / 4))
+
+
+def test_candidates_keep_to_the_finger_rules():
+    found = trim.candidates(lambda device, length, width: 0.1)
+    assert all(item.ratio <= trim.MOST_RATIO + 1e-9 for item in found)
+    for up in trim.UP_FINGERS:
+        narrow = [item for item in found if item.family.pull_down_width == 0.42 and item.up_fingers == up]
+        assert max(item.fingers for item in narrow) == trim.NARROW_FINGERS * up
+    assert {item.family.pull_up_length for item in found} == set(trim.MEMBER_LENGTHS)
+    assert max(trim.MEMBER_LENGTHS) == 8.0
+    assert len(found) == len(set(found))
+
+
+def test_one_member_serves_sf_and_one_tt_and_fs():
+    chosen = trim.choose(POINTS, [LOW, CENTRED], BASE)
+    assert [point.name for point in chosen.points] == ["sf", "tt", "fs"]
+    assert chosen.path == (LOW, CENTRED, CENTRED)
+    # the least is the overlap from sf to tt: ln 100 less 0.1 at the top of LOW, ln 10 less 1.7 at the foot of CENTRED
+    assert chosen.worst == pytest.approx(math.log(10) - 1.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_larger_least_spare_wins_in_both_orders(reverse):
+    candidates = [LOW, CENTRED, OFF_CENTRE]
+    points = list(POINTS)
+    if reverse:
+        candidates.reverse()
+        points.reverse()
+    chosen = trim.choose(points, candidates, BASE)
+    assert chosen.members == (LOW, CENTRED)
+    off = trim.choose(points, [LOW, OFF_CENTRE], BASE)
+    assert off.members == (LOW, OFF_CENTRE) and off.worst < chosen.worst
+
+
+def test_a_point_that_no_member_covers_fails_with_its_name():
+    entries = dict(BASE)
+    entries[LOW_FAMILY, "tt"] = entries[HIGH_FAMILY, "tt"] = None
+    with pytest.raises(ColdstartError, match="no member covers tt"):
+        trim.choose(POINTS, [LOW, CENTRED], entries)
+
+
+def test_windows_that_do_not_overlap_fail():
+    # Each point is covered, but seen from sf and from tt the two windows leave a gap.
+    gap = windows_for({(LOW_FAMILY, "sf"): (0.1, 10.0), (LOW_FAMILY, "tt"): None,
+                       (HIGH_FAMILY, "sf"): None, (HIGH_FAMILY, "tt"): (4.76, 476.0)})
+    with pytest.raises(ColdstartError, match="bridges sf and tt"):
+        trim.choose(POINTS[:2], [LOW, CENTRED], gap)
+    closer = dict(gap)
+    closer[HIGH_FAMILY, "tt"] = window(4.76, 47600.0)
+    assert trim.choose(POINTS[:2], [LOW, CENTRED], closer).members == (LOW, CENTRED)
+
+
+@pytest.mark.parametrize("step, covered", [(1e-3, True), (-1e-3, False)])
+def test_a_member_just_inside_its_margin_covers_and_just_outside_does_not(step, covered):
+    # k = 1 in a window from 1/e^(margin + step) to e^(margin + step): spare = step.
+    margin = 0.8
+    edge = math.exp(margin + step)
+    entries = windows_for({(LOW_FAMILY, "tt"): (1 / edge, edge)})
+    candidate = Candidate(LOW_FAMILY, 1, margin)
+    assert candidate.ratio == pytest.approx(1.0)
+    points = [Point("tt", 100.0)]
+    if covered:
+        assert trim.choose(points, [candidate], entries).worst == pytest.approx(step, abs=1e-9)
+    else:
+        with pytest.raises(ColdstartError, match="no member covers tt"):
+            trim.choose(points, [candidate], entries)
+
+
+CLOSE = [Point("sf", 1.0), Point("tt", 1.01), Point("fs", 1.02)]
+
+
+def test_fewer_members_win_over_a_larger_spare():
+    entries = windows_for({(LOW_FAMILY, point.name): (0.5, 2.0) for point in CLOSE} |
+                          {(HIGH_FAMILY, "sf"): (1e-3, 1e3), (HIGH_FAMILY, "tt"): (1e-3, 1e3), (HIGH_FAMILY, "fs"): None})
+    chosen = trim.choose(CLOSE, [LOW, Candidate(HIGH_FAMILY, 1, 0.1)], entries)
+    assert chosen.members == (LOW,)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_past_enough_spare_fewer_fingers_win(reverse):
+    # The larger member sits at the centre, the smaller one off it, and both keep more than ENOUGH_SPARE.
+    small, large = Candidate(HIGH_FAMILY, 1, 0.1), Candidate(HIGH_FAMILY, 3, 0.1)
+    entries = windows_for({(HIGH_FAMILY, point.name): (large.ratio / 1000, large.ratio * 1000) for point in CLOSE})
+    assert trim.spare(small, entries[HIGH_FAMILY, "sf"]) < trim.spare(large, entries[HIGH_FAMILY, "sf"])
+    candidates = [large, small] if reverse else [small, large]
+    assert trim.choose(CLOSE, candidates, entries).members == (small,)
+
+
+def test_more_members_than_allowed_fail():
+    with pytest.raises(ColdstartError, match="more than 1"):
+        trim.choose(POINTS, [LOW, CENTRED], BASE, most=1)
+
+
+def test_a_family_without_a_window_entry_fails():
+    entries = dict(BASE)
+    del entries[HIGH_FAMILY, "fs"]
+    with pytest.raises(ColdstartError, match="no window of L 20 um"):
+        trim.choose(POINTS, [LOW, CENTRED], entries)
+
+
+# TRIM TABLE FILE
+
+def test_trim_table_round_trip_and_faults(tmp_path):
+    table = {"stages": 5, "requirement": 1.236, "supply": 0.1, "points": [
+        {"point": "tt", "ratio": 100.0, "order": ["delay_cell_m1", "delay_cell_m0"],
+         "inverters": ["plain_inverter_m1", "plain_inverter_m0"], "spares": {}}]}
+    (tmp_path / trim.TRIM_FILE).write_text(json.dumps(table))
+    assert trim.read_trim(tmp_path) == {"tt": ("delay_cell_m1", "plain_inverter_m1")}
+
+    (tmp_path / trim.TRIM_FILE).write_text('{"points": [{"point": "tt", "order": []}]}')
+    with pytest.raises(ColdstartError, match="garbled"):
+        trim.read_trim(tmp_path)
+    (tmp_path / trim.TRIM_FILE).write_text("{not json")
+    with pytest.raises(ColdstartError, match="garbled"):
+        trim.read_trim(tmp_path)
+    with pytest.raises(ColdstartError, match="missing"):
+        trim.read_trim(tmp_path / "absent")

@@ -4,7 +4,8 @@
 ring oscillator of stacked-inverter delay cells ("Integrated Cold Start of a Boost Converter at 57 mV Using
 Cross-Coupled Complementary Charge Pumps and Ultra-Low-Voltage Ring Oscillator", Section III-B) that runs
 from 100 mV on sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt. The tool builds device tables
-from batch ngspice sweeps over the kit corners, chooses the cell sizes from them, writes the schematics and
+from batch ngspice sweeps over the kit corners and the process points between them, chooses the members of the
+ring bank (one delay cell of its own p/n balance each) and the trim table from them, writes the schematics and
 draws the layouts with gdstk.
 
 ## Commands
@@ -13,11 +14,12 @@ On a fresh machine, two commands do everything:
 
 | command | what it does |
 | --- | --- |
-| `make` | creates a virtual environment under build/venv with the packages of requirements.txt, then builds the device tables, the sizing, the schematics (build/cells) and the layouts (build/gds), extracts the layouts with `signoff extract` and reports the wiring capacitance of each net (build/doc/wiring.md) |
+| `make` | creates a virtual environment under build/venv with the packages of requirements.txt, then builds the device tables and the mismatch table, the sizing with its reports (build/sizing, build/doc/balance.md and sizing.md, and the plot build/doc/balance.png), the schematics (build/cells) and the layouts (build/gds), extracts the layouts with `signoff extract` and reports the wiring capacitance of each net (build/doc/wiring.md) |
 | `make test` | runs our tests (pytest), then `signoff run signoff/startup_clock.toml` on the whole design, then prints signoff/pending |
 
-`make update-cells` copies the generated schematics and the sizing and wiring reports over the committed ones in
-cells/, doc/sizing.md and doc/wiring.md. The committed files must equal the built ones, which signoff checks.
+`make update-cells` copies the generated schematics, reports and plot over the committed ones in cells/ and
+doc/ (balance.md, balance.png, sizing.md and wiring.md). The committed files must equal the built ones, which
+signoff checks. doc/balance_plot.py draws the plot from build/sizing/balance.json.
 
 ## What the machine must provide
 
@@ -27,18 +29,18 @@ cells/, doc/sizing.md and doc/wiring.md. The committed files must equal the buil
   `signoff extract`, whose netlists are the ones that signoff simulates. Only a last line of
   `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is an
   open item in signoff/pending.
-- Python 3.11 or newer. The packages (numpy, gdstk, pytest) come from PyPI through `make`.
+- Python 3.11 or newer. The packages (numpy, gdstk, matplotlib, pytest) come from PyPI through `make`.
 
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
 | coldstart/ | the sizing tool (`python -m coldstart tables`, `size`, `cells`, `layout`) |
-| benches/gain.py | the gain bench that signoff runs at every corner |
+| benches/gain.py | the gain bench that signoff runs at every corner, on the member that the trim table (build/sizing/trim.json) predicts there |
 | cells/ | the generated schematics (committed) |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | studies/ | short studies behind design decisions: the member supply switch, the extracted ring against its schematic, and cells of other sizes from the layout generator |
-| doc/ | the design review, the cell report and the generated sizing and wiring reports |
+| doc/ | the design review, the cell report, the generated balance study with its plot, and the generated sizing and wiring reports |
 | tests/ | our tests; tests/cases holds inputs written here, and files taken from elsewhere go in tests/fixtures (there are none yet) |
 
 ## Simulator options

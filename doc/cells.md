@@ -1,4 +1,4 @@
-# Delay cell and plain inverter, tt balance class
+# Delay cells and plain inverters of the ring bank
 
 The delay cell is the stacked-inverter cell of the cold-start paper (Section III-B, Fig. 3). INV1 (M1, M2)
 drives node a, the source of the INV2 pull-up M3, and INV3 (M5, M6) drives node b, the source of the INV2
@@ -14,10 +14,23 @@ paper. The plain inverter is INV2 alone, with its sources on the rails.
 
 ## Sizing
 
-The tt class uses one 0.42/4 um pfet finger as the pull-up and two 0.42/0.35 um nfet fingers as the
-pull-down (k = 2). The long pull-up brings the balance point down from k of about 1,000 at 0.35 um to a few
-fingers. The choice and its sweep are in doc/sizing.md, which `python -m coldstart size` writes from the tt
-tables.
+Each member of the ring bank has its own delay cell and plain inverter, named by the member's place in the
+order of the p/n ratio that it serves (m0 for the weakest pfet). `python -m coldstart size` chooses them from
+the device tables and writes doc/balance.md (the study of the gain against the width ratio k at every process
+point, with balance.png) and doc/sizing.md (the members, the trim table and the figures of each predicted
+member). The run of this change chose three members:
+
+| member | pull-up | pull-down | k | predicted at |
+| --- | --- | --- | --- | --- |
+| m0 | 4 x 0.42/0.35 um | 7 x 2/0.35 um | 8.33 | sf |
+| m1 | 4 x 0.42/2 um | 7 x 0.42/0.35 um | 1.75 | sf_0.5, ss, ss_0.5, tt, ff_0.5 |
+| m2 | 1 x 0.42/8 um | 8 x 2/0.35 um | 38.1 | ff, fs_0.5, fs |
+
+A longer pull-up moves the balance point to a smaller k, so the pull-down stays within a few hundred times
+the pull-up (the largest k allowed is 300). A pull-up is 8 um long at most, because the generator taps the
+n-well only above the columns and LU.3 keeps every p-diff within 15 um of an n-tap. Several pull-up fingers
+cut the mismatch of a short pull-up, which is large in this kit (0.59 in ln id for one 0.42/0.35 um pfet
+finger).
 
 The cell model solves the three inner nodes on the interpolated channel and junction currents of the tables,
 and forms the gain at the threshold by nodal analysis from the tabulated gm, gds, gmbs and junction
@@ -27,12 +40,13 @@ of the same schematics, at 100 mV and 50 mV, for the cell and its plain inverter
 
 - tests/test_cell_model.py runs the cells of tests/cases/cell_model_cases.csv, which cover all five corners,
   the three finger widths and pull-up lengths from 0.35 to 20 um;
-- tests/test_sizing.py runs the built tt class and the same cell with one pull-down finger less and more, at
-  tt, ss and ff.
+- tests/test_sizing.py runs the member that the trim table predicts at each corner, and the same cell with
+  one pull-down finger less and more.
 
-In the pytest run of these two files on the tables of this change, the largest differences were 0.12 mV and
-1.2%, both for the tt cell with one pull-down finger at ff and 50 mV. At sf and fs the tt cell sits within
-0.4 mV of a rail at 100 mV, so the model is compared there on cells balanced for those corners.
+The balance study scales the pull-down channel of one reference cell continuously (`pull_down_scale` of the
+cell model) and follows the threshold from one k to the next by Newton on the nodes and the input together.
+tests/test_balance.py holds the followed threshold and gain equal to a fresh solution, and the scaled channel
+within 0.2 mV and 1% of the cell with the same number of real fingers, whose junctions also grow.
 
 ## Layout
 
@@ -70,9 +84,11 @@ diffusion outside the gates.
 `make` extracts both cells with `signoff extract` and writes doc/wiring.md, the wiring capacitance of each
 net, with its data in build/sizing/wiring.json for the frequency model of the rings. tests/test_wiring.py
 holds the gate net's capacitance to the rails within 25% of the gate poly outside the channels times the
-kit's area and edge capacitance (106.13 aF/um2 and 55.27 aF/um, from the Magic technology file). In the
-pytest run of this change that was 2.68 fF extracted against 2.35 fF for the delay cell, and 1.22 fF
-against 0.98 fF for the inverter. The estimate leaves out the gate pad and the couplings to other nets.
+kit's area and edge capacitance (106.13 aF/um2 and 55.27 aF/um, from the Magic technology file). The estimate
+leaves out the gate pad and the li straps and rails beside and over the poly. In the pytest run of this change
+delay_cell_m1 was inside (5.55 fF extracted against 4.86 fF), and the other five cells are listed misses:
+5.00 against 3.74 fF for delay_cell_m0, 6.56 against 5.23 fF for delay_cell_m2, and 1.40 against 0.91, 1.63
+against 1.28 and 2.40 against 1.88 fF for the inverters of m0, m1 and m2.
 
 Cells of other sizes come from the same generator. `studies/generator_sizes.py` writes five delay cells and
 their inverters (1 um fingers, three pull-down fingers, two 8 um pull-ups over five 1 um pull-down fingers,
@@ -83,55 +99,38 @@ finger is drawn once.
 
 ## Results
 
-Figures from `signoff run signoff/startup_clock.toml` on this change (gain bench on the extracted cells at
-50 mV, after a 100 mV selection sweep), against the same run on the layout of commit 8597916:
+Figures from `signoff run signoff/startup_clock.toml` on this change: the gain bench on the extracted cells at
+50 mV, for the member that the trim table predicts at each corner, against the cell model's prediction in
+doc/sizing.md.
 
-| corner | cell gain at 100 mV | cell gain at 50 mV | inverter gain at 50 mV | cell over inverter | on 8597916 |
-| --- | --- | --- | --- | --- | --- |
-| tt | 5.10 | 1.434 | 1.094 | 1.31093 | 1.31095 |
-| ss | 3.27 | 0.881 | 0.699 | 1.26151 | 1.26148 |
-| ff | 2.93 | 0.708 | 0.595 | 1.18977 | 1.18978 |
-| sf | 0.022 | not measured | not measured | no member selected | no member selected |
-| fs | 0.016 | not measured | not measured | no member selected | no member selected |
+| corner | member | cell over inverter, extracted | cell model |
+| --- | --- | --- | --- |
+| tt | m1 | 1.270 | 1.261 |
+| ss | m1 | 1.319 | 1.316 |
+| ff | m2 | 1.254 | 1.250 |
+| sf | m0 | 1.158 | 1.154 |
+| fs | m2 | 1.129 | 1.122 |
 
-At sf and fs the tt cell does not switch at 100 mV, so a search at 100 mV would select no member and the
-bench fails there. The sf and fs members are the work of the balance classes.
+All six cells passed drc, lvs and pex in the same run. Their areas are 117.9, 93.8 and 217.8 um2 for the
+delay cells of m0, m1 and m2, and 29.1, 22.8 and 54.4 um2 for their inverters.
 
 The extraction row holds the block's extracted frequency within 20% of its schematic.
-`studies/ring_extraction.sh` runs a five-stage ring of one cell at tt and 100 mV (1 ms supply ramp, frequency
-over rises 4 to 12 of the first stage output) on the schematic and on the netlist of `signoff extract`:
+`studies/ring_extraction.sh` runs a five-stage ring of one cell at a corner and 100 mV (1 ms supply ramp,
+frequency over rises 4 to 12 of the first stage output) on the schematic and on the netlist of
+`signoff extract`. The figures below are for the earlier tt class cell (one 0.42/4 um pull-up finger, two
+0.42/0.35 um pull-down fingers, named delay_cell_tt in commit d3c285f), which the compact layout was built on:
 
 | layout | delay cell area | wiring on one stage output | schematic | extracted | ratio |
 | --- | --- | --- | --- | --- | --- |
 | commit 8597916 (one strip, 25 um long) | 98.5 um2 | 13.4 fF | 195.8 Hz | 135.3 Hz | 0.691 |
-| this change | 54.1 um2 | 3.58 fF | 195.6 Hz | 166.0 Hz | 0.848 |
-| this change, 1 um fingers (delay_cell_w1 of the sizes study) | 74.7 um2 | 4.48 fF | 202.6 Hz | 185.0 Hz | 0.913 |
+| commit d3c285f | 54.1 um2 | 3.58 fF | 195.6 Hz | 166.0 Hz | 0.848 |
+| commit d3c285f, 1 um fingers (delay_cell_w1 of the sizes study) | 74.7 um2 | 4.48 fF | 202.6 Hz | 185.0 Hz | 0.913 |
 
 The wiring on one stage output is that of `out` and `in` together, since a ring joins the `out` of one cell
-to the `in` of the next. Per net of the delay cell (doc/wiring.md from the build of this change, and the
-capacitors of the 8597916 signoff extraction), each capacitor counted on both of its nets:
-
-| net | 8597916 | this change | largest parts now |
-| --- | --- | --- | --- |
-| in | 6.22 fF | 3.33 fF | vdd 1.40, vss 1.28, a 0.36 |
-| out | 7.22 fF | 0.26 fF | a 0.08, vss 0.07, in 0.05 |
-| a | 5.62 fF | 1.13 fF | in 0.36, vdd 0.32, vss 0.31 |
-| b | 6.73 fF | 1.82 fF | vss 1.39, in 0.24, vdd 0.09 |
-
-The study's deck on the extracted tt cell with every capacitor on `in` or `out`
-deleted ran at 193.8 Hz, so the remaining loss is the gate net and the output. By the area and edge
-capacitance above, about 1.2 fF of the 3.33 fF on `in` is the plate (the gaps between the five 4 um columns
-and its two ends) and about 0.6 fF the bar, and both are set by the finger count and length. With 0.42 um
-fingers the ring therefore stays 15% slow, inside the 20% of the row but short of the 10% aimed at. The same
-cell with 1 um fingers runs within 9%, because its gate capacitance grows with the width while the plate gaps,
-the bar and its ends do not.
-
-The gain row moved by 3e-5 at most. It rose at ss and fell by 2e-5 at tt and 1e-5 at ff. Every pull-up drain
-is now a terminal of its own, and with only the pull-up junctions changed the cell model's ratio at tt moves
-the same way, from 1.3079 to 1.3078. The pull-down drains keep the areas of 8597916.
-
-The plain inverter is 17.4 um2, against 15.7 um2 on 8597916. The figures of the 8597916 rows come from the
-same study and from that commit's signoff run.
+to the `in` of the next. On that cell the gate net carried most of it (3.33 fF of 3.58 fF), and by the area
+and edge capacitance above about 1.2 fF of it was the pull-up plate (the gaps between the five 4 um columns
+and its two ends) and about 0.6 fF the bar. doc/wiring.md gives the wiring of every net of the members'
+cells. The ring study has not been run on the members yet; the rings issue does that.
 
 ## Simulator options
 
@@ -140,3 +139,55 @@ output conductance of a 0.42/0.35 um nfet finger at 50 mV. With the default, the
 the schematic was 3.92 instead of 5.00, and the ratio at 50 mV 1.16 instead of 1.29 (before the junction
 geometry was netlisted). The tables' junction currents include the gmin of their sweep, so the model matches
 ngspice only at the same gmin. Our decks, the table sweep and the signoff configuration use `gmin=1e-15`.
+
+## Output impedance and node capacitance
+
+The cell model gives the impedance into `out` with `in` held, from the same conductance matrix as its gain
+(`CellModel.output_impedance`). `CellModel.equation3` returns the parts of equation 3 of "Integrated Cold
+Start of a Boost Converter at 57 mV Using Cross-Coupled Complementary Charge Pumps and Ultra-Low-Voltage Ring
+Oscillator", Section III-B:
+
+R_o = [r_o3 + (1 + g_m3 r_o3) R_o1] || [r_o4 + (1 + g_m4 r_o4) R_o3]
+
+R_o1 and R_o3 are the output impedances of INV1 at `a` and INV3 at `b`, and r_o and g_m those of M3 and M4 at
+their own bias. Equation 3 leaves out two things that the nodal result holds:
+
+- the body effect of M3 and M4, whose sources sit on `a` and `b` while their bodies are on the rails, so g_m
+  becomes g_m + g_mbs;
+- the junction conductances on `a`, `b` and `out`.
+
+With both added, equation 3 equals the nodal result to rounding. As printed, it is 2% to 3.7% under it, and the
+body effect is nearly all of that. The junctions lower R_o by 0.06% or less at every corner but ss, where the
+inner nodes balance on femtoamperes and they take 0.55%.
+
+The capacitance at `out` (`CellModel.node_capacitance`) is the cell's own part (cdd of M3 and M4 with their
+overlaps, and their drain junctions for the drawn geometry), the gates of an identical next cell and an
+optional wiring value. At the threshold the next cell sits at the same point, so each of its six devices adds
+its cgg there and, through its cgd, the Miller charge of its drain, which moves by the cell's small-signal
+gain to that node. The Miller part uses the low-frequency gain of an unloaded next cell. In a ring the next
+cell drives a load of its own, which lowers its gain at the ring frequency, and this part has not been checked
+there. The tables hold no
+cgs, so the sources of the next cell's M3 and M4 add nothing. `cell.stage` puts the threshold, gain,
+impedance, equation 3 and capacitance of one cell together, with the pole 1/(2 pi R_o C).
+
+tests/test_cell_impedance.py compares these with ngspice at the model threshold and 100 mV. The testbench holds
+`in` with a voltage source and drives `out` with an AC test current, once on a free cell and once on a cell
+that drives a copy of itself. R_o is the real part of the impedance at 10 mHz, the capacitance is its
+imaginary part divided by w R_o^2, and the pole is where |Z| has fallen by sqrt 2. The limits are 0.3 mV for
+`a`, `b` and `out` at the operating point, 5% for R_o (nodal, equation 3 and INV2 alone) and 25% for the own
+and loaded capacitance and the pole. The pytest run of this change gave:
+
+| cell | corner | R_o nodal (Gohm) | equation 3 (Gohm) | ngspice (Gohm) | INV2 alone (Gohm) | C model (fF) | Miller part (fF) | C ngspice (fF) | pole model (Hz) | pole ngspice (Hz) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt class | tt | 71.60 | 68.99 | 72.22 | 55.87 | 25.06 | 2.25 | 25.44 | 88.7 | 86.2 |
+| tt class | ss | 451.2 | 442.0 | 453.8 | 335.4 | 25.02 | 1.65 | 25.35 | 14.1 | 13.8 |
+| tt class | ff | 5.514 | 5.379 | 5.543 | 4.305 | 24.79 | 2.16 | 25.27 | 1164 | 1131 |
+| sf_balanced | sf | 21.03 | 20.42 | 21.14 | 12.76 | 5.87 | 1.15 | 6.11 | 1288 | 1206 |
+| fs_balanced | fs | 6.691 | 6.454 | 6.755 | 6.328 | 323.2 | 64.6 | 333.0 | 73.6 | 69.7 |
+
+The nodal R_o was 0.5% to 1% under ngspice, and equation 3 2.6% to 4.5% under, which leaves it little room
+within 5%. Without the Miller part the capacitance would be 8% to 10% under ngspice for the tt class and 22%
+to 23% under at sf and fs. The inner nodes agreed within 0.12 mV.
+
+The tt class also crosses at sf and fs, within 0.4 mV of a rail with a gain of about 0.02, and `cell.stage` gives its
+figures there like any other. A caller that needs a switching cell must check the gain.
