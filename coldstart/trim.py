@@ -182,12 +182,12 @@ def choose(points, candidates, windows, admits=None, most=MOST_MEMBERS):
     total = fingers.copy()
     links = []
     for row in range(1, len(order)):
-        link = high[row - 1][:, None] - low[row][None, :]
-        joined = np.isfinite(count)[:, None] & (link >= 0) & (spares[row] >= 0)[None, :]
-        new = ~np.eye(size, dtype=bool)
-        counts = np.where(joined, count[:, None] + new, np.inf)
-        leasts = np.minimum(np.minimum(least[:, None], link), spares[row][None, :])
-        totals = total[:, None] + new * fingers[None, :]
+        before, after = np.flatnonzero(np.isfinite(count)), np.flatnonzero(spares[row] >= 0)
+        link = high[row - 1][before][:, None] - low[row][after][None, :]
+        new = before[:, None] != after[None, :]
+        counts = np.where(link >= 0, count[before][:, None] + new, np.inf)
+        leasts = np.minimum(np.minimum(least[before][:, None], link), spares[row][after][None, :])
+        totals = total[before][:, None] + new * fingers[after][None, :]
 
         fewest = counts.min(axis=0)
         if not np.isfinite(fewest).any():
@@ -197,11 +197,15 @@ def choose(points, candidates, windows, admits=None, most=MOST_MEMBERS):
         best = capped.max(axis=0)
         totals = np.where((capped == best[None, :]) & np.isfinite(counts), totals, np.inf)
         chosen = totals.argmin(axis=0)
-        columns = np.arange(size)
-        count = np.where(np.isfinite(fewest), fewest, np.inf)
-        least = np.where(np.isfinite(fewest), leasts[chosen, columns], -np.inf)
-        total = np.where(np.isfinite(fewest), totals[chosen, columns], np.inf)
-        links.append(chosen)
+        columns = np.arange(after.size)
+        reached = np.isfinite(fewest)
+        count, least, total = np.full(size, np.inf), np.full(size, -np.inf), np.full(size, np.inf)
+        count[after[reached]] = fewest[reached]
+        least[after[reached]] = leasts[chosen, columns][reached]
+        total[after[reached]] = totals[chosen, columns][reached]
+        link_back = np.zeros(size, dtype=int)
+        link_back[after] = before[chosen]
+        links.append(link_back)
 
     ranked = np.lexsort((total, -np.minimum(least, ENOUGH_SPARE), count))
     last = int(ranked[0])
@@ -234,15 +238,18 @@ def _scan_task(task):
     return balance.scan(sweep, requirement)
 
 
+def run_all(task, tasks, jobs):
+    """task over every item of tasks, jobs processes at a time, results in order."""
+    if jobs <= 1:
+        return list(map(task, tasks))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(task, tasks))
+
+
 def scan_families(folder, points, families, supply, requirement, jobs, inverter=False):
     """balance.Scan of every family at every point, keyed by (family, point name), jobs processes at a time."""
     tasks = [(str(folder), point, family, supply, requirement, inverter) for point in points for family in families]
-    if jobs <= 1:
-        found = list(map(_scan_task, tasks))
-    else:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            found = list(pool.map(_scan_task, tasks))
-    return {(task[2], task[1]): result for task, result in zip(tasks, found)}
+    return {(task[2], task[1]): result for task, result in zip(tasks, run_all(_scan_task, tasks, jobs))}
 
 
 # MEMBERS AND THE TRIM TABLE
@@ -283,12 +290,7 @@ def _member_task(task):
 def predict(members, points, folder, supply, requirement, jobs=1):
     """Scan each built member at each point and order the members there by their spare."""
     tasks = [(str(folder), point.name, member.sizing, supply, requirement) for point in points for member in members]
-    if jobs <= 1:
-        found = list(map(_member_task, tasks))
-    else:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            found = list(pool.map(_member_task, tasks))
-    found = iter(found)
+    found = iter(run_all(_member_task, tasks, jobs))
     predictions = []
     for point in points:
         windows = {member.name: next(found) for member in members}

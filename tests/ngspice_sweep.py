@@ -1,6 +1,7 @@
+import re
 from pathlib import Path
 
-from coldstart import kit, netlist, spice, trim, vtc
+from coldstart import ColdstartError, kit, netlist, spice, trim, vtc
 
 STEPS = 1000
 
@@ -57,3 +58,11 @@ def check_model(sizing, tables, supply, crossings):
         if abs(gain / crossing.gain - 1) > GAIN_TOLERANCE:
             misses.append(f"{part} gain {gain:.4f} against {crossing.gain:.4f}")
     return misses
+
+
+def printed(text, name):
+    """The number that an ngspice deck printed as name = value."""
+    found = re.search(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise ColdstartError(f"{name} is missing from the ngspice output")
+    return float(found.group(1))

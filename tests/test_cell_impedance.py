@@ -1,5 +1,4 @@
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import pytest
 
 from coldstart import ColdstartError, cell, kit, netlist, spice
 from conftest import JOBS, read_cases
+from ngspice_sweep import printed
 
 CASES = read_cases(Path(__file__).resolve().parent / "cases" / "cell_impedance_cases.csv")
 IDS = [sizing.name for _, sizing in CASES]
@@ -55,13 +55,6 @@ def impedance_deck(sizing, corner, level, inverter_level):
               "wrdata impedance.txt v(free) v(loaded) v(inverter)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def printed(text, name):
-    found = re.search(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
-    if not found:
-        raise ColdstartError(f"{name} is missing from the ngspice output")
-    return float(found.group(1))
 
 
 def read_impedances(path):

@@ -1,7 +1,6 @@
 import importlib.util
 import json
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +8,7 @@ import pytest
 
 from coldstart import ColdstartError, netlist, spice, trim, vtc
 from coldstart.sizing import Branch, CellSizing
+from ngspice_sweep import printed
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL, INVERTER = "delay_cell_m1", "plain_inverter_m1"
@@ -64,13 +64,6 @@ def ac_deck(setting, cell_threshold, inverter_threshold):
             lines += [f"let {name}_{part} = {function}(v({name}_out))", f'echo "{name}_{part} = $&{name}_{part}"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def printed(text, name):
-    found = re.search(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
-    if not found:
-        raise ColdstartError(f"{name} is missing from the ngspice output")
-    return float(found.group(1))
 
 
 @pytest.fixture(scope="module")
