@@ -432,5 +432,6 @@ def size(table_folder, out, report_folder, jobs=2):
     _write(report_folder / "balance.md",
            reports.balance_report(tables, points, sections, scans, low_scans, selection, requirement))
     _write(report_folder / "sizing.md",
-           reports.sizing_report(tables, members, selection, predictions, figures, sigma, requirement, MOST_RATIO))
+           reports.sizing_report(tables, members, selection, predictions, figures, sigma, requirement, MOST_RATIO,
+                                 RATIO_FLOOR, MEMBER_LENGTHS))
     return members, predictions
