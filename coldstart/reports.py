@@ -121,7 +121,8 @@ def balance_report(tables, points, sections, scans, low_scans, selection, requir
         f"The windows at sf and fs lie far apart: the unit ratio runs from {corners['sf'].ratio:.3g} at sf to "
         f"{corners['fs'].ratio:.3g} at fs, while one window spans two to three decades of k. A long pull-up moves "
         "every window to smaller k, by a similar factor at every corner, so the spread stays. The bank "
-        f"therefore holds {len(selection.members)} members, each a cell of its own balance (doc/sizing.md).",
+        f"therefore holds {len(selection.members)} members, each a cell of its own balance (doc/sizing.md). The "
+        "members take pull-ups of 8 um at most, so the 20 um columns stand here for the study only.",
         "",
     ]
     return "\n".join(lines)

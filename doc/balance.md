@@ -81,4 +81,4 @@ No family and k of the scan lies inside the windows of all five corners. The mos
 | L 8 um, 2 um fingers | tt, ss, ff | 0.553 |
 | L 20 um, 2 um fingers | tt, ss, ff | 0.176 |
 
-The windows at sf and fs lie far apart: the unit ratio runs from 1.25 at sf to 2.67e+05 at fs, while one window spans two to three decades of k. A long pull-up moves every window to smaller k, by a similar factor at every corner, so the spread stays. The bank therefore holds 3 members, each a cell of its own balance (doc/sizing.md).
+The windows at sf and fs lie far apart: the unit ratio runs from 1.25 at sf to 2.67e+05 at fs, while one window spans two to three decades of k. A long pull-up moves every window to smaller k, by a similar factor at every corner, so the spread stays. The bank therefore holds 3 members, each a cell of its own balance (doc/sizing.md). The members take pull-ups of 8 um at most, so the 20 um columns stand here for the study only.
