@@ -193,7 +193,7 @@ def sizing_report(tables, members, selection, predictions, figures, sigma, requi
         "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     for corner, found in figures.items():
-        lines.append(f"| {corner} | {found.member.name} | {found.high[0] * 1000:.1f} | {found.high[1]:.2f} | "
+        lines.append(f"| {corner} | {found.member.name} | {found.stage.threshold * 1000:.1f} | {found.stage.gain:.2f} | "
                      f"{found.cell[1]:.3f} | {found.inverter[1]:.3f} | {found.cell[1] / found.inverter[1]:.3f} |")
     lines += [
         "",

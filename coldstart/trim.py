@@ -360,10 +360,9 @@ def low_supply_ratio(candidate, corner, cell_scans, inverter_scans):
 @dataclass(frozen=True)
 class CornerFigures:
     member: Member
-    high: tuple          # threshold and gain at SUPPLY
     cell: tuple          # threshold and gain at LOW_SUPPLY
     inverter: tuple      # the plain inverter's threshold and gain at LOW_SUPPLY
-    stage: object        # cell.Stage at SUPPLY
+    stage: object        # cell.Stage at SUPPLY, with the threshold and gain there
     alone: object        # cell.InverterImpedance of INV2 alone at SUPPLY
 
 
@@ -375,7 +374,7 @@ def corner_figures(predictions, folder):
             continue
         member, tables = prediction.member, _point_tables(folder, prediction.point.name)
         found[prediction.point.name] = CornerFigures(
-            member, gain_at(member.sizing, tables, SUPPLY), gain_at(member.sizing, tables, LOW_SUPPLY),
+            member, gain_at(member.sizing, tables, LOW_SUPPLY),
             gain_at(member.sizing, tables, LOW_SUPPLY, inverter=True),
             cell.stage(CellModel(member.sizing.delay_devices(), tables, SUPPLY)),
             cell.inverter_impedance(member.sizing, tables, SUPPLY))
