@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,6 +32,7 @@ UP_FINGERS = (1, 2, 4)   # pull-up fingers, more of them to cut the mismatch
 MEMBER_LENGTHS = tuple(length for length in balance.PULL_UP_LENGTHS if length <= 8.0)
 MOST_MEMBERS = 8
 ENOUGH_SPARE = math.log(2)  # ln k beyond the mismatch margin; past it, fewer fingers count for more
+MOST_LABELS = 200_000       # partial paths that the member search may hold at one point
 RATIO_FLOOR = 1.05          # the cell over its plain inverter at 50 mV at a corner, with room for the model's 2%
 
 
@@ -136,9 +138,10 @@ def choose(points, candidates, windows, admits=None, most=MOST_MEMBERS):
     """The fewest members that cover every point with their margin, neighbouring windows overlapping.
 
     windows maps (family, point name) to a balance.Window or None. admits(candidate, point), where given, may
-    refuse a candidate at a point for another reason. Among paths of the least member count the one with the
-    largest least spare is taken, and past a spare of ENOUGH_SPARE the one with the fewest fingers. Ties go to the
-    first in a fixed order, so the order of the inputs does not matter.
+    refuse a candidate at a point for another reason. A member counts once however many points it serves, even
+    where another member serves the points between. Among paths of the least member count the one with the
+    largest least spare is taken, and past a spare of ENOUGH_SPARE the one with the fewest fingers, each member's
+    fingers counted once. Ties go to the first in a fixed order, so the order of the inputs does not matter.
     """
     if not points:
         raise ColdstartError("no process points to cover")
@@ -175,8 +178,31 @@ def choose(points, candidates, windows, admits=None, most=MOST_MEMBERS):
         spares[row, ~usable] = -np.inf
     fingers = np.array([candidate.cell_fingers for candidate in pool], float)
 
-    # One path is kept for each last member: the fewest members, then the largest least spare up to ENOUGH_SPARE,
-    # then the fewest fingers.
+    first = _fewest_changes(order, spares, low, high, fingers)
+    found = _fewest_members(spares, low, high, fingers, first)
+    count = len(set(found))
+    if count > most:
+        raise ColdstartError(f"covering the points takes {count} members, more than {most}")
+    path = tuple(pool[index] for index in found)
+    return Selection(tuple(dict.fromkeys(path)), path, tuple(order), _path_figures(spares, low, high, fingers, found)[1])
+
+
+def _path_figures(spares, low, high, fingers, path):
+    """Member count, least spare or overlap, and fingers of one path of pool indices, each member counted once."""
+    least = min(spares[row, column] for row, column in enumerate(path))
+    for row in range(1, len(path)):
+        least = min(least, high[row - 1, path[row - 1]] - low[row, path[row]])
+    members = set(path)
+    return len(members), float(least), float(sum(fingers[column] for column in members))
+
+
+def _fewest_changes(order, spares, low, high, fingers):
+    """A path with the fewest changes of member from one point to the next, as pool indices.
+
+    A member that returns after another counts again here, so this is only the starting bound of
+    _fewest_members. It also names the first pair of points that no member set bridges.
+    """
+    size = spares.shape[1]
     count = np.where(spares[0] >= 0, 1.0, np.inf)
     least = spares[0].copy()
     total = fingers.copy()
@@ -207,17 +233,95 @@ def choose(points, candidates, windows, admits=None, most=MOST_MEMBERS):
         link_back[after] = before[chosen]
         links.append(link_back)
 
-    ranked = np.lexsort((total, -np.minimum(least, ENOUGH_SPARE), count))
-    last = int(ranked[0])
+    last = int(np.lexsort((total, -np.minimum(least, ENOUGH_SPARE), count))[0])
     if not np.isfinite(count[last]):
         raise ColdstartError("no member set covers every point")
-    if count[last] > most:
-        raise ColdstartError(f"covering the points takes {int(count[last])} members, more than {most}")
     path = [last]
     for chosen in reversed(links):
         path.append(int(chosen[path[-1]]))
-    path = tuple(pool[index] for index in reversed(path))
-    return Selection(tuple(dict.fromkeys(path)), path, tuple(order), float(least[last]))
+    return tuple(reversed(path))
+
+
+def _rank(count, least, total):
+    return count, -min(least, ENOUGH_SPARE), total
+
+
+def _fewest_members(spares, low, high, fingers, bound):
+    """The best path by distinct members, least spare capped at ENOUGH_SPARE, then fingers, as pool indices.
+
+    A label is a partial path up to one point. It carries the members used so far that can still serve a later
+    point, because returning to one of them costs neither a member nor fingers. Labels are dropped where they can
+    no longer beat the path bound, or where the later points need more new members than the bound leaves room
+    for. Among labels with the same last member and the same members in hand, only those that no other beats on
+    count, capped least and fingers are kept.
+    """
+    rows, size = spares.shape
+    usable = spares >= 0
+    capped_spares = np.minimum(spares, ENOUGH_SPARE)
+    masks = (usable * (1 << np.arange(rows))[:, None]).sum(axis=0)
+    limit = _rank(*_path_figures(spares, low, high, fingers, bound))
+    cover = _least_cover(rows, {int(mask) for mask in masks if mask})
+
+    # label: (count, least, fingers, path), keyed by (last member, members in hand)
+    labels = {}
+    for column in np.flatnonzero(usable[0]):
+        column = int(column)
+        labels[column, frozenset()] = [(1, float(capped_spares[0, column]), float(fingers[column]), (column,))]
+    for row in range(1, rows):
+        later = ((1 << rows) - 1) & ~((1 << (row + 1)) - 1)
+        after = np.flatnonzero(usable[row])
+        grown = {}
+        for (last, hand), entries in labels.items():
+            link = np.minimum(high[row - 1, last] - low[row, after], ENOUGH_SPARE)
+            linked = link >= 0
+            targets, link = after[linked], link[linked]
+            known = np.isin(targets, list(hand | {last}))
+            for count, least, total, path in entries:
+                counts = count + ~known
+                totals = total + np.where(known, 0.0, fingers[targets])
+                leasts = np.minimum(np.minimum(least, link), capped_spares[row, targets])
+                for index in np.flatnonzero(counts <= limit[0]):
+                    column = int(targets[index])
+                    rank = _rank(int(counts[index]), float(leasts[index]), float(totals[index]))
+                    if rank > limit:
+                        continue
+                    kept = frozenset(member for member in hand | {last} if member != column and masks[member] & later)
+                    held = int(masks[column])
+                    for member in kept:
+                        held |= int(masks[member])
+                    if rank[0] + cover[later & ~held] > limit[0]:
+                        continue
+                    grown.setdefault((column, kept), []).append((rank[0], float(leasts[index]), rank[2],
+                                                                 path + (column,)))
+                    if len(grown) > MOST_LABELS:
+                        raise ColdstartError(f"the member search holds more than {MOST_LABELS} partial paths at "
+                                             f"point {row + 1} of {rows}")
+        labels = {key: _front(entries) for key, entries in grown.items()}
+
+    finals = [entry for entries in labels.values() for entry in entries]
+    best = min(finals, key=lambda entry: (_rank(*entry[:3]), entry[3]))
+    return best[3]
+
+
+def _front(entries):
+    """Labels that no other beats on count, capped least and fingers; of equal ones the first path in pool order."""
+    entries = sorted(entries, key=lambda entry: (_rank(*entry[:3]), entry[3]))
+    kept = []
+    for entry in entries:
+        count, least, total = _rank(*entry[:3])
+        if not any(other[0] <= count and other[1] <= least and other[2] <= total
+                   for other in (_rank(*item[:3]) for item in kept)):
+            kept.append(entry)
+    return kept
+
+
+def _least_cover(rows, masks):
+    """For every set of points, the fewest members whose point sets cover it, links aside."""
+    cover = [0] + [math.inf] * ((1 << rows) - 1)
+    for subset in range(1, 1 << rows):
+        lowest = subset & -subset
+        cover[subset] = min((cover[subset & ~mask] + 1 for mask in masks if mask & lowest), default=math.inf)
+    return cover
 
 
 # WINDOWS OF EVERY FAMILY AT EVERY POINT
@@ -274,11 +378,22 @@ class Prediction:
         return self.order[0]
 
 
+CELL_PREFIX = "delay_cell_m"
+INVERTER_PREFIX = "plain_inverter_m"
+
+
+def inverter_of(cell):
+    """The plain inverter that goes with a member's delay cell."""
+    if not isinstance(cell, str) or not re.fullmatch(rf"{CELL_PREFIX}\d+", cell):
+        raise ColdstartError(f"{cell!r} is not the name of a member's delay cell")
+    return INVERTER_PREFIX + cell.removeprefix(CELL_PREFIX)
+
+
 def members_of(selection):
     found = []
     for index, candidate in enumerate(selection.members):
-        name = f"delay_cell_m{index}"
-        found.append(Member(name, f"plain_inverter_m{index}", candidate, candidate.sizing(name)))
+        name = f"{CELL_PREFIX}{index}"
+        found.append(Member(name, inverter_of(name), candidate, candidate.sizing(name)))
     return found
 
 
@@ -340,9 +455,36 @@ def read_trim(folder):
         raise ColdstartError(f"trim table {path} is missing: run python -m coldstart size first")
     try:
         table = json.loads(path.read_text())
-        return {entry["point"]: (entry["order"][0], entry["inverters"][0]) for entry in table["points"]}
-    except (ValueError, KeyError, TypeError, IndexError) as error:
+        entries = table["points"]
+    except (ValueError, KeyError, TypeError) as error:
         raise ColdstartError(f"trim table {path} is garbled: {error}") from None
+    if not isinstance(entries, list) or not entries:
+        raise ColdstartError(f"trim table {path} is garbled: 'points' is not a list of points")
+
+    found = {}
+    for index, entry in enumerate(entries):
+        where = f"trim table {path} is garbled: point entry {index}"
+        if not isinstance(entry, dict):
+            raise ColdstartError(f"{where} is not an object")
+        point, cells, inverters = entry.get("point"), entry.get("order"), entry.get("inverters")
+        if point not in POINTS:
+            raise ColdstartError(f"{where} names the point {point!r}, not one of {', '.join(POINTS)}")
+        if point in found:
+            raise ColdstartError(f"{where} repeats the point {point}")
+        for name, names in (("order", cells), ("inverters", inverters)):
+            if not isinstance(names, list) or not names or not all(isinstance(item, str) for item in names):
+                raise ColdstartError(f"{where} ({point}): '{name}' is not a non-empty list of cell names")
+        if len(cells) != len(inverters):
+            raise ColdstartError(f"{where} ({point}): {len(cells)} cells in 'order' but {len(inverters)} inverters")
+        for cell_name, inverter in zip(cells, inverters):
+            try:
+                expected = inverter_of(cell_name)
+            except ColdstartError as error:
+                raise ColdstartError(f"{where} ({point}): {error}") from None
+            if inverter != expected:
+                raise ColdstartError(f"{where} ({point}): {cell_name} is paired with {inverter}, not {expected}")
+        found[point] = (cells[0], inverters[0])
+    return found
 
 
 # SIZING RUN

@@ -1,11 +1,16 @@
+import importlib.util
 import json
 import math
+import re
+from pathlib import Path
 
 import pytest
 
 from coldstart import ColdstartError, balance, trim
 from coldstart.balance import Family, Window
 from coldstart.trim import Candidate, Point
+
+ROOT = Path(__file__).resolve().parents[1]
 
 LOW_FAMILY = Family(0.35, 0.42)
 HIGH_FAMILY = Family(20.0, 2.0)
@@ -149,18 +154,64 @@ def test_a_family_without_a_window_entry_fails():
 
 # TRIM TABLE FILE
 
-def test_trim_table_round_trip_and_faults(tmp_path):
-    table = {"stages": 5, "requirement": 1.236, "supply": 0.1, "points": [
-        {"point": "tt", "ratio": 100.0, "order": ["delay_cell_m1", "delay_cell_m0"],
-         "inverters": ["plain_inverter_m1", "plain_inverter_m0"], "spares": {}}]}
-    (tmp_path / trim.TRIM_FILE).write_text(json.dumps(table))
-    assert trim.read_trim(tmp_path) == {"tt": ("delay_cell_m1", "plain_inverter_m1")}
+def trim_table(*entries):
+    return {"stages": 5, "requirement": 1.236, "supply": 0.1, "points": list(entries)}
 
-    (tmp_path / trim.TRIM_FILE).write_text('{"points": [{"point": "tt", "order": []}]}')
-    with pytest.raises(ColdstartError, match="garbled"):
+
+def trim_entry(point="tt", order=("delay_cell_m1", "delay_cell_m0"), inverters=("plain_inverter_m1", "plain_inverter_m0")):
+    return {"point": point, "ratio": 100.0, "order": list(order) if isinstance(order, tuple) else order,
+            "inverters": list(inverters) if isinstance(inverters, tuple) else inverters, "spares": {}}
+
+
+def test_trim_table_round_trip(tmp_path):
+    (tmp_path / trim.TRIM_FILE).write_text(json.dumps(trim_table(trim_entry(), trim_entry("sf", ("delay_cell_m0",),
+                                                                                          ("plain_inverter_m0",)))))
+    assert trim.read_trim(tmp_path) == {"tt": ("delay_cell_m1", "plain_inverter_m1"),
+                                        "sf": ("delay_cell_m0", "plain_inverter_m0")}
+
+
+@pytest.mark.parametrize("text, word", [
+    ("{not json", "garbled"),
+    ('{"stages": 5}', "garbled: 'points'"),
+    ('{"points": {}}', "'points' is not a list"),
+    ('{"points": []}', "'points' is not a list"),
+    ('{"points": ["tt"]}', "point entry 0 is not an object"),
+    (json.dumps(trim_table(trim_entry(inverters=("plain_inverter_m0", "plain_inverter_m1")))),
+     "delay_cell_m1 is paired with plain_inverter_m0, not plain_inverter_m1"),
+    (json.dumps(trim_table(trim_entry(order=7))), "'order' is not a non-empty list"),
+    (json.dumps(trim_table(trim_entry(order=None))), "'order' is not a non-empty list"),
+    (json.dumps(trim_table(trim_entry(order="delay_cell_m1"))), "'order' is not a non-empty list"),
+    (json.dumps(trim_table(trim_entry(order=[], inverters=[]))), "'order' is not a non-empty list"),
+    (json.dumps(trim_table(trim_entry(inverters=[None, "plain_inverter_m0"]))), "'inverters' is not a non-empty list"),
+    (json.dumps(trim_table(trim_entry(inverters=("plain_inverter_m1",)))), "2 cells in 'order' but 1 inverters"),
+    (json.dumps(trim_table(trim_entry(order=("delay_cell_m1", "ring_m0")))), "'ring_m0' is not the name of a member"),
+    (json.dumps(trim_table(trim_entry(point="nokit_corner"))), "names the point 'nokit_corner'"),
+    (json.dumps(trim_table(trim_entry(), trim_entry())), "point entry 1 repeats the point tt"),
+], ids=["bad json", "no points", "points not a list", "empty points", "entry not an object", "inverters reordered",
+        "order a number", "order null", "order a bare string", "empty lists", "inverter null", "unequal lengths",
+        "not a member name", "unknown point", "repeated point"])
+def test_garbled_trim_table_fails(tmp_path, text, word):
+    (tmp_path / trim.TRIM_FILE).write_text(text)
+    with pytest.raises(ColdstartError, match=re.escape(word)):
         trim.read_trim(tmp_path)
-    (tmp_path / trim.TRIM_FILE).write_text("{not json")
-    with pytest.raises(ColdstartError, match="garbled"):
-        trim.read_trim(tmp_path)
+
+
+def test_missing_trim_table_fails(tmp_path):
     with pytest.raises(ColdstartError, match="missing"):
         trim.read_trim(tmp_path / "absent")
+
+
+def test_the_gain_bench_refuses_a_reordered_table_before_simulating(tmp_path, monkeypatch, capsys):
+    loader = importlib.util.spec_from_file_location("gain_bench", ROOT / "benches" / "gain.py")
+    bench = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(bench)
+    (tmp_path / trim.TRIM_FILE).write_text(json.dumps(trim_table(
+        trim_entry(inverters=("plain_inverter_m0", "plain_inverter_m1")))))
+
+    def no_simulation(*arguments, **options):
+        raise AssertionError("ngspice ran on a garbled trim table")
+
+    monkeypatch.setattr(bench.spice, "run", no_simulation)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bench.main(["--trim", str(tmp_path), "--corner", "tt", "--folder", str(tmp_path / "run")]) == 1
+    assert "paired with plain_inverter_m0" in capsys.readouterr().err
