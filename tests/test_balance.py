@@ -47,6 +47,15 @@ def test_a_window_at_the_end_of_the_scan_is_open():
     assert not window.low_open
 
 
+def test_a_window_at_the_start_of_the_scan_is_open():
+    window = balance.scan(Curve(bell(5.0, 0.01)), REQUIREMENT).window
+    assert window.low_open and window.low == pytest.approx(balance.SPAN[0])
+    assert not window.high_open
+    edge = math.sqrt(8.0 * math.log(5.0 / REQUIREMENT))
+    step = balance.STEP * math.log(10) / 2 ** balance.EDGE_STEPS
+    assert edge - step <= math.log(window.high / 0.01) <= edge
+
+
 def test_a_cell_without_a_threshold_is_not_a_gain_of_zero():
     # The gain meets the requirement up to k = 100, where the cell stops crossing within the rails.
     result = balance.scan(Curve(lambda ratio: None if ratio > 100 else 3.0), REQUIREMENT)

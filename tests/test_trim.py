@@ -8,7 +8,9 @@ import pytest
 
 from coldstart import ColdstartError, balance, trim
 from coldstart.balance import Family, Window
-from coldstart.trim import Candidate, Point
+from coldstart.mismatch import load_mismatch
+from coldstart.trim import Candidate, Member, Point
+from conftest import SIZING, TABLES
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -47,11 +49,39 @@ def test_required_gain_follows_equation_one():
             balance.required_gain(stages)
 
 
-def test_mismatch_margin_against_a_hand_calculation():
-    def sigma(device, length, width):
-        return {"pfet": 0.04, "nfet": 0.3}[device]
-    margin = trim.mismatch_margin(sigma, LOW_FAMILY, 4)
-    assert margin == pytest.approx(3 * math.sqrt(0.04 ** 2 + 0.3 ** 2 / 4))
+# One sigma of ln id per finger size, each distinct, so that a margin taken at the wrong size moves.
+SIGMAS = {("pfet", 0.35, 0.42): 0.6, ("pfet", 2.0, 0.42): 0.3, ("nfet", 0.35, 0.42): 0.36, ("nfet", 0.35, 2.0): 0.18}
+
+
+def sigma_of_size(device, length, width):
+    return SIGMAS[device, length, width]
+
+
+@pytest.mark.parametrize("family, fingers, up_fingers, expected", [
+    (LOW_FAMILY, 4, 1, 1.87926),        # 3 sqrt(0.6^2 + 0.36^2 / 4) = 3 sqrt(0.3924)
+    (Family(2.0, 2.0), 3, 4, 0.54745),  # 3 sqrt(0.3^2 / 4 + 0.18^2 / 3) = 3 sqrt(0.0333)
+], ids=["one_0.35_um_up_finger", "four_2_um_up_fingers"])
+def test_mismatch_margin_against_a_hand_calculation(family, fingers, up_fingers, expected):
+    assert trim.mismatch_margin(sigma_of_size, family, fingers, up_fingers) == pytest.approx(expected, abs=1e-5)
+
+
+def test_the_built_members_carry_the_margin_of_their_finger_sizes():
+    # The relation is held rather than the figures, which move with the sampling of the mismatch table.
+    path = SIZING / trim.SIZING_FILE
+    if not path.is_file():
+        pytest.fail(f"{trim.SIZING_FILE} is missing from {SIZING}: run make sizing first")
+    table = load_mismatch(TABLES)
+    entries = json.loads(path.read_text())
+    assert entries
+    for entry in entries:
+        up, down = entry["pull_up"], entry["pull_down"]
+        pull_up = table.sigma("pfet", up["length"], up["finger_width"])
+        pull_down = table.sigma("nfet", down["length"], down["finger_width"])
+        expected = 3 * math.sqrt(pull_up ** 2 / up["fingers"] + pull_down ** 2 / down["fingers"])
+        assert entry["margin"] == pytest.approx(expected, rel=1e-9), entry["name"]
+        family = Family(up["length"], down["finger_width"])
+        margin = trim.mismatch_margin(table.sigma, family, down["fingers"], up["fingers"])
+        assert margin == pytest.approx(expected, rel=1e-9), entry["name"]
 
 
 def test_candidates_keep_to_the_finger_rules():
@@ -150,6 +180,45 @@ def test_a_family_without_a_window_entry_fails():
     del entries[HIGH_FAMILY, "fs"]
     with pytest.raises(ColdstartError, match="no window of L 20 um"):
         trim.choose(POINTS, [LOW, CENTRED], entries)
+
+
+# PREDICTION AT EACH POINT
+
+def test_members_are_ordered_by_their_spare_at_each_point(monkeypatch):
+    # Each scan is replaced by a window of known edges, so every spare is worked out by hand.
+    narrow = Member("delay_cell_m0", "plain_inverter_m0", LOW, LOW.sizing("delay_cell_m0"))
+    wide_candidate = Candidate(HIGH_FAMILY, 10, 0.5)  # k = 47.62
+    wide = Member("delay_cell_m1", "plain_inverter_m1", wide_candidate, wide_candidate.sizing("delay_cell_m1"))
+    found = {("sf", narrow.name): window(0.1, 10.0), ("sf", wide.name): window(1.0, 100.0),
+             ("tt", narrow.name): window(0.5, 4.0), ("tt", wide.name): window(4.762, 476.2),
+             ("fs", narrow.name): None, ("fs", wide.name): window(10.0, 1e4)}
+    calls = []
+
+    def scans(task, tasks, jobs):
+        calls.append(jobs)
+        return [found[point, sizing.name] for _, point, sizing, _, _ in tasks]
+
+    monkeypatch.setattr(trim, "run_all", scans)
+    predictions = trim.predict([narrow, wide], POINTS, "unused", 0.1, 1.2, jobs=3)
+    assert calls == [3]
+    assert [prediction.point for prediction in predictions] == POINTS
+
+    expected = {"sf": ([narrow, wide], {narrow.name: math.log(10.0) - 0.1, wide.name: math.log(100.0 / 47.62) - 0.5}),
+                "tt": ([wide, narrow], {narrow.name: math.log(2.0) - 0.1, wide.name: math.log(10.0) - 0.5}),
+                "fs": ([wide, narrow], {narrow.name: -math.inf, wide.name: math.log(4.762) - 0.5})}
+    for prediction in predictions:
+        order, spares = expected[prediction.point.name]
+        assert list(prediction.order) == order, prediction.point.name
+        assert prediction.member == order[0]
+        assert prediction.spares == pytest.approx(spares, abs=1e-4)
+        assert prediction.windows == {name: found[prediction.point.name, name] for name in spares}
+
+
+def test_a_point_where_no_member_keeps_its_margin_fails(monkeypatch):
+    member = Member("delay_cell_m0", "plain_inverter_m0", LOW, LOW.sizing("delay_cell_m0"))
+    monkeypatch.setattr(trim, "run_all", lambda task, tasks, jobs: [window(0.95, 1.05)] * len(tasks))
+    with pytest.raises(ColdstartError, match="at sf no built member keeps its mismatch margin"):
+        trim.predict([member], POINTS, "unused", 0.1, 1.2)
 
 
 # TRIM TABLE FILE
