@@ -15,8 +15,7 @@ FORMAT = 3
 DEFAULT_FOLDER = "build/tables"
 
 # SIZES
-# Lengths and finger widths, um. The tables between corners and the mismatch table hold only the sizes that the
-# balance classes use.
+# Lengths and finger widths, um. The tables between corners hold only the sizes that the balance classes use.
 CORNER_SIZES = {
     "nfet": ((0.35, 1.0), (0.42, 1.0, 2.0)),
     "pfet": ((0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0), (0.42, 1.0)),
@@ -24,6 +23,15 @@ CORNER_SIZES = {
 BETWEEN_SIZES = {
     "nfet": ((0.35,), (0.42, 1.0, 2.0)),
     "pfet": ((0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0), (0.42,)),
+}
+
+# The mismatch table holds only the sizes that a member can use, the only ones that anything reads from it
+# (trim.candidates through sigma): 0.42 um pull-up fingers of lengths up to 8 um (trim.MEMBER_LENGTHS) and 0.35 um
+# pull-down fingers 0.42 and 2 um wide (balance.PULL_DOWN_WIDTHS). The 1 um nfet and the 20 um pfet of
+# BETWEEN_SIZES would add a third to the mismatch decks, the largest part of this step, for figures nobody reads.
+MISMATCH_SIZES = {
+    "nfet": ((0.35,), (0.42, 2.0)),
+    "pfet": ((0.35, 0.5, 1.0, 2.0, 4.0, 8.0), (0.42,)),
 }
 
 SWEEP = tuple(round(0.005 * step, 6) for step in range(-30, 31))  # vgs and vds, V
@@ -382,8 +390,8 @@ def build(folder=DEFAULT_FOLDER, points=POINTS, jobs=2, kit=KIT, with_mismatch=T
             tasks["sweep", point] = (run_sweep, point, runs / point, kit)
     decks = []
     if with_mismatch:
-        sizes = {device: [(length, width) for length in BETWEEN_SIZES[device][0] for width in BETWEEN_SIZES[device][1]]
-                 for device in DEVICES}
+        sizes = {device: [(length, width) for length in MISMATCH_SIZES[device][0]
+                          for width in MISMATCH_SIZES[device][1]] for device in DEVICES}
         decks = mismatch.plan(sizes)
         for deck in decks:
             tasks["mismatch", deck.name] = (mismatch.run_deck, deck, runs / "mismatch", kit)
