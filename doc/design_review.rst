@@ -95,6 +95,46 @@ in ``signoff/pending``.
        device type. Both select states are to be checked at all five corners with the ring load.
      - ``studies/member_supply_switch.sp`` (no ring load) shows the case. The member supply switch is not
        built yet and stays in ``signoff/pending``.
+   * - R11
+     - At fs an off lvt pfet still passes about a fifth of its on current, so every unselected path pulls clk
+       towards its resting level. With two series 1/0.35 um pfets per path and the unselected paths at 35 mV,
+       clk swings 0.57 of the supply with four unselected paths, 0.49 with six and 0.43 with eight. A
+       transmission gate does the same, and a pfet shunt on the middle node does worse.
+     - high
+     - The tool finds P, the most paths on one select node for which its DC check gives clk a swing of at
+       least 0.6 of the supply at every corner, from the real resting levels, the selected member's real
+       supply and the real buffer levels. Where K is larger than P, the members are grouped by balance class,
+       and each group's select node drives a group buffer on its own group switch.
+     - The tool's DC swing check at every corner for the chosen K and grouping, compared at one point with an
+       ngspice operating point, and the clock bench at fs on the extracted block (select, not built yet).
+   * - R12
+     - The two-header switch reaches 0.9 of vdd at fs only with very wide headers, and then still rests well
+       above vss. With no ring load, 2 um headers give 0.78 to 0.82 of vdd for any clamp from 0.42 to 2 um,
+       and 8 um headers over 1 um clamps reach 0.90 but rest at 0.14 (fs) to 0.19 (sf).
+     - medium
+     - The tool reports the header area, the resting level and the selected level of every switch at every
+       corner, and P is set on the level that the switch really reaches.
+     - The switch study rerun with the ring and the buffer as load at the five corners (member supply switch,
+       not built yet).
+   * - R13
+     - The argument that two pfets keep their ratio over the corners holds only for equal finger widths. With
+       no load the unselected level spans 0.34 to 0.36 of vdd for a 1/1 um switch, but 0.42 to 0.59 for
+       2/1 um, 0.15 to 0.31 for 1/2 um and 0.45 to 0.72 for four 0.42 um fingers against 1 um.
+     - medium
+     - The header, the clamps and the path pfets share one finger width, and their ratios are set by finger
+       count. Every study of the switch and the select is netlisted by our netlist writer, one instance per
+       finger.
+     - The switch study rerun with the writer's instances at the five corners (member supply switch, not
+       built yet).
+   * - R14
+     - An unselected switch leaks from vdd to vss all the time, and at fs this leakage dwarfs what a header
+       carries for its selected member. A 1:1 switch leaks 21.7 nA per um of header at fs, against 11.2 pA per
+       um at 10 mV of drop for the sf member selected at sf.
+     - medium
+     - The tool adds the leakage of every unselected switch at every corner to the block current and to its
+       supply_na prediction.
+     - The supply-current row at fs on the whole bank, compared with the tool's prediction (bank, not built
+       yet).
 
 Notes on C1
 -----------
