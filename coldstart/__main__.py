@@ -3,6 +3,8 @@ import sys
 
 from . import ColdstartError
 
+RING_STAGES = 5  # every member's ring, until the sizing gives each its own count
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m coldstart")
@@ -42,10 +44,14 @@ def main(argv=None):
             trim.size(arguments.tables, arguments.out, arguments.reports, jobs=arguments.jobs)
         elif arguments.command == "cells":
             from . import trim, netlist
-            netlist.write_cells(trim.read_sizing(arguments.sizing), arguments.out)
+            sizings = trim.read_sizing(arguments.sizing)
+            netlist.write_cells(sizings, arguments.out)
+            netlist.write_rings(sizings, {sizing.name: RING_STAGES for sizing, _ in sizings}, arguments.out)
         elif arguments.command == "layout":
             from . import trim, layout as drawing
-            drawing.write_cells(trim.read_sizing(arguments.sizing), arguments.out)
+            sizings = trim.read_sizing(arguments.sizing)
+            drawing.write_cells(sizings, arguments.out)
+            drawing.write_rings(sizings, {sizing.name: RING_STAGES for sizing, _ in sizings}, arguments.out)
         elif arguments.command == "wiring":
             from . import trim, wiring as module
             cells = [name for sizing, inverter in trim.read_sizing(arguments.sizing) for name in (sizing.name, inverter)]

@@ -8,6 +8,10 @@ INPUT, OUTPUT, SUPPLY, GROUND = "in", "out", "vdd", "vss"
 NODE_A, NODE_B = "a", "b"
 PORTS = (INPUT, OUTPUT, SUPPLY, GROUND)
 
+# Ring of delay cells
+RING_PORTS = (SUPPLY, GROUND, OUTPUT)
+MIN_STAGES = 3
+
 
 def check_size(what, finger_width, fingers, length):
     if length < MIN_LENGTH - 1e-9:
@@ -16,6 +20,29 @@ def check_size(what, finger_width, fingers, length):
         raise ColdstartError(f"{what}: finger width {finger_width} um is under the {MIN_FINGER_WIDTH} um bin")
     if fingers < 1 or int(fingers) != fingers:
         raise ColdstartError(f"{what}: finger count {fingers} is not a whole number of one or more")
+
+
+def ring_name(cell):
+    if not cell.startswith("delay_cell_"):
+        raise ColdstartError(f"ring: cell {cell} is not a delay cell")
+    return cell.replace("delay_cell_", "ring_", 1)
+
+
+def check_stages(what, stages):
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < MIN_STAGES or stages % 2 == 0:
+        raise ColdstartError(f"{what}: stage count {stages!r} is not an odd whole number of {MIN_STAGES} or more")
+    return stages
+
+
+def ring_stages(stages_by_cell, cell):
+    if cell not in stages_by_cell:
+        raise ColdstartError(f"ring: no stage count for {cell}")
+    return check_stages(f"ring {ring_name(cell)}", stages_by_cell[cell])
+
+
+def stage_nodes(stages):
+    """Stage inputs n1 to n<stages>. Stage i drives n<i+1>, and the last stage drives n1."""
+    return [f"n{index}" for index in range(1, stages + 1)]
 
 
 @dataclass(frozen=True)

@@ -13,7 +13,8 @@ TABLES = ROOT / "build" / "tables"
 SIZING = ROOT / "build" / "sizing"
 CASES = ROOT / "tests" / "cases" / "cell_model_cases.csv"
 SUPPLIES = (0.1, 0.05)
-COMMITTED_CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.spice"))
+COMMITTED_CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.spice") if not path.stem.startswith("ring_"))
+COMMITTED_RINGS = sorted(path.stem for path in (ROOT / "cells").glob("ring_*.spice"))
 JOBS = 2
 
 def read_cases(path=CASES):

@@ -372,9 +372,13 @@ def draw_cell(name, devices, ports=PORTS):
 
 def write_cell(path, name, devices, ports=PORTS):
     """Write the cell alone, as top cell name, to the GDS file path, and return that path."""
-    layout = draw_cell(name, devices, ports)
+    return save(path, draw_cell(name, devices, ports).cell)
+
+
+def save(path, cell):
+    """Write cell as the only top cell of the GDS file path, through a temporary name."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(layout.cell)
+    library.add(cell)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     spare = path.with_name(path.name + ".tmp")

@@ -97,6 +97,43 @@ a signoff configuration. All ten passed drc, lvs and pex in `signoff run --only 
 tests/test_layout.py draws the same sizes and checks the labels, the wells, the lvtn cover and that every
 finger is drawn once.
 
+## Rings
+
+Each member has a ring of its own delay cell (ring_m0 to ring_m2). `python -m coldstart cells` writes its
+schematic to build/cells and `python -m coldstart layout` draws it. Stage i drives n<i+1> from n<i>, and the
+last stage drives n1, which closes the loop. One more delay cell of the same sizing buffers n1 onto `out`, so
+a load on the output does not load a stage. The stage count must be odd and at least 3. Both commands use 5
+stages for every member until the sizing gives each member its own count.
+
+| port | direction | description |
+| --- | --- | --- |
+| vdd | supply | 100 mV from the TEG |
+| vss | ground | |
+| out | output | n1 through the buffer |
+
+The layout is a row of the member's delay cell, the stages and then the buffer, copied flat into the top
+cell. The cells abut at their outlines, so the rails, the n-well and the implants run the whole row, and every
+cell keeps its own taps. Each stage output reaches the `in` pad of the next cell on met2. The met1 pad of
+`out` is widened to 320 nm so that it encloses the via by 85 nm on two sides (via.5a). The feedback drops from
+the buffer's input, runs back on met2 just under the ground rail, and rises to the first stage's input. The
+stage nodes are labelled on their met2, and vdd, vss and out on met1 with pins. tests/test_ring_layout.py
+checks the netlist for 3, 5 and 7 stages, refuses an even or short count, and checks the labels, the via
+enclosures and that each node's met2 joins its driver to its loads.
+
+The five-stage rings of this change passed drc, lvs and pex in `signoff run signoff/startup_clock.toml --only
+drawn`. The wiring is from `signoff extract`:
+
+| ring | area (um2) | devices | n1 (fF) | n2 to n5 (fF) | out (fF) |
+| --- | --- | --- | --- | --- | --- |
+| ring_m0 | 728.7 | 330 | 29.10 | 10.23 to 10.24 | 1.72 |
+| ring_m1 | 584.1 | 330 | 27.49 | 9.11 | 0.88 |
+| ring_m2 | 1326.5 | 270 | 31.83 | 11.79 to 11.82 | 1.51 |
+
+A link adds 0.6 to 0.8 fF to the 9.45, 8.39 and 11.18 fF of one stage output in doc/wiring.md. The feedback
+puts about 19 fF more on n1 than on the other nodes, 12.3 to 13.6 fF of it to vss, because it runs the length
+of the row (78 um on ring_m0). On ring_m0, a feedback track 500 nm further below the rail saved 3.3 fF on n1
+and 140 nm wide met2 throughout saved 0.9 fF, so neither was kept.
+
 ## Results
 
 Figures from `signoff run signoff/startup_clock.toml` on this change: the gain bench on the extracted cells at
