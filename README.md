@@ -37,6 +37,7 @@ signoff checks. doc/balance_plot.py draws the plot from build/sizing/balance.jso
 | --- | --- |
 | coldstart/ | the sizing tool (`python -m coldstart tables`, `size`, `cells`, `layout`) |
 | benches/gain.py | the gain bench that signoff runs at every corner, on the member that the trim table (build/sizing/trim.json) predicts there |
+| benches/clock.py | the clock bench: start, frequency, swing and supply current of the member ring that the trim table predicts at each point, from a supply ramp (doc/clock.md) |
 | cells/ | the generated schematics (committed) |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | studies/ | short studies behind design decisions: the member supply switch, the extracted ring against its schematic, and cells of other sizes from the layout generator |
