@@ -58,6 +58,8 @@ test: all
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
+# The clock bench writes the load and transient time of each ngspice session to its own log
 signoff:
 	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "clock bench sessions:"; grep -h '^clock:' build/signoff/startup_clock/spec/clock/*/command.log || true; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -4,6 +4,7 @@ import pytest
 
 from coldstart import ColdstartError, trim
 from coldstart.kit import CORNERS
+from coldstart.sizing import ring_name
 from conftest import ROOT, SIZING, SUPPLIES, built_members
 from ngspice_sweep import check_model
 
@@ -31,7 +32,11 @@ def test_predicted_member_against_an_ngspice_sweep(corner_tables, ngspice_crossi
 def test_the_signoff_configuration_names_every_member():
     """signoff reads its cell list from the configuration, so it must follow the members that the tool chose."""
     configuration = tomllib.loads((ROOT / "signoff" / "startup_clock.toml").read_text())
-    names = [name for sizing, inverter in trim.read_sizing(SIZING) for name in (sizing.name, inverter)]
-    assert sorted(configuration["library"]["cells"]) == sorted(names)
+    members = trim.read_sizing(SIZING)
+    names = [name for sizing, inverter in members for name in (sizing.name, inverter)]
+    rings = [ring_name(sizing.name) for sizing, _ in members]
+    assert sorted(configuration["library"]["cells"]) == sorted(names + rings)
     bench = next(entry for entry in configuration["bench"] if entry["name"] == "gain")
     assert sorted(bench["cell"]) == sorted(names)
+    clock = next(entry for entry in configuration["bench"] if entry["name"] == "clock")
+    assert sorted(clock["cell"]) == sorted(rings + [sizing.name for sizing, _ in members])
