@@ -4,9 +4,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/startup_clock.toml
 
-.PHONY: all venv tables sizing plot schematics layout wiring update-cells test signoff
+.PHONY: all venv tables sizing plot schematics layout wiring predict update-cells test signoff
 
-all: layout wiring plot
+all: layout wiring plot predict
 
 # ENVIRONMENT
 venv: $(VENV)/ready
@@ -23,7 +23,7 @@ build/tables/ready: $(VENV)/ready coldstart/tables.py coldstart/mismatch.py cold
 
 # SIZING AND VIEWS
 sizing: build/sizing/cells.json
-build/sizing/cells.json: build/tables/ready coldstart/trim.py coldstart/balance.py coldstart/reports.py coldstart/cell.py coldstart/sizing.py $(wildcard coldstart/layout/*.py)
+build/sizing/cells.json: build/tables/ready coldstart/trim.py coldstart/balance.py coldstart/reports.py coldstart/cell.py coldstart/ring.py coldstart/sizing.py $(wildcard coldstart/layout/*.py)
 	$(PY) -m coldstart size --tables build/tables --out build/sizing --reports build/doc --jobs $(JOBS)
 
 # Balance plot of the sizing run
@@ -46,6 +46,11 @@ wiring: build/doc/wiring.md
 build/doc/wiring.md: build/gds/ready $(wildcard cells/*.spice) coldstart/wiring.py
 	signoff extract $(CONFIG)
 	$(PY) -m coldstart wiring --sizing build/sizing --extracted build/extracted --report $@ --data build/sizing/wiring.json
+
+# FREQUENCY OF EACH PREDICTED RING, WITH THE WIRING OF THE EXTRACTED CELLS
+predict: build/sizing/frequency.json
+build/sizing/frequency.json: build/doc/wiring.md coldstart/ring.py coldstart/trim.py
+	$(PY) -m coldstart predict --tables build/tables --sizing build/sizing --jobs $(JOBS)
 
 # Copy the generated schematics, reports and plot over the committed ones
 update-cells: schematics wiring plot

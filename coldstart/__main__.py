@@ -3,8 +3,6 @@ import sys
 
 from . import ColdstartError
 
-RING_STAGES = 5  # every member's ring, until the sizing gives each its own count
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m coldstart")
@@ -34,6 +32,11 @@ def main(argv=None):
     wiring.add_argument("--report", default="build/doc/wiring.md")
     wiring.add_argument("--data", default="build/sizing/wiring.json")
 
+    predict = commands.add_parser("predict", help="frequency of the predicted ring at every process point")
+    predict.add_argument("--tables", default="build/tables")
+    predict.add_argument("--sizing", default="build/sizing")
+    predict.add_argument("--jobs", type=int, default=2)
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "tables":
@@ -46,12 +49,15 @@ def main(argv=None):
             from . import trim, netlist
             sizings = trim.read_sizing(arguments.sizing)
             netlist.write_cells(sizings, arguments.out)
-            netlist.write_rings(sizings, {sizing.name: RING_STAGES for sizing, _ in sizings}, arguments.out)
+            netlist.write_rings(sizings, trim.read_rings(arguments.sizing), arguments.out)
         elif arguments.command == "layout":
             from . import trim, layout as drawing
             sizings = trim.read_sizing(arguments.sizing)
             drawing.write_cells(sizings, arguments.out)
-            drawing.write_rings(sizings, {sizing.name: RING_STAGES for sizing, _ in sizings}, arguments.out)
+            drawing.write_rings(sizings, trim.read_rings(arguments.sizing), arguments.out)
+        elif arguments.command == "predict":
+            from . import trim
+            trim.predict_frequency(arguments.tables, arguments.sizing, arguments.jobs)
         elif arguments.command == "wiring":
             from . import trim, wiring as module
             cells = [name for sizing, inverter in trim.read_sizing(arguments.sizing) for name in (sizing.name, inverter)]

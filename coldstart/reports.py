@@ -136,7 +136,7 @@ def _stages(requirement):
 
 
 def sizing_report(tables, members, selection, predictions, figures, sigma, requirement, most_ratio, ratio_floor,
-                  member_lengths):
+                  member_lengths, counts):
     lines = [
         "# Delay cell sizing: the members of the ring bank",
         "",
@@ -182,6 +182,23 @@ def sizing_report(tables, members, selection, predictions, figures, sigma, requi
         rest = ", ".join(f"{member.name} ({prediction.spares[member.name]:.2f})" for member in prediction.order[1:])
         lines.append(f"| {prediction.point.name} | {prediction.point.ratio:.3g} | {first.name} | "
                      f"{prediction.spares[first.name]:.2f} | {rest} |")
+    lines += [
+        "",
+        "## Stage count of each ring",
+        "",
+        "Each member's ring takes the least odd stage count n, 5 or more, with A cos(pi/n) >= 1 + m (equation 1 of "
+        "the cold-start paper, Section III-B). A is the least gain at the 100 mV threshold over the points where the "
+        "member is predicted, and m its mismatch margin in gain terms: the relative fall of the gain when the "
+        "pull-down is scaled by exp(-margin) or exp(+margin) in k, the largest over those points (doc/ring.md).",
+        "",
+        "| member | points | least gain at 100 mV | gain margin m | stages |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for member in members:
+        count = counts[member.name]
+        least = min(count.gains, key=count.gains.get)
+        lines.append(f"| {member.name} | {', '.join(count.gains)} | {count.gains[least]:.2f} ({least}) | "
+                     f"{count.margin:.2f} | {count.stages} |")
     lines += [
         "",
         "## Gain of the predicted member at each corner",

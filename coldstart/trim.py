@@ -7,18 +7,20 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ColdstartError, balance, cell, reports
+from . import ColdstartError, balance, cell, reports, ring
 from .cell import CellModel
 from .kit import CORNERS, DEVICES, POINTS, split_point
 from .mismatch import load_mismatch
 from .netlist import write as _write
-from .sizing import Branch, CellSizing
+from .sizing import Branch, CellSizing, check_stages, ring_name
 from .tables import load_table
 
 SUPPLY = 0.1
 LOW_SUPPLY = 0.05
 SIZING_FILE = "cells.json"
 TRIM_FILE = "trim.json"
+RINGS_FILE = "rings.json"
+FREQUENCY_FILE = "frequency.json"
 
 # MEMBER CHOICE
 STAGES = 5               # the shortest ring of the bank sets the gain each window must meet
@@ -418,12 +420,27 @@ def predict(members, points, folder, supply, requirement, jobs=1):
     return predictions
 
 
+def _write_json(out, name, table):
+    _write(Path(out) / name, json.dumps(table, indent=2) + "\n")
+
+
+def _read_json(folder, name, what):
+    """The path and parsed content of one file of the sizing run."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise ColdstartError(f"{what} {path} is missing: run python -m coldstart size first")
+    try:
+        return path, json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise ColdstartError(f"{what} {path} is garbled: {error}") from None
+
+
 def write_sizing(members, out):
     entries = [{"name": member.name, "inverter": member.inverter,
                 "pull_up": vars(member.sizing.pull_up), "pull_down": vars(member.sizing.pull_down),
                 "margin": member.candidate.margin}
                for member in members]
-    _write(Path(out) / SIZING_FILE, json.dumps(entries, indent=2) + "\n")
+    _write_json(out, SIZING_FILE, entries)
 
 
 def write_trim(predictions, out):
@@ -433,15 +450,12 @@ def write_trim(predictions, out):
                 "spares": {name: value for name, value in prediction.spares.items()}}
                for prediction in predictions]
     table = {"stages": STAGES, "requirement": balance.required_gain(STAGES), "supply": SUPPLY, "points": entries}
-    _write(Path(out) / TRIM_FILE, json.dumps(table, indent=2) + "\n")
+    _write_json(out, TRIM_FILE, table)
 
 
 def read_sizing(folder):
-    path = Path(folder) / SIZING_FILE
-    if not path.is_file():
-        raise ColdstartError(f"sizing file {path} is missing: run python -m coldstart size first")
+    path, entries = _read_json(folder, SIZING_FILE, "sizing file")
     try:
-        entries = json.loads(path.read_text())
         return [(CellSizing(entry["name"], Branch(**entry["pull_up"]), Branch(**entry["pull_down"])), entry["inverter"])
                 for entry in entries]
     except (ValueError, KeyError, TypeError) as error:
@@ -450,13 +464,10 @@ def read_sizing(folder):
 
 def read_trim(folder):
     """{point: (cell, inverter) of the member predicted there} from the trim table."""
-    path = Path(folder) / TRIM_FILE
-    if not path.is_file():
-        raise ColdstartError(f"trim table {path} is missing: run python -m coldstart size first")
+    path, table = _read_json(folder, TRIM_FILE, "trim table")
     try:
-        table = json.loads(path.read_text())
         entries = table["points"]
-    except (ValueError, KeyError, TypeError) as error:
+    except (KeyError, TypeError) as error:
         raise ColdstartError(f"trim table {path} is garbled: {error}") from None
     if not isinstance(entries, list) or not entries:
         raise ColdstartError(f"trim table {path} is garbled: 'points' is not a list of points")
@@ -485,6 +496,78 @@ def read_trim(folder):
                 raise ColdstartError(f"{where} ({point}): {cell_name} is paired with {inverter}, not {expected}")
         found[point] = (cells[0], inverters[0])
     return found
+
+
+# RINGS
+
+def _stages_task(task):
+    folder, member, points = task
+    return ring.member_stages(member.sizing, {point: _point_tables(folder, point) for point in points}, SUPPLY,
+                              member.candidate.margin)
+
+
+def ring_stages(members, predictions, folder, jobs=1):
+    """The StageCount of each member's ring, from its gains at the points where the trim table predicts it."""
+    tasks = []
+    for member in members:
+        points = [prediction.point.name for prediction in predictions if prediction.member == member]
+        if not points:
+            raise ColdstartError(f"{member.name} is predicted at no process point, so it has no stage count")
+        tasks.append((str(folder), member, points))
+    return dict(zip((member.name for member in members), run_all(_stages_task, tasks, jobs)))
+
+
+def write_rings(members, counts, out):
+    entries = [{"name": ring_name(member.name), "cell": member.name, "stages": counts[member.name].stages,
+                "points": list(counts[member.name].gains), "gains": counts[member.name].gains,
+                "margin": counts[member.name].margin}
+               for member in members]
+    table = {"generated_by": "python -m coldstart size (coldstart/trim.py)", "supply": SUPPLY, "rings": entries}
+    _write_json(out, RINGS_FILE, table)
+
+
+def read_rings(folder):
+    """{delay cell: stage count of its ring} from the rings file."""
+    path, table = _read_json(folder, RINGS_FILE, "rings file")
+    try:
+        entries = table["rings"]
+        found = {entry["cell"]: entry["stages"] for entry in entries}
+        for entry in entries:
+            if entry["name"] != ring_name(entry["cell"]):
+                raise ColdstartError(f"ring {entry['name']!r} is not the ring of {entry['cell']!r}")
+            check_stages(f"ring {entry['name']}", entry["stages"])
+    except (ValueError, KeyError, TypeError, AttributeError, ColdstartError) as error:
+        raise ColdstartError(f"rings file {path} is garbled: {error}") from None
+    if not found or len(found) != len(entries):
+        raise ColdstartError(f"rings file {path} is garbled: it names no ring or one cell twice")
+    return found
+
+
+# FREQUENCY OF THE PREDICTED RING AT EVERY POINT
+
+def _frequency_task(task):
+    table_folder, sizing_folder, sizing, stages, point = task
+    wiring = ring.stage_wiring(sizing_folder, sizing.name)
+    return ring.frequency(sizing, _point_tables(table_folder, point), SUPPLY, stages, wiring, buffered=True)
+
+
+def predict_frequency(table_folder, sizing_folder, jobs=1):
+    """Frequency of the ring that the trim table predicts at every point, with the wiring of the extracted cells."""
+    sizings = {sizing.name: sizing for sizing, _ in read_sizing(sizing_folder)}
+    stages = read_rings(sizing_folder)
+    table = read_trim(sizing_folder)
+    tasks = []
+    for point, (cell_name, _) in table.items():
+        if cell_name not in sizings or cell_name not in stages:
+            raise ColdstartError(f"the trim table predicts {cell_name} at {point}, which the sizing or rings file "
+                                 f"does not hold")
+        tasks.append((str(table_folder), str(sizing_folder), sizings[cell_name], stages[cell_name], point))
+    found = run_all(_frequency_task, tasks, jobs)
+    points = {task[4]: {"ring": ring_name(task[2].name), "stages": task[3], "hz": hz} for task, hz in zip(tasks, found)}
+    data = {"generated_by": "python -m coldstart predict (coldstart/trim.py, coldstart/ring.py)", "supply": SUPPLY,
+            "points": points}
+    _write_json(sizing_folder, FREQUENCY_FILE, data)
+    return points
 
 
 # SIZING RUN
@@ -564,15 +647,18 @@ def size(table_folder, out, report_folder, jobs=2):
             raise ColdstartError(f"at {corner} the predicted member {found.member.name} has a gain of {found.cell[1]:.3g} "
                                  f"at {LOW_SUPPLY * 1000:g} mV, under its plain inverter's {found.inverter[1]:.3g}")
 
+    counts = ring_stages(members, predictions, table_folder, jobs)
+
     out, report_folder = Path(out), Path(report_folder)
     tables = _point_tables(table_folder, "tt")
     sections = {name: split_point(name) for name in POINTS}
     write_sizing(members, out)
     write_trim(predictions, out)
+    write_rings(members, counts, out)
     _write(out / "balance.json", json.dumps(curve_data(points, scans, low_scans, members, predictions)) + "\n")
     _write(report_folder / "balance.md",
            reports.balance_report(tables, points, sections, scans, low_scans, selection, requirement))
     _write(report_folder / "sizing.md",
            reports.sizing_report(tables, members, selection, predictions, figures, sigma, requirement, MOST_RATIO,
-                                 RATIO_FLOOR, MEMBER_LENGTHS))
+                                 RATIO_FLOOR, MEMBER_LENGTHS, counts))
     return members, predictions

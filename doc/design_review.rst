@@ -29,8 +29,9 @@ in ``signoff/pending``.
      - high
      - Equation 1 only sets the stage count. The frequency comes from an edge integration on the device
        tables, with no constant fitted to the rings it is checked against.
-     - A one-point check of the frequency model against ngspice, and the prediction row (frequency model,
-       not built yet).
+     - ``tests/test_ring.py`` checks the frequency model against an ngspice ring of the m1 member at ss_0.5,
+       its most centred point. The prediction row is met on the member rings at the five corners (1.005 to
+       1.035, doc/clock.md). The model is within 0.8% of ngspice on every member ring in doc/ring.md.
    * - R3
      - A fixed deck cannot know which member the trim selects, so the gain row could be judged on a cell
        that is not in use.
@@ -46,7 +47,9 @@ in ``signoff/pending``.
      - high
      - Each bench adds a repeatable trrandom current of kT/C size on one node of each member, seeded from
        SIGNOFF_SEED, and forces no node. Runs last the start time plus 20 periods.
-     - The clock bench's start time at every corner and sample (not built yet).
+     - The clock bench prints the start time at every corner and sample. The member rings start in 2.0 to
+       14 ms at their corners (doc/clock.md). The bench has not yet shown the kick starting a ring that rests
+       at its metastable point, because these rings start from the ramp alone.
    * - R5
      - With 0.35 um pull-ups the fs member needs about 10^5 times the pull-up width in its pull-down, which
        is too large to extract, simulate or power.
@@ -60,14 +63,17 @@ in ``signoff/pending``.
      - high
      - Two fault entries: an own test in ``make test`` that fails on any even ring in the built netlists,
        and a ``spec:oscillation`` entry once that row is met. Every member output is labelled.
-     - The faults check (rings and the fault patch, not built yet).
+     - The ``even_stage_count`` fault entry, whose patch gives every ring an even count and whose own test
+       (``tests/test_ring_stages.py``) fails on the built ring netlists, is caught in the faults check. The
+       ``spec:oscillation`` entry comes with the block (``signoff/pending``).
    * - R7
      - The clock bench needs far more transients than first counted (about 230 at K = 5).
      - high
      - One ngspice session per point with alterparam and reset, a search that starts at the predicted code,
        no schematic rerun in mismatch samples, and 25 s per transient.
-     - The time of each step that CI prints, and ``signoff run`` within 35 minutes (clock bench, not built
-       yet).
+     - The clock bench prints the load and transient time of every session, and ``make test`` lists them
+       after signoff. On the member rings every transient took 13.1 s or less. The search with alterparam and reset
+       comes with the block.
    * - R8
      - A table grid that stops at -50 mV misses the off devices of the cell, which sit near -85 to -92 mV of
        gate drive.

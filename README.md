@@ -5,8 +5,8 @@ ring oscillator of stacked-inverter delay cells ("Integrated Cold Start of a Boo
 Cross-Coupled Complementary Charge Pumps and Ultra-Low-Voltage Ring Oscillator", Section III-B) that runs
 from 100 mV on sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt. The tool builds device tables
 from batch ngspice sweeps over the kit corners and the process points between them, chooses the members of the
-ring bank (one delay cell of its own p/n balance each) and the trim table from them, writes the schematics and
-draws the layouts with gdstk.
+ring bank (one delay cell of its own p/n balance each) and the trim table from them, sets the stage count of each
+member's ring by equation 1 and predicts its frequency, writes the schematics and draws the layouts with gdstk.
 
 ## Commands
 
@@ -14,8 +14,8 @@ On a fresh machine, two commands do everything:
 
 | command | what it does |
 | --- | --- |
-| `make` | creates a virtual environment under build/venv with the packages of requirements.txt, then builds the device tables and the mismatch table, the sizing with its reports (build/sizing, build/doc/balance.md and sizing.md, and the plot build/doc/balance.png), the schematics (build/cells) and the layouts (build/gds), extracts the layouts with `signoff extract` and reports the wiring capacitance of each net (build/doc/wiring.md) |
-| `make test` | runs our tests (pytest), then `signoff run signoff/startup_clock.toml` on the whole design, then prints signoff/pending |
+| `make` | creates a virtual environment under build/venv with the packages of requirements.txt, then builds the device tables and the mismatch table, the sizing with its reports (build/sizing with the ring stage counts in rings.json, build/doc/balance.md and sizing.md, and the plot build/doc/balance.png), the schematics of the cells and rings (build/cells) and the layouts (build/gds), extracts the layouts with `signoff extract`, reports the wiring capacitance of each net (build/doc/wiring.md) and predicts the frequency of each predicted ring on that wiring (build/sizing/frequency.json) |
+| `make test` | runs our tests (pytest), then `signoff run signoff/startup_clock.toml` on the whole design, then prints the clock bench's session times and signoff/pending |
 
 `make update-cells` copies the generated schematics, reports and plot over the committed ones in cells/ and
 doc/ (balance.md, balance.png, sizing.md and wiring.md). The committed files must equal the built ones, which
@@ -35,14 +35,14 @@ signoff checks. doc/balance_plot.py draws the plot from build/sizing/balance.jso
 
 | path | contents |
 | --- | --- |
-| coldstart/ | the sizing tool (`python -m coldstart tables`, `size`, `cells`, `layout`) |
+| coldstart/ | the sizing tool (`python -m coldstart tables`, `size`, `cells`, `layout`, `wiring`, `predict`); coldstart/ring.py holds the stage count and the frequency model (doc/ring.md) |
 | benches/gain.py | the gain bench that signoff runs at every corner, on the member that the trim table (build/sizing/trim.json) predicts there |
 | benches/clock.py | the clock bench: start, frequency, swing and supply current of the member ring that the trim table predicts at each point, from a supply ramp (doc/clock.md) |
 | cells/ | the generated schematics (committed) |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | studies/ | short studies behind design decisions: the member supply switch, the extracted ring against its schematic, and cells of other sizes from the layout generator |
-| doc/ | the design review, the cell report, the generated balance study with its plot, and the generated sizing and wiring reports |
-| tests/ | our tests; tests/cases holds inputs written here, and files taken from elsewhere go in tests/fixtures (there are none yet) |
+| doc/ | the design review, the cell report, the ring model and clock bench notes, the generated balance study with its plot, and the generated sizing and wiring reports |
+| tests/ | our tests; tests/cases holds inputs written here, tests/faults the deliberate test bugs of the signoff fault entries, and files taken from elsewhere go in tests/fixtures (there are none yet) |
 
 ## Simulator options
 

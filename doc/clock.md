@@ -76,3 +76,20 @@ these:
 Each session prints a line that starts with `clock:` and gives its wall time, the ngspice load time (netlist
 loading, subcircuit expansion and parsing), the transient time and its time points. A transient over the 25 s
 budget is flagged with the excess, and one more line gives the time of the whole bench.
+
+## Figures on the member rings
+
+The `make test` signoff run of the rings change (5-stage rings, extracted, 100 fF on out) gave these figures at
+the member ring that the trim table predicts at each corner:
+
+| corner | ring | start (ms) | frequency (Hz) | swing | predicted over measured | extracted over schematic | supply (nA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | ring_m1 | 3.07 | 310.4 | 0.950 | 1.035 | 0.830 | 0.091 |
+| ss | ring_m1 | 14.0 | 32.1 | 0.970 | 1.035 | 0.831 | 0.0086 |
+| ff | ring_m2 | 4.10 | 332.3 | 0.918 | 1.005 | 0.917 | 0.299 |
+| sf | ring_m0 | 2.03 | 616.0 | 0.907 | 1.014 | 0.905 | 0.454 |
+| fs | ring_m2 | 2.23 | 267.1 | 0.872 | 1.005 | 0.918 | 0.267 |
+
+The 40 samples at tt swung 0.893 to 0.977 of the supply. Every transient took 13.1 s or less on one core, inside the
+25 s budget. The trimmed spread is 19.2 (sf over ss), because the members are still chosen for balance alone.
+These rows stand on the member rings, not on the block, which does not exist yet.

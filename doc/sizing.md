@@ -28,6 +28,16 @@ For each process point the tool predicts the member whose own window (the built 
 | fs_0.5 | 2.48e+04 | delay_cell_m2 | 1.54 | delay_cell_m1 (-2.02), delay_cell_m0 (-6.36) |
 | fs | 2.67e+05 | delay_cell_m2 | 0.38 | delay_cell_m1 (-5.15), delay_cell_m0 (-inf) |
 
+## Stage count of each ring
+
+Each member's ring takes the least odd stage count n, 5 or more, with A cos(pi/n) >= 1 + m (equation 1 of the cold-start paper, Section III-B). A is the least gain at the 100 mV threshold over the points where the member is predicted, and m its mismatch margin in gain terms: the relative fall of the gain when the pull-down is scaled by exp(-margin) or exp(+margin) in k, the largest over those points (doc/ring.md).
+
+| member | points | least gain at 100 mV | gain margin m | stages |
+| --- | --- | --- | --- | --- |
+| delay_cell_m0 | sf | 2.58 (sf) | 0.69 | 5 |
+| delay_cell_m1 | tt, ss, ss_0.5, ff_0.5, sf_0.5 | 2.47 (sf_0.5) | 0.54 | 5 |
+| delay_cell_m2 | ff, fs, fs_0.5 | 2.27 (fs) | 0.39 | 5 |
+
 ## Gain of the predicted member at each corner
 
 At 100 mV the gain must be at least 1.236 for a ring of 5 stages. The gain row of the specification is the cell over its plain inverter (INV2 alone) at 50 mV, at least 1.
