@@ -42,17 +42,22 @@ def test_top_cell_name(drawn):
     assert [cell.name for cell in library.top_level()] == [name]
 
 
-def test_every_port_labelled_on_metal(drawn):
-    _, _, library = drawn
-    cell = library.top_level()[0]
+def metal_labels(cell):
+    """{label text: metal} of a cell, where every label lies on its own metal and names one place."""
     metals = {label[0]: metal for metal, label in rules.LABELS.items()}
     found = {}
     for label in cell.labels:
         metal = metals.get((label.layer, label.texttype))
         assert metal, f"label {label.text} is on {label.layer}/{label.texttype}, not on a metal label layer"
         assert any(polygon.contain(label.origin) for polygon in polygons(cell, metal)), f"label {label.text} lies on no metal"
+        assert label.text not in found, f"label {label.text} is placed twice"
         found[label.text] = metal
-    assert set(found) == set(PORTS)
+    return found
+
+
+def test_every_port_labelled_on_metal(drawn):
+    _, _, library = drawn
+    assert set(metal_labels(library.top_level()[0])) == set(PORTS)
 
 
 def test_gates_under_lvtn(drawn):

@@ -9,6 +9,7 @@ from coldstart import ColdstartError, balance, ring, trim
 from coldstart.cell import CellModel
 from conftest import JOBS, ROOT, SIZING, TABLES
 from ngspice_ring import ring_frequency
+from test_balance import Curve
 
 MARGIN = 0.12
 SUPPLY = 0.1
@@ -108,17 +109,6 @@ def test_garbled_inputs_fail(gains, margin, message):
 
 
 # GAIN MARGIN
-
-class Curve:
-    """A stand-in for balance.Sweep with the gain as a function of k; None is a cell with no threshold."""
-
-    def __init__(self, gain):
-        self.gain = gain
-
-    def at(self, ratio, guess=None):
-        found = self.gain(ratio)
-        return None if found is None else (0.05, found, np.zeros(3))
-
 
 @pytest.mark.parametrize("slope", [0.5, -0.5])
 def test_gain_margin_takes_the_lower_end(slope):

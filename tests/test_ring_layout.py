@@ -8,6 +8,7 @@ from coldstart.layout import CellLayout, draw_cell, draw_ring, rules, write_ring
 from coldstart.layout.ring import ACROSS, ALONG, check_spacing, via_landing, wire_boxes
 from coldstart.sizing import RING_PORTS, Branch, CellSizing
 from conftest import COMMITTED_RINGS, ROOT
+from test_layout import metal_labels
 
 SIZING = CellSizing("delay_cell_x", Branch(0.42, 1, 4.0), Branch(0.42, 3, 0.35))
 WIDE = CellSizing("delay_cell_wide", Branch(1.0, 1, 4.0), Branch(1.0, 2, 0.35))  # out pad on a met1 jog
@@ -92,14 +93,7 @@ def test_one_top_cell_with_every_port_and_stage_node_labelled_on_metal(drawn):
     sizing, stages, _, top = drawn
     assert [cell.name for cell in top] == [sizing.name.replace("delay_cell_", "ring_")]
     cell = top[0]
-    metals = {label[0]: metal for metal, label in rules.LABELS.items()}
-    found = {}
-    for label in cell.labels:
-        metal = metals.get((label.layer, label.texttype))
-        assert metal, f"label {label.text} is on {label.layer}/{label.texttype}, not on a metal label layer"
-        assert any(polygon.contain(label.origin) for polygon in polygons(cell, metal)), f"label {label.text} lies on no metal"
-        assert label.text not in found, f"label {label.text} is placed twice"
-        found[label.text] = metal
+    found = metal_labels(cell)
     assert set(found) == set(RING_PORTS) | {f"n{index}" for index in range(1, stages + 1)}
 
     for port in RING_PORTS:
