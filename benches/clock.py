@@ -12,11 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from coldstart import ColdstartError, kit, spice, trim, waveform  # noqa: E402
+from coldstart.sizing import ring_name  # noqa: E402
 
 SIZING = ROOT / "build" / "sizing"
 SCHEMATICS = ROOT / "cells"
-RINGS_FILE = "rings.json"
-FREQUENCY_FILE = "frequency.json"
 LOCAL_SUPPLY = 0.1
 DEFAULT_SEED = 1
 
@@ -117,11 +116,6 @@ def read_json(path, what):
         raise ColdstartError(f"{what} {path} is garbled: {error}") from None
 
 
-def ring_of(cell):
-    trim.inverter_of(cell)
-    return "ring_" + cell.removeprefix("delay_cell_")
-
-
 def member_index(ring):
     return int(ring.removeprefix("ring_m"))
 
@@ -132,7 +126,7 @@ def predicted(process, trim_folder, rings_path, frequency_path):
     if process not in table:
         raise ColdstartError(f"the trim table in {trim_folder} predicts no member for {process}")
     cell = table[process][0]
-    ring = ring_of(cell)
+    ring = ring_name(cell)
 
     rings = read_json(rings_path, "ring file")
     try:
@@ -322,8 +316,8 @@ def parser():
     parser = argparse.ArgumentParser(description="Start-up, frequency, swing and supply current of the member ring "
                                                  "that the trim table predicts at the point.")
     parser.add_argument("--trim", default=str(SIZING), help="folder of the tool's trim table (build/sizing)")
-    parser.add_argument("--rings", default=str(SIZING / RINGS_FILE), help="stage counts (build/sizing/rings.json)")
-    parser.add_argument("--frequency", default=str(SIZING / FREQUENCY_FILE),
+    parser.add_argument("--rings", default=str(SIZING / trim.RINGS_FILE), help="stage counts (build/sizing/rings.json)")
+    parser.add_argument("--frequency", default=str(SIZING / trim.FREQUENCY_FILE),
                         help="predicted frequencies (build/sizing/frequency.json)")
     parser.add_argument("--schematic", help="folder of the schematic rings and delay cells for the rerun (cells)")
     parser.add_argument("--corner", help="outside signoff: process corner (tt)")
