@@ -34,10 +34,14 @@ def check_stages(what, stages):
     return stages
 
 
-def ring_stages(stages_by_cell, cell):
-    if cell not in stages_by_cell:
+def ring_plan(plans, cell):
+    """The RingPlan of a member's ring from {delay cell: RingPlan}, checked."""
+    if cell not in plans:
         raise ColdstartError(f"ring: no stage count for {cell}")
-    return check_stages(f"ring {ring_name(cell)}", stages_by_cell[cell])
+    plan = plans[cell]
+    if not isinstance(plan, RingPlan):
+        plan = RingPlan(check_stages(f"ring {ring_name(cell)}", plan))
+    return plan
 
 
 def stage_nodes(stages):
@@ -119,6 +123,37 @@ class CellSizing:
             _device("M3", "pfet", self.pull_up, OUTPUT, INPUT, SUPPLY, SUPPLY),
             _device("M4", "nfet", self.pull_down, OUTPUT, INPUT, GROUND, GROUND),
         ]
+
+
+# STAGE LOAD
+LOAD_KIND = "pfet"
+LOAD_FINGER = (0.42, 8.0)  # um, width and length of one load finger
+
+
+def load_branch(fingers):
+    width, length = LOAD_FINGER
+    return Branch(width, fingers, length).check("stage load")
+
+
+@dataclass(frozen=True)
+class RingPlan:
+    """Stage count of a member's ring and the load on every stage node: pfet fingers with the gate on the node and
+    source, drain and body on the supply, so the load holds charge and draws no current."""
+    stages: int
+    load: Branch = None
+
+    def __post_init__(self):
+        check_stages("ring", self.stages)
+        if self.load is not None:
+            if not isinstance(self.load, Branch):
+                raise ColdstartError(f"ring load {self.load!r} is not a Branch")
+            self.load.check("stage load")
+
+    def load_devices(self, node, index):
+        """The load on one stage node as a device, or none."""
+        if self.load is None:
+            return []
+        return [_device(f"ML{index}", LOAD_KIND, self.load, SUPPLY, node, SUPPLY, SUPPLY)]
 
 
 def _device(name, kind, branch, drain, gate, source, body):

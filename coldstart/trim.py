@@ -12,7 +12,7 @@ from .cell import CellModel
 from .kit import CORNERS, DEVICES, POINTS, split_point
 from .mismatch import load_mismatch
 from .netlist import write as _write
-from .sizing import Branch, CellSizing, check_stages, ring_name
+from .sizing import Branch, CellSizing, RingPlan, check_stages, ring_name
 from .tables import load_table
 
 SUPPLY = 0.1
@@ -517,25 +517,34 @@ def ring_stages(members, predictions, folder, jobs=1):
     return dict(zip((member.name for member in members), run_all(_stages_task, tasks, jobs)))
 
 
-def write_rings(members, counts, out):
-    entries = [{"name": ring_name(member.name), "cell": member.name, "stages": counts[member.name].stages,
-                "points": list(counts[member.name].gains), "gains": counts[member.name].gains,
-                "margin": counts[member.name].margin}
-               for member in members]
+def write_rings(members, counts, out, loads=None):
+    """counts maps each member to its StageCount, and loads, where given, to its stage load Branch or None."""
+    loads = loads or {}
+    entries = []
+    for member in members:
+        load = loads.get(member.name)
+        entries.append({"name": ring_name(member.name), "cell": member.name, "stages": counts[member.name].stages,
+                        "load": None if load is None else vars(load),
+                        "points": list(counts[member.name].gains), "gains": counts[member.name].gains,
+                        "margin": counts[member.name].margin})
     table = {"generated_by": "python -m coldstart size (coldstart/trim.py)", "supply": SUPPLY, "rings": entries}
     _write_json(out, RINGS_FILE, table)
 
 
 def read_rings(folder):
-    """{delay cell: stage count of its ring} from the rings file."""
+    """{delay cell: RingPlan of its ring} from the rings file."""
     path, table = _read_json(folder, RINGS_FILE, "rings file")
     try:
         entries = table["rings"]
-        found = {entry["cell"]: entry["stages"] for entry in entries}
+        found = {}
         for entry in entries:
             if entry["name"] != ring_name(entry["cell"]):
                 raise ColdstartError(f"ring {entry['name']!r} is not the ring of {entry['cell']!r}")
             check_stages(f"ring {entry['name']}", entry["stages"])
+            load = entry["load"]
+            if load is not None and (not isinstance(load, dict) or load.keys() != {"finger_width", "fingers", "length"}):
+                raise ColdstartError(f"ring {entry['name']}: load {load!r} is not a finger width, count and length")
+            found[entry["cell"]] = RingPlan(entry["stages"], None if load is None else Branch(**load))
     except (ValueError, KeyError, TypeError, AttributeError, ColdstartError) as error:
         raise ColdstartError(f"rings file {path} is garbled: {error}") from None
     if not found or len(found) != len(entries):
@@ -561,7 +570,7 @@ def predict_frequency(table_folder, sizing_folder, jobs=1):
         if cell_name not in sizings or cell_name not in stages:
             raise ColdstartError(f"the trim table predicts {cell_name} at {point}, which the sizing or rings file "
                                  f"does not hold")
-        tasks.append((str(table_folder), str(sizing_folder), sizings[cell_name], stages[cell_name], point))
+        tasks.append((str(table_folder), str(sizing_folder), sizings[cell_name], stages[cell_name].stages, point))
     found = run_all(_frequency_task, tasks, jobs)
     points = {task[4]: {"ring": ring_name(task[2].name), "stages": task[3], "hz": hz} for task, hz in zip(tasks, found)}
     data = {"generated_by": "python -m coldstart predict (coldstart/trim.py, coldstart/ring.py)", "supply": SUPPLY,

@@ -5,11 +5,12 @@ import pytest
 
 from coldstart import ColdstartError, trim
 from coldstart.ring import StageCount
+from coldstart.sizing import RingPlan, load_branch
 from conftest import SIZING
 
 
-def ring_entry(cell="delay_cell_m0", stages=5, name=None):
-    return {"name": name or cell.replace("delay_cell_", "ring_"), "cell": cell, "stages": stages,
+def ring_entry(cell="delay_cell_m0", stages=5, name=None, load=None):
+    return {"name": name or cell.replace("delay_cell_", "ring_"), "cell": cell, "stages": stages, "load": load,
             "points": ["sf"], "gains": {"sf": 2.5}, "margin": 0.6}
 
 
@@ -20,9 +21,12 @@ def write(folder, entries):
 def test_rings_file_round_trip(tmp_path):
     member = trim.Member("delay_cell_m3", "plain_inverter_m3", None, None)
     trim.write_rings([member], {"delay_cell_m3": StageCount(7, {"tt": 1.9, "ss": 2.1}, 0.3)}, tmp_path)
-    assert trim.read_rings(tmp_path) == {"delay_cell_m3": 7}
+    assert trim.read_rings(tmp_path) == {"delay_cell_m3": RingPlan(7)}
     entry = json.loads((tmp_path / trim.RINGS_FILE).read_text())["rings"][0]
     assert entry["name"] == "ring_m3" and entry["points"] == ["tt", "ss"]
+    trim.write_rings([member], {"delay_cell_m3": StageCount(7, {"tt": 1.9}, 0.3)}, tmp_path,
+                     {"delay_cell_m3": load_branch(3)})
+    assert trim.read_rings(tmp_path) == {"delay_cell_m3": RingPlan(7, load_branch(3))}
 
 
 @pytest.mark.parametrize("entries, word", [
@@ -34,7 +38,12 @@ def test_rings_file_round_trip(tmp_path):
     ([ring_entry(), ring_entry()], "names no ring or one cell twice"),
     ([], "names no ring or one cell twice"),
     ([{"cell": "delay_cell_m0", "stages": 5}], "garbled: 'name'"),
-], ids=["even", "one", "text", "float", "wrong ring", "repeated", "empty", "no name"])
+    ([ring_entry(load={"fingers": 2})], "is not a finger width, count and length"),
+    ([ring_entry(load={"finger_width": 0.42, "fingers": 0, "length": 8.0})], "finger count 0"),
+    ([ring_entry(load={"finger_width": 0.3, "fingers": 2, "length": 8.0})], "under the 0.42 um bin"),
+    ([{key: value for key, value in ring_entry().items() if key != "load"}], "garbled: 'load'"),
+], ids=["even", "one", "text", "float", "wrong ring", "repeated", "empty", "no name", "load fields", "no load fingers",
+        "narrow load", "no load entry"])
 def test_garbled_rings_file_fails(tmp_path, entries, word):
     write(tmp_path, entries)
     with pytest.raises(ColdstartError, match=re.escape(word)):
@@ -72,5 +81,5 @@ def test_the_built_files_agree():
     assert set(predicted) == set(table)
     for point, (cell_name, _) in table.items():
         assert predicted[point]["ring"] == cell_name.replace("delay_cell_", "ring_")
-        assert predicted[point]["stages"] == stages[cell_name]
+        assert predicted[point]["stages"] == stages[cell_name].stages
         assert predicted[point]["hz"] > 0

@@ -1,6 +1,8 @@
 from pathlib import Path
 
-from ..sizing import ring_name, ring_stages
+from .. import ColdstartError
+
+from ..sizing import ring_name, ring_plan
 from .cells import CellLayout, draw_cell, write_cell
 from .plan import cell_diffusion, plan_cell
 from .ring import RingLayout, draw_ring, write_ring
@@ -15,7 +17,9 @@ def write_cells(sizings, out):
         write_cell(Path(out) / f"{inverter}.gds", inverter, sizing.inverter_devices())
 
 
-def write_rings(sizings, stages_by_cell, out):
+def write_rings(sizings, plans, out):
     for sizing, _ in sizings:
-        stages = ring_stages(stages_by_cell, sizing.name)
-        write_ring(Path(out) / f"{ring_name(sizing.name)}.gds", sizing, stages)
+        plan = ring_plan(plans, sizing.name)
+        if plan.load is not None:
+            raise ColdstartError(f"layout: the ring of {sizing.name} has a stage load, which the generator does not draw yet")
+        write_ring(Path(out) / f"{ring_name(sizing.name)}.gds", sizing, plan.stages)

@@ -91,6 +91,14 @@ class Plan:
         return {name: [found[finger] for finger in sorted(found)] for name, found in shares.items()}
 
 
+def load_diffusion(device):
+    """Drawn source and drain of every finger of a stage load, each finger a column of its own."""
+    width = device.finger_width
+    area = round(width * rules.TERMINAL / 1000, 6)
+    perimeter = round(2 * (width + rules.TERMINAL / 1000), 6)
+    return [Diffusion(area, area, perimeter, perimeter)] * device.fingers
+
+
 def contacts(width):
     """Offsets of the contacts across a finger of this width, from its edge."""
     count = max(1, (width - 2 * rules.DIFF_ENCLOSURE + rules.CONTACT_SPACE) // rules.CONTACT_PITCH)
