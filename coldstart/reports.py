@@ -241,6 +241,6 @@ def sizing_report(tables, members, selection, predictions, figures, sigma, requi
     for device, length, width in shown:
         lines.append(f"| {device} | {width:g}/{length:g} | {sigma(device, length, width):.3f} |")
     lines.append("")
-    if selection.worst < math.inf:
-        lines += [f"The least spare or overlap on the chosen path is {selection.worst:.2f} in ln k.", ""]
+    if selection.least < math.inf:
+        lines += [f"The least spare or overlap on the chosen path is {selection.least:.2f} in ln k.", ""]
     return "\n".join(lines)

@@ -1,18 +1,22 @@
+import dataclasses
 import json
 import math
+import sys
 import re
+import multiprocessing
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import ColdstartError, balance, cell, reports, ring
+from . import ColdstartError, balance, cell, members as choice, reports, ring, wiring
 from .cell import CellModel
 from .kit import CORNERS, DEVICES, POINTS, split_point
+from .members import Point, spare
 from .mismatch import load_mismatch
 from .netlist import write as _write
-from .sizing import Branch, CellSizing, RingPlan, check_stages, ring_name
+from .sizing import Branch, CellSizing, RingPlan, check_stages, load_branch, ring_name
 from .tables import load_table
 
 SUPPLY = 0.1
@@ -21,21 +25,10 @@ SIZING_FILE = "cells.json"
 TRIM_FILE = "trim.json"
 RINGS_FILE = "rings.json"
 FREQUENCY_FILE = "frequency.json"
+WIRING_ESTIMATE = Path("cells/wiring.json")  # committed wiring of the drawn cells, for the estimate
 
-# MEMBER CHOICE
-STAGES = 5               # the shortest ring of the bank sets the gain each window must meet
-MISMATCH_SIGMAS = 3.0
-MOST_RATIO = 300.0       # largest pull-down to pull-up width ratio of a member
-NARROW_FINGERS = 4       # 0.42 um pull-down fingers per pull-up finger; wider pull-downs take 2 um fingers
-UP_FINGERS = (1, 2, 4)   # pull-up fingers, more of them to cut the mismatch
-
-# The layout generator taps the n-well only above the pull-up columns, and LU.3 keeps every p-diff within 15 um
-# of an n-tap, so a member's pull-up is 8 um long at most. The study still shows 20 um.
-MEMBER_LENGTHS = tuple(length for length in balance.PULL_UP_LENGTHS if length <= 8.0)
-MOST_MEMBERS = 8
-ENOUGH_SPARE = math.log(2)  # ln k beyond the mismatch margin; past it, fewer fingers count for more
-MOST_LABELS = 200_000       # partial paths that the member search may hold at one point
-RATIO_FLOOR = 1.05          # the cell over its plain inverter at 50 mV at a corner, with room for the model's 2%
+STAGES = 5                # the shortest ring of the bank sets the gain each window must meet
+RATIO_FLOOR = 1.05        # the cell over its plain inverter at 50 mV at a corner, with room for the model's 2%
 
 
 def gain_at(sizing, tables, supply, inverter=False):
@@ -47,315 +40,51 @@ def load_corner(folder, corner):
     return {device: load_table(device, corner, folder) for device in DEVICES}
 
 
-# CANDIDATES
-
-@dataclass(frozen=True)
-class Point:
-    """A process point, placed by the p/n current ratio of two unit fingers there."""
-    name: str
-    ratio: float
-
-    @property
-    def position(self):
-        return math.log(self.ratio)
+# TABLES, ONCE PER SIZING RUN
+# The device tables of every process point are loaded once at the top of the run and handed to each step. Worker
+# processes are forked after that, so they share the loaded tables instead of reading them again.
+_shared = {}
 
 
-@dataclass(frozen=True)
-class Candidate:
-    """A member that could be built: its family, its pull-down and pull-up finger counts and its mismatch margin in
-    ln k. The width ratio k is that of the family's reference cell scaled, so both finger counts can grow together
-    to cut the mismatch without moving the window."""
-    family: balance.Family
-    fingers: int
-    margin: float
-    up_fingers: int = 1
-
-    @property
-    def ratio(self):
-        return self.fingers * self.family.pull_down_width / (self.up_fingers * balance.PULL_UP_WIDTH)
-
-    @property
-    def label(self):
-        return f"{self.family.label}, {self.up_fingers} up and {self.fingers} down fingers, k {self.ratio:.3g}"
-
-    @property
-    def cell_fingers(self):
-        """Fingers of one delay cell: M1 and M6 have three times those of M3 and M4."""
-        return 5 * (self.up_fingers + self.fingers)
-
-    def sizing(self, name):
-        family = self.family
-        return CellSizing(name, Branch(balance.PULL_UP_WIDTH, self.up_fingers, family.pull_up_length),
-                          Branch(family.pull_down_width, self.fingers, balance.PULL_DOWN_LENGTH))
+def load_points(folder, points=POINTS):
+    return {point: load_corner(folder, point) for point in points}
 
 
-def mismatch_margin(sigma, family, fingers, up_fingers=1):
-    """MISMATCH_SIGMAS standard deviations of ln(Ip / In) between the INV2 pull-up and pull-down, whose fingers
-    draw independently."""
-    pull_up = sigma("pfet", family.pull_up_length, balance.PULL_UP_WIDTH)
-    pull_down = sigma("nfet", balance.PULL_DOWN_LENGTH, family.pull_down_width)
-    return MISMATCH_SIGMAS * math.sqrt(pull_up ** 2 / up_fingers + pull_down ** 2 / fingers)
+def _share(tables):
+    _shared.clear()
+    _shared.update(tables)
 
 
-def candidates(sigma, lengths=MEMBER_LENGTHS):
-    narrow = min(balance.PULL_DOWN_WIDTHS)
-    found = []
-    for length in lengths:
-        for width in balance.PULL_DOWN_WIDTHS:
-            family = balance.Family(length, width)
-            for up in UP_FINGERS:
-                most = NARROW_FINGERS * up if width == narrow else int(MOST_RATIO * up * balance.PULL_UP_WIDTH / width + 1e-9)
-                found += [Candidate(family, fingers, mismatch_margin(sigma, family, fingers, up), up)
-                          for fingers in range(1, most + 1)]
-    return found
+def _tables(point):
+    if point not in _shared:
+        raise ColdstartError(f"no device tables of {point} in this sizing run")
+    return _shared[point]
 
 
-# SELECTION
-
-def spare(candidate, window):
-    """ln k from the candidate to the nearer window edge, less its mismatch margin; -inf without a window."""
-    if window is None:
-        return -math.inf
-    return window.spare(candidate.ratio) - candidate.margin
-
-
-def reach(candidate, point, window):
-    """The span of ln p/n ratio that the candidate covers, seen from one point, less its margin at each end."""
-    if window is None:
-        return math.inf, -math.inf
-    ratio = candidate.ratio
-    return (point.position + math.log(ratio / window.high) + candidate.margin,
-            point.position + math.log(ratio / window.low) - candidate.margin)
-
-
-@dataclass(frozen=True)
-class Selection:
-    members: tuple      # candidates in order of the points they serve
-    path: tuple         # the candidate that serves each point, in point order
-    points: tuple       # points in order of their p/n ratio
-    worst: float        # least spare or overlap on the path, ln k
-
-
-def choose(points, candidates, windows, admits=None, most=MOST_MEMBERS):
-    """The fewest members that cover every point with their margin, neighbouring windows overlapping.
-
-    windows maps (family, point name) to a balance.Window or None. admits(candidate, point), where given, may
-    refuse a candidate at a point for another reason. A member counts once however many points it serves, even
-    where another member serves the points between. Among paths of the least member count the one with the
-    largest least spare is taken, and past a spare of ENOUGH_SPARE the one with the fewest fingers, each member's
-    fingers counted once. Ties go to the first in a fixed order, so the order of the inputs does not matter.
-    """
-    if not points:
-        raise ColdstartError("no process points to cover")
-    order = sorted(points, key=lambda point: (point.ratio, point.name))
-    pool = sorted(set(candidates), key=lambda item: (item.family.pull_up_length, item.family.pull_down_width,
-                                                      item.up_fingers, item.fingers, item.margin))
-    if not pool:
-        raise ColdstartError("no candidates to choose members from")
-
-    def window(candidate, point):
-        key = (candidate.family, point.name)
-        if key not in windows:
-            raise ColdstartError(f"no window of {candidate.family.label} at {point.name}")
-        return windows[key]
-
-    # spare, reach and admission of every candidate at every point
-    size = len(pool)
-    spares = np.empty((len(order), size))
-    low = np.empty((len(order), size))
-    high = np.empty((len(order), size))
-    for row, point in enumerate(order):
-        for column, candidate in enumerate(pool):
-            found = window(candidate, point)
-            spares[row, column] = spare(candidate, found)
-            low[row, column], high[row, column] = reach(candidate, point, found)
-        covering = spares[row] >= 0
-        usable = covering & np.array([admits is None or not covering[column] or admits(candidate, point)
-                                      for column, candidate in enumerate(pool)])
-        if not usable.any():
-            best = int(np.argmax(spares[row]))
-            refused = f", and {int(covering.sum())} that cover it are refused" if covering.any() else ""
-            raise ColdstartError(f"no member covers {point.name} with its mismatch margin: the closest is "
-                                 f"{pool[best].label} at {spares[row, best]:.3g} in ln k{refused}")
-        spares[row, ~usable] = -np.inf
-    fingers = np.array([candidate.cell_fingers for candidate in pool], float)
-
-    first = _fewest_changes(order, spares, low, high, fingers)
-    found = _fewest_members(spares, low, high, fingers, first)
-    count = len(set(found))
-    if count > most:
-        raise ColdstartError(f"covering the points takes {count} members, more than {most}")
-    path = tuple(pool[index] for index in found)
-    return Selection(tuple(dict.fromkeys(path)), path, tuple(order), _path_figures(spares, low, high, fingers, found)[1])
-
-
-def _path_figures(spares, low, high, fingers, path):
-    """Member count, least spare or overlap, and fingers of one path of pool indices, each member counted once."""
-    least = min(spares[row, column] for row, column in enumerate(path))
-    for row in range(1, len(path)):
-        least = min(least, high[row - 1, path[row - 1]] - low[row, path[row]])
-    members = set(path)
-    return len(members), float(least), float(sum(fingers[column] for column in members))
-
-
-def _fewest_changes(order, spares, low, high, fingers):
-    """A path with the fewest changes of member from one point to the next, as pool indices.
-
-    A member that returns after another counts again here, so this is only the starting bound of
-    _fewest_members. It also names the first pair of points that no member set bridges.
-    """
-    size = spares.shape[1]
-    count = np.where(spares[0] >= 0, 1.0, np.inf)
-    least = spares[0].copy()
-    total = fingers.copy()
-    links = []
-    for row in range(1, len(order)):
-        before, after = np.flatnonzero(np.isfinite(count)), np.flatnonzero(spares[row] >= 0)
-        link = high[row - 1][before][:, None] - low[row][after][None, :]
-        new = before[:, None] != after[None, :]
-        counts = np.where(link >= 0, count[before][:, None] + new, np.inf)
-        leasts = np.minimum(np.minimum(least[before][:, None], link), spares[row][after][None, :])
-        totals = total[before][:, None] + new * fingers[after][None, :]
-
-        fewest = counts.min(axis=0)
-        if not np.isfinite(fewest).any():
-            raise ColdstartError(f"no member set bridges {order[row - 1].name} and {order[row].name}: the windows of "
-                                 f"the members that cover them do not overlap by their mismatch margins")
-        capped = np.where(counts == fewest[None, :], np.minimum(leasts, ENOUGH_SPARE), -np.inf)
-        best = capped.max(axis=0)
-        totals = np.where((capped == best[None, :]) & np.isfinite(counts), totals, np.inf)
-        chosen = totals.argmin(axis=0)
-        columns = np.arange(after.size)
-        reached = np.isfinite(fewest)
-        count, least, total = np.full(size, np.inf), np.full(size, -np.inf), np.full(size, np.inf)
-        count[after[reached]] = fewest[reached]
-        least[after[reached]] = leasts[chosen, columns][reached]
-        total[after[reached]] = totals[chosen, columns][reached]
-        link_back = np.zeros(size, dtype=int)
-        link_back[after] = before[chosen]
-        links.append(link_back)
-
-    last = int(np.lexsort((total, -np.minimum(least, ENOUGH_SPARE), count))[0])
-    if not np.isfinite(count[last]):
-        raise ColdstartError("no member set covers every point")
-    path = [last]
-    for chosen in reversed(links):
-        path.append(int(chosen[path[-1]]))
-    return tuple(reversed(path))
-
-
-def _rank(count, least, total):
-    return count, -min(least, ENOUGH_SPARE), total
-
-
-def _fewest_members(spares, low, high, fingers, bound):
-    """The best path by distinct members, least spare capped at ENOUGH_SPARE, then fingers, as pool indices.
-
-    A label is a partial path up to one point. It carries the members used so far that can still serve a later
-    point, because returning to one of them costs neither a member nor fingers. Labels are dropped where they can
-    no longer beat the path bound, or where the later points need more new members than the bound leaves room
-    for. Among labels with the same last member and the same members in hand, only those that no other beats on
-    count, capped least and fingers are kept.
-    """
-    rows, size = spares.shape
-    usable = spares >= 0
-    capped_spares = np.minimum(spares, ENOUGH_SPARE)
-    masks = (usable * (1 << np.arange(rows))[:, None]).sum(axis=0)
-    limit = _rank(*_path_figures(spares, low, high, fingers, bound))
-    cover = _least_cover(rows, {int(mask) for mask in masks if mask})
-
-    # label: (count, least, fingers, path), keyed by (last member, members in hand)
-    labels = {}
-    for column in np.flatnonzero(usable[0]):
-        column = int(column)
-        labels[column, frozenset()] = [(1, float(capped_spares[0, column]), float(fingers[column]), (column,))]
-    for row in range(1, rows):
-        later = ((1 << rows) - 1) & ~((1 << (row + 1)) - 1)
-        after = np.flatnonzero(usable[row])
-        grown = {}
-        for (last, hand), entries in labels.items():
-            link = np.minimum(high[row - 1, last] - low[row, after], ENOUGH_SPARE)
-            linked = link >= 0
-            targets, link = after[linked], link[linked]
-            known = np.isin(targets, list(hand | {last}))
-            for count, least, total, path in entries:
-                counts = count + ~known
-                totals = total + np.where(known, 0.0, fingers[targets])
-                leasts = np.minimum(np.minimum(least, link), capped_spares[row, targets])
-                for index in np.flatnonzero(counts <= limit[0]):
-                    column = int(targets[index])
-                    rank = _rank(int(counts[index]), float(leasts[index]), float(totals[index]))
-                    if rank > limit:
-                        continue
-                    kept = frozenset(member for member in hand | {last} if member != column and masks[member] & later)
-                    held = int(masks[column])
-                    for member in kept:
-                        held |= int(masks[member])
-                    if rank[0] + cover[later & ~held] > limit[0]:
-                        continue
-                    grown.setdefault((column, kept), []).append((rank[0], float(leasts[index]), rank[2],
-                                                                 path + (column,)))
-                    if len(grown) > MOST_LABELS:
-                        raise ColdstartError(f"the member search holds more than {MOST_LABELS} partial paths at "
-                                             f"point {row + 1} of {rows}")
-        labels = {key: _front(entries) for key, entries in grown.items()}
-
-    finals = [entry for entries in labels.values() for entry in entries]
-    best = min(finals, key=lambda entry: (_rank(*entry[:3]), entry[3]))
-    return best[3]
-
-
-def _front(entries):
-    """Labels that no other beats on count, capped least and fingers; of equal ones the first path in pool order."""
-    entries = sorted(entries, key=lambda entry: (_rank(*entry[:3]), entry[3]))
-    kept = []
-    for entry in entries:
-        count, least, total = _rank(*entry[:3])
-        if not any(other[0] <= count and other[1] <= least and other[2] <= total
-                   for other in (_rank(*item[:3]) for item in kept)):
-            kept.append(entry)
-    return kept
-
-
-def _least_cover(rows, masks):
-    """For every set of points, the fewest members whose point sets cover it, links aside."""
-    cover = [0] + [math.inf] * ((1 << rows) - 1)
-    for subset in range(1, 1 << rows):
-        lowest = subset & -subset
-        cover[subset] = min((cover[subset & ~mask] + 1 for mask in masks if mask & lowest), default=math.inf)
-    return cover
+def run_all(task, tasks, jobs, tables=None):
+    """task over every item of tasks, jobs processes at a time, results in order. tables, where given, are the
+    device tables by point that task reads through _tables."""
+    if tables is not None:
+        _share(tables)
+    if jobs <= 1 or len(tasks) <= 1:
+        return list(map(task, tasks))
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_share, initargs=(dict(_shared),)) as pool:
+        return list(pool.map(task, tasks))
 
 
 # WINDOWS OF EVERY FAMILY AT EVERY POINT
 
-_loaded = {}
-
-
-def _point_tables(folder, point):
-    key = (str(folder), point)
-    if key not in _loaded:
-        _loaded[key] = load_corner(folder, point)
-    return _loaded[key]
-
-
 def _scan_task(task):
-    folder, point, family, supply, requirement, inverter = task
-    sweep = balance.Sweep(family.reference(), _point_tables(folder, point), supply, inverter=inverter)
+    point, family, supply, requirement, inverter = task
+    sweep = balance.Sweep(family.reference(), _tables(point), supply, inverter=inverter)
     return balance.scan(sweep, requirement)
 
 
-def run_all(task, tasks, jobs):
-    """task over every item of tasks, jobs processes at a time, results in order."""
-    if jobs <= 1:
-        return list(map(task, tasks))
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(task, tasks))
-
-
-def scan_families(folder, points, families, supply, requirement, jobs, inverter=False):
+def scan_families(tables, points, families, supply, requirement, jobs, inverter=False):
     """balance.Scan of every family at every point, keyed by (family, point name), jobs processes at a time."""
-    tasks = [(str(folder), point, family, supply, requirement, inverter) for point in points for family in families]
-    return {(task[2], task[1]): result for task, result in zip(tasks, run_all(_scan_task, tasks, jobs))}
+    tasks = [(point, family, supply, requirement, inverter) for point in points for family in families]
+    return {(task[1], task[0]): result for task, result in zip(tasks, run_all(_scan_task, tasks, jobs, tables))}
 
 
 # MEMBERS AND THE TRIM TABLE
@@ -364,14 +93,14 @@ def scan_families(folder, points, families, supply, requirement, jobs, inverter=
 class Member:
     name: str
     inverter: str
-    candidate: Candidate
+    candidate: choice.Candidate
     sizing: CellSizing
 
 
 @dataclass(frozen=True)
 class Prediction:
     point: Point
-    order: tuple        # members by their spare at the point, largest first
+    order: tuple        # the member that serves the point, then the others by their spare there
     spares: dict        # member name -> spare of the built member's own window, ln k
     windows: dict       # member name -> balance.Window of the built member, or None
 
@@ -391,31 +120,35 @@ def inverter_of(cell):
     return INVERTER_PREFIX + cell.removeprefix(CELL_PREFIX)
 
 
-def members_of(selection):
+def members_of(chosen):
+    """Members in the order of the points they serve, named from m0."""
     found = []
-    for index, candidate in enumerate(selection.members):
+    for index, candidate in enumerate(chosen):
         name = f"{CELL_PREFIX}{index}"
         found.append(Member(name, inverter_of(name), candidate, candidate.sizing(name)))
     return found
 
 
 def _member_task(task):
-    folder, point, sizing, supply, requirement = task
-    return balance.scan(balance.Sweep(sizing, _point_tables(folder, point), supply), requirement).window
+    point, sizing, supply, requirement = task
+    return balance.scan(balance.Sweep(sizing, _tables(point), supply), requirement).window
 
 
-def predict(members, points, folder, supply, requirement, jobs=1):
-    """Scan each built member at each point and order the members there by their spare."""
-    tasks = [(str(folder), point.name, member.sizing, supply, requirement) for point in points for member in members]
-    found = iter(run_all(_member_task, tasks, jobs))
+def predict(members, points, tables, supply, requirement, jobs=1, serving=None):
+    """Scan each built member at each point and order the members there: the one that serves the point first,
+    where serving ({point name: Member}) names one, then the others by their spare."""
+    serving = serving or {}
+    tasks = [(point.name, member.sizing, supply, requirement) for point in points for member in members]
+    found = iter(run_all(_member_task, tasks, jobs, tables))
     predictions = []
     for point in points:
         windows = {member.name: next(found) for member in members}
         spares = {member.name: spare(member.candidate, windows[member.name]) for member in members}
-        order = tuple(sorted(members, key=lambda member: (-spares[member.name], member.name)))
+        first = serving.get(point.name)
+        order = tuple(sorted(members, key=lambda member: (member != first, -spares[member.name], member.name)))
         if spares[order[0].name] < 0:
-            raise ColdstartError(f"at {point.name} no built member keeps its mismatch margin: the best is "
-                                 f"{order[0].name} at {spares[order[0].name]:.3g} in ln k")
+            raise ColdstartError(f"at {point.name} the member {order[0].name} does not keep its mismatch margin in "
+                                 f"its built window: its spare is {spares[order[0].name]:.3g} in ln k")
         predictions.append(Prediction(point, order, spares, windows))
     return predictions
 
@@ -441,16 +174,6 @@ def write_sizing(members, out):
                 "margin": member.candidate.margin}
                for member in members]
     _write_json(out, SIZING_FILE, entries)
-
-
-def write_trim(predictions, out):
-    entries = [{"point": prediction.point.name, "ratio": prediction.point.ratio,
-                "order": [member.name for member in prediction.order],
-                "inverters": [member.inverter for member in prediction.order],
-                "spares": {name: value for name, value in prediction.spares.items()}}
-               for prediction in predictions]
-    table = {"stages": STAGES, "requirement": balance.required_gain(STAGES), "supply": SUPPLY, "points": entries}
-    _write_json(out, TRIM_FILE, table)
 
 
 def read_sizing(folder):
@@ -501,20 +224,20 @@ def read_trim(folder):
 # RINGS
 
 def _stages_task(task):
-    folder, member, points = task
-    return ring.member_stages(member.sizing, {point: _point_tables(folder, point) for point in points}, SUPPLY,
+    member, points = task
+    return ring.member_stages(member.sizing, {point: _tables(point) for point in points}, SUPPLY,
                               member.candidate.margin)
 
 
-def ring_stages(members, predictions, folder, jobs=1):
-    """The StageCount of each member's ring, from its gains at the points where the trim table predicts it."""
+def ring_stages(members, predictions, tables, jobs=1):
+    """The least StageCount of each member's ring, from its gains at the points that it serves."""
     tasks = []
     for member in members:
         points = [prediction.point.name for prediction in predictions if prediction.member == member]
         if not points:
             raise ColdstartError(f"{member.name} is predicted at no process point, so it has no stage count")
-        tasks.append((str(folder), member, points))
-    return dict(zip((member.name for member in members), run_all(_stages_task, tasks, jobs)))
+        tasks.append((member, points))
+    return dict(zip((member.name for member in members), run_all(_stages_task, tasks, jobs, tables)))
 
 
 def write_rings(members, counts, out, loads=None):
@@ -552,31 +275,117 @@ def read_rings(folder):
     return found
 
 
-# FREQUENCY OF THE PREDICTED RING AT EVERY POINT
+# RING FREQUENCY
 
-def _frequency_task(task):
-    table_folder, sizing_folder, sizing, stages, point = task
-    wiring = ring.stage_wiring(sizing_folder, sizing.name)
-    return ring.frequency(sizing, _point_tables(table_folder, point), SUPPLY, stages, wiring, buffered=True)
+def _ring_task(task):
+    """Hz, or the ColdstartError of the ring model, of (sizing, point, stages, load fingers, wiring) rings."""
+    found = []
+    for sizing, point, stages, load, wiring in task:
+        try:
+            found.append(ring.frequency(sizing, _tables(point), SUPPLY, stages, wiring, buffered=True,
+                                        **({"load": load_branch(load)} if load else {})))
+        except ColdstartError as error:
+            found.append(error)
+    return found
+
+
+def ring_frequencies(cases, tables, jobs=1):
+    """Hz or ColdstartError of every (sizing, point, stages, load fingers, wiring) ring, jobs processes at a time."""
+    cases = list(cases)
+    size = max(1, -(-len(cases) // (4 * max(jobs, 1))))
+    chunks = [cases[start:start + size] for start in range(0, len(cases), size)]
+    return [hz for chunk in run_all(_ring_task, chunks, jobs, tables) for hz in chunk]
 
 
 def predict_frequency(table_folder, sizing_folder, jobs=1):
     """Frequency of the ring that the trim table predicts at every point, with the wiring of the extracted cells."""
     sizings = {sizing.name: sizing for sizing, _ in read_sizing(sizing_folder)}
-    stages = read_rings(sizing_folder)
+    plans = read_rings(sizing_folder)
     table = read_trim(sizing_folder)
-    tasks = []
+    cases = []
     for point, (cell_name, _) in table.items():
-        if cell_name not in sizings or cell_name not in stages:
+        if cell_name not in sizings or cell_name not in plans:
             raise ColdstartError(f"the trim table predicts {cell_name} at {point}, which the sizing or rings file "
                                  f"does not hold")
-        tasks.append((str(table_folder), str(sizing_folder), sizings[cell_name], stages[cell_name].stages, point))
-    found = run_all(_frequency_task, tasks, jobs)
-    points = {task[4]: {"ring": ring_name(task[2].name), "stages": task[3], "hz": hz} for task, hz in zip(tasks, found)}
+        plan = plans[cell_name]
+        cases.append((sizings[cell_name], point, plan.stages, 0 if plan.load is None else plan.load.fingers,
+                      ring.stage_wiring(sizing_folder, cell_name)))
+    found = ring_frequencies(cases, load_points(table_folder, list(table)), jobs)
+    points = {}
+    for case, hz in zip(cases, found):
+        if isinstance(hz, ColdstartError):
+            raise ColdstartError(f"{ring_name(case[0].name)} at {case[1]}: {hz}")
+        points[case[1]] = {"ring": ring_name(case[0].name), "stages": case[2], "hz": hz}
     data = {"generated_by": "python -m coldstart predict (coldstart/trim.py, coldstart/ring.py)", "supply": SUPPLY,
             "points": points}
     _write_json(sizing_folder, FREQUENCY_FILE, data)
     return points
+
+
+# SPEED OF EVERY CANDIDATE
+
+@dataclass(frozen=True)
+class Speeds:
+    choice: object       # members.Choice
+    ceilings: dict       # corner -> members.Ceiling
+    f0: float
+    lowest: object       # the Ceiling that sets f0
+    share: int           # devices of one member's ring
+    counted: dict        # corner -> candidates that count there
+
+
+def _estimate(candidate, coefficients):
+    return wiring.estimate(candidate.sizing(CELL_PREFIX + "x"), coefficients)
+
+
+def candidate_speeds(pairs, coefficients, tables, jobs):
+    """Hz at the least stage count with no load of every (candidate, corner), on the wiring estimate. A ring that
+    the model finds dying away or unsettled gets no speed, so its candidate does not count there."""
+    cases = [(candidate.sizing(CELL_PREFIX + "x"), corner, ring.LEAST_STAGES, 0, _estimate(candidate, coefficients))
+             for candidate, corner in pairs]
+    found = ring_frequencies(cases, tables, jobs)
+    return {pair: hz for pair, hz in zip(pairs, found) if not isinstance(hz, ColdstartError)}
+
+
+def choose_for_speed(points, pool, windows, admits, least_members, coefficients, tables, jobs):
+    """Members for balance and speed, with the fewest members whose equal device share still serves every corner."""
+    order = sorted(points, key=lambda point: (point.ratio, point.name))
+    spares, reaches = {}, {}
+    for point in order:
+        for candidate in pool:
+            found = windows[candidate.family, point.name]
+            spares[candidate, point.name] = spare(candidate, found)
+            reaches[candidate, point.name] = choice.reach(candidate, point, found)
+    devices = {candidate: choice.ring_devices(candidate.cell_fingers, ring.LEAST_STAGES) for candidate in pool}
+    widest = choice.share(least_members)
+    pairs = [(candidate, corner) for corner in CORNERS for candidate in pool
+             if spares[candidate, corner] >= 0 and devices[candidate] <= widest and admits(candidate, Point(corner, 0))]
+    speeds = candidate_speeds(pairs, coefficients, tables, jobs)
+
+    best = None
+    for count in range(least_members, choice.MOST_MEMBERS + 1):
+        limit = choice.share(count)
+        counted = {pair: hz for pair, hz in speeds.items() if devices[pair[0]] <= limit}
+        try:
+            ceilings = choice.ceilings(CORNERS, counted, lambda candidate, corner: True)
+        except ColdstartError:
+            break
+        f0, lowest = choice.target(ceilings)
+        problem = choice.Problem(tuple(order), CORNERS, spares, reaches, counted, devices)
+        try:
+            chosen = choice.choose(problem, f0, most=count)
+        except ColdstartError:
+            continue
+        found = Speeds(chosen, ceilings, f0, lowest, limit,
+                       {corner: [candidate for candidate, where in counted if where == corner] for corner in CORNERS})
+        if best is None or len(chosen.misses) < len(best.choice.misses):
+            best = found
+        if not chosen.misses:
+            break
+    if best is None:
+        raise ColdstartError(f"no set of up to {choice.MOST_MEMBERS} members serves every corner within its share of "
+                             f"{choice.BLOCK_DEVICES} devices")
+    return best
 
 
 # SIZING RUN
@@ -600,18 +409,18 @@ class CornerFigures:
     alone: object        # cell.InverterImpedance of INV2 alone at SUPPLY
 
 
-def corner_figures(predictions, folder):
+def corner_figures(predictions, tables):
     """The predicted member's gains, output impedance and node capacitance at each corner."""
     found = {}
     for prediction in predictions:
         if prediction.point.name not in CORNERS:
             continue
-        member, tables = prediction.member, _point_tables(folder, prediction.point.name)
+        member, point_tables = prediction.member, tables[prediction.point.name]
         found[prediction.point.name] = CornerFigures(
-            member, gain_at(member.sizing, tables, LOW_SUPPLY),
-            gain_at(member.sizing, tables, LOW_SUPPLY, inverter=True),
-            cell.stage(CellModel(member.sizing.delay_devices(), tables, SUPPLY)),
-            cell.inverter_impedance(member.sizing, tables, SUPPLY))
+            member, gain_at(member.sizing, point_tables, LOW_SUPPLY),
+            gain_at(member.sizing, point_tables, LOW_SUPPLY, inverter=True),
+            cell.stage(CellModel(member.sizing.delay_devices(), point_tables, SUPPLY)),
+            cell.inverter_impedance(member.sizing, point_tables, SUPPLY))
     return found
 
 
@@ -631,15 +440,83 @@ def curve_data(points, scans, low_scans, members, predictions):
                         for member in members]}
 
 
-def size(table_folder, out, report_folder, jobs=2):
-    points = [Point(name, balance.unit_ratio(_point_tables(table_folder, name))) for name in POINTS]
+def place_members(members, predictions, counts, f0, tables, coefficients, jobs):
+    """members.Placement of every member's ring, over the corners it serves."""
+    placements = {}
+    for member in members:
+        corners = [prediction.point.name for prediction in predictions
+                   if prediction.member == member and prediction.point.name in CORNERS]
+        wiring_estimate = _estimate(member.candidate, coefficients)
+
+        def frequency(stages, load, member=member, corners=corners, wiring_estimate=wiring_estimate):
+            found = ring_frequencies([(member.sizing, corner, stages, load, wiring_estimate) for corner in corners],
+                                     tables, jobs)
+            for corner, hz in zip(corners, found):
+                if isinstance(hz, ColdstartError):
+                    raise ColdstartError(f"{ring_name(member.name)} of {stages} stages and {load} load fingers at "
+                                         f"{corner}: {hz}")
+            return dict(zip(corners, found))
+
+        if not corners:
+            placements[member.name] = choice.Placement(counts[member.name].stages, 0, {}, choice.ring_devices(
+                member.candidate.cell_fingers, counts[member.name].stages), ())
+            continue
+        placements[member.name] = choice.place(frequency, counts[member.name].stages, member.candidate.cell_fingers, f0)
+    return placements
+
+
+def point_frequencies(predictions, placements, tables, coefficients, jobs):
+    """The sizing run's predicted Hz of the serving member's placed ring at every point."""
+    cases = []
+    for prediction in predictions:
+        member = prediction.member
+        placement = placements[member.name]
+        cases.append((member.sizing, prediction.point.name, placement.stages, placement.load,
+                      _estimate(member.candidate, coefficients)))
+    found = ring_frequencies(cases, tables, jobs)
+    return {prediction.point.name: (None if isinstance(hz, ColdstartError) else hz)
+            for prediction, hz in zip(predictions, found)}
+
+
+def write_trim(predictions, out, speeds=None, placements=None, hz=None):
+    hz = hz or {}
+    entries = []
+    for prediction in predictions:
+        entry = {"point": prediction.point.name, "ratio": prediction.point.ratio,
+                 "order": [member.name for member in prediction.order],
+                 "inverters": [member.inverter for member in prediction.order],
+                 "spares": {name: value for name, value in prediction.spares.items()}}
+        if prediction.point.name in hz:
+            entry["hz"] = hz[prediction.point.name]
+        entries.append(entry)
+    table = {"stages": STAGES, "requirement": balance.required_gain(STAGES), "supply": SUPPLY, "points": entries}
+    if speeds is not None:
+        low, high = choice.band(speeds.f0, choice.PREDICTION_MARGIN)
+        table.update({
+            "f0": speeds.f0, "margin": choice.PREDICTION_MARGIN, "window": [speeds.f0 / choice.WINDOW,
+                                                                             speeds.f0 * choice.WINDOW],
+            "band": [low, high], "share": speeds.share,
+            "ceilings": {corner: {"hz": found.hz, "candidate": found.candidate.label,
+                                  "devices": choice.ring_devices(found.candidate.cell_fingers, ring.LEAST_STAGES)}
+                         for corner, found in speeds.ceilings.items()},
+            "outside": sorted({corner for placement in (placements or {}).values() for corner in placement.outside}
+                              | set(speeds.choice.misses)),
+        })
+    _write_json(out, TRIM_FILE, table)
+
+
+def size(table_folder, out, report_folder, jobs=2, wiring_file=WIRING_ESTIMATE):
+    tables = load_points(table_folder)
+    points = [Point(name, balance.unit_ratio(tables[name])) for name in POINTS]
     sigma = load_mismatch(table_folder).sigma
     requirement = balance.required_gain(STAGES)
     families = [balance.Family(length, width) for length in balance.PULL_UP_LENGTHS for width in balance.PULL_DOWN_WIDTHS]
+    coefficients = wiring.coefficients(wiring_file)
 
-    scans = scan_families(table_folder, POINTS, families, SUPPLY, requirement, jobs)
-    low_scans = scan_families(table_folder, CORNERS, families, LOW_SUPPLY, math.inf, jobs)
-    inverter_scans = scan_families(table_folder, CORNERS, families, LOW_SUPPLY, math.inf, jobs, inverter=True)
+    scans = scan_families(tables, POINTS, families, SUPPLY, requirement, jobs)
+    low_scans = scan_families(tables, CORNERS, families, LOW_SUPPLY, math.inf, jobs)
+    inverter_scans = scan_families(tables, CORNERS, families, LOW_SUPPLY, math.inf, jobs, inverter=True)
+    windows = {key: scan.window for key, scan in scans.items()}
 
     def admits(candidate, point):
         if point.name not in CORNERS:
@@ -647,27 +524,40 @@ def size(table_folder, out, report_folder, jobs=2):
         found = low_supply_ratio(candidate, point.name, low_scans, inverter_scans)
         return found is not None and found >= RATIO_FLOOR
 
-    selection = choose(points, candidates(sigma), {key: scan.window for key, scan in scans.items()}, admits)
-    members = members_of(selection)
-    predictions = predict(members, points, table_folder, SUPPLY, requirement, jobs)
-    figures = corner_figures(predictions, table_folder)
+    # BALANCE ALONE, THEN BALANCE AND SPEED
+    pool = choice.candidates(sigma)
+    balanced = choice.cover(points, pool, windows, admits)
+    speeds = choose_for_speed(points, pool, windows, admits, len(balanced.members), coefficients, tables, jobs)
+    members = members_of(speeds.choice.members)
+    named = dict(zip(speeds.choice.members, members))
+    order = sorted(points, key=lambda point: (point.ratio, point.name))
+    serving = {point.name: named[candidate] for point, candidate in zip(order, speeds.choice.path)}
+    predictions = predict(members, points, tables, SUPPLY, requirement, jobs, serving)
+    figures = corner_figures(predictions, tables)
     for corner, found in figures.items():
         if found.cell[1] < found.inverter[1]:
             raise ColdstartError(f"at {corner} the predicted member {found.member.name} has a gain of {found.cell[1]:.3g} "
                                  f"at {LOW_SUPPLY * 1000:g} mV, under its plain inverter's {found.inverter[1]:.3g}")
 
-    counts = ring_stages(members, predictions, table_folder, jobs)
+    # STAGE COUNTS AND LOADS
+    counts = ring_stages(members, predictions, tables, jobs)
+    placements = place_members(members, predictions, counts, speeds.f0, tables, coefficients, jobs)
+    hz = point_frequencies(predictions, placements, tables, coefficients, jobs)
+    for corner in sorted({corner for placement in placements.values() for corner in placement.outside}):
+        print("coldstart: " + choice.outside_message(corner, hz[corner], speeds.ceilings[corner].hz, speeds.f0),
+              file=sys.stderr)
+    placed = {name: dataclasses.replace(count, stages=placements[name].stages) for name, count in counts.items()}
+    loads = {name: load_branch(placement.load) if placement.load else None for name, placement in placements.items()}
 
     out, report_folder = Path(out), Path(report_folder)
-    tables = _point_tables(table_folder, "tt")
     sections = {name: split_point(name) for name in POINTS}
     write_sizing(members, out)
-    write_trim(predictions, out)
-    write_rings(members, counts, out)
+    write_trim(predictions, out, speeds, placements, hz)
+    write_rings(members, placed, out, loads)
     _write(out / "balance.json", json.dumps(curve_data(points, scans, low_scans, members, predictions)) + "\n")
     _write(report_folder / "balance.md",
-           reports.balance_report(tables, points, sections, scans, low_scans, selection, requirement))
+           reports.balance_report(tables["tt"], points, sections, scans, low_scans, balanced, requirement))
     _write(report_folder / "sizing.md",
-           reports.sizing_report(tables, members, selection, predictions, figures, sigma, requirement, MOST_RATIO,
-                                 RATIO_FLOOR, MEMBER_LENGTHS, counts))
+           reports.sizing_report(tables["tt"], members, speeds.choice, predictions, figures, sigma, requirement,
+                                 choice.MOST_RATIO, RATIO_FLOOR, choice.MEMBER_LENGTHS, counts))
     return members, predictions

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from coldstart import ColdstartError, balance, kit, spice, trim
+from coldstart import ColdstartError, balance, kit, members, spice, trim
 from coldstart.cell import CellModel
 from coldstart.layout.plan import cell_diffusion
 from conftest import TABLES
@@ -104,7 +104,7 @@ def test_a_scaled_pull_down_matches_more_fingers(tt_tables):
     """Scaling the channel by 2 leaves the junctions of one finger, so the two differ only a little."""
     family = balance.Family(4.0, 0.42)
     scaled = balance.Sweep(family.reference(), tt_tables, 0.1).at(2.0)
-    two = trim.gain_at(trim.Candidate(family, 2, 0.0).sizing("two"), tt_tables, 0.1)
+    two = trim.gain_at(members.Candidate(family, 2, 0.0).sizing("two"), tt_tables, 0.1)
     assert scaled[0] == pytest.approx(two[0], abs=0.2e-3)
     assert scaled[1] == pytest.approx(two[1], rel=0.01)
 

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from coldstart import ColdstartError, trim
+from coldstart import ColdstartError, members, trim
 from coldstart.balance import Family, Window
-from coldstart.trim import Candidate, Point
+from coldstart.members import Candidate, Point
 
 CASES = Path(__file__).resolve().parent / "cases" / "member_choice_cases.json"
 RANDOM_PROBLEMS = 300
@@ -45,9 +45,9 @@ def load_cases(path=CASES):
 def test_member_choice_cases(points, candidates, windows, admits, case):
     if "error" in case:
         with pytest.raises(ColdstartError, match=case["error"]):
-            trim.choose(points, list(candidates.values()), windows, admits, most=case["most"])
+            members.cover(points, list(candidates.values()), windows, admits, most=case["most"])
         return
-    chosen = trim.choose(points, list(candidates.values()), windows, admits, most=case["most"])
+    chosen = members.cover(points, list(candidates.values()), windows, admits, most=case["most"])
     assert chosen.members == tuple(candidates[name] for name in case["members"])
     assert chosen.path == tuple(candidates[name] for name in case["path"])
     assert sum(member.cell_fingers for member in chosen.members) == case["fingers"]
@@ -59,9 +59,9 @@ def test_hand_figures_of_the_first_case():
     points, candidates, windows, admits, case = load_cases()[0].values
     assert case["worst"] == pytest.approx(math.log(10) - 0.2, abs=1e-4)
     a, b = candidates["A"], candidates["B"]
-    assert trim.spare(a, windows[a.family, "low"]) == pytest.approx(math.log(10) - 0.2)
+    assert members.spare(a, windows[a.family, "low"]) == pytest.approx(math.log(10) - 0.2)
     # B at the middle reaches up to ln 10 + ln 10 - 0.2, and A at the high point starts at ln 100 - ln 1000 + 0.2
-    link = trim.reach(b, points[1], windows[b.family, "middle"])[1] - trim.reach(a, points[2], windows[a.family, "high"])[0]
+    link = members.reach(b, points[1], windows[b.family, "middle"])[1] - members.reach(a, points[2], windows[a.family, "high"])[0]
     assert link == pytest.approx(2 * math.log(10) - 0.2 - (math.log(100) - math.log(1000) + 0.2))
 
 
@@ -73,20 +73,20 @@ def test_a_refused_candidate_is_not_taken_even_with_the_largest_spare(reverse):
     wide, narrow = Family(0.35, 0.42), Family(0.5, 0.42)
     windows = {(wide, "tt"): window(0.01, 100.0), (narrow, "tt"): window(0.5, 2.0)}
     best, other = Candidate(wide, 1, 0.1), Candidate(narrow, 1, 0.1)
-    assert trim.spare(best, windows[wide, "tt"]) > trim.spare(other, windows[narrow, "tt"]) >= 0
+    assert members.spare(best, windows[wide, "tt"]) > members.spare(other, windows[narrow, "tt"]) >= 0
     candidates = [other, best] if reverse else [best, other]
-    assert trim.choose(points, candidates, windows).members == (best,)
-    chosen = trim.choose(points, candidates, windows, admits=lambda candidate, point: candidate != best)
+    assert members.cover(points, candidates, windows).members == (best,)
+    chosen = members.cover(points, candidates, windows, admits=lambda candidate, point: candidate != best)
     assert chosen.members == (other,)
     with pytest.raises(ColdstartError, match="1 that cover it are refused"):
-        trim.choose(points, [best], windows, admits=lambda candidate, point: False)
+        members.cover(points, [best], windows, admits=lambda candidate, point: False)
 
 
 def test_a_search_past_its_label_limit_fails(monkeypatch):
     points, candidates, windows, admits, case = load_cases()[0].values
-    monkeypatch.setattr(trim, "MOST_LABELS", 0)
+    monkeypatch.setattr(members, "MOST_LABELS", 0)
     with pytest.raises(ColdstartError, match="more than 0 partial paths"):
-        trim.choose(points, list(candidates.values()), windows, admits)
+        members.cover(points, list(candidates.values()), windows, admits)
 
 
 # AGAINST A BRUTE-FORCE SEARCH
@@ -121,18 +121,18 @@ def brute_force(points, candidates, windows, refused):
         least = math.inf
         for row, (point, candidate) in enumerate(zip(order, path)):
             found = windows[candidate.family, point.name]
-            if (candidate, point.name) in refused or trim.spare(candidate, found) < 0:
+            if (candidate, point.name) in refused or members.spare(candidate, found) < 0:
                 break
-            least = min(least, trim.spare(candidate, found))
+            least = min(least, members.spare(candidate, found))
             if row:
-                link = (trim.reach(path[row - 1], order[row - 1], windows[path[row - 1].family, order[row - 1].name])[1]
-                        - trim.reach(candidate, point, found)[0])
+                link = (members.reach(path[row - 1], order[row - 1], windows[path[row - 1].family, order[row - 1].name])[1]
+                        - members.reach(candidate, point, found)[0])
                 if link < 0:
                     break
                 least = min(least, link)
         else:
-            members = set(path)
-            rank = (len(members), -min(least, trim.ENOUGH_SPARE), sum(member.cell_fingers for member in members))
+            used = set(path)
+            rank = (len(used), -min(least, members.ENOUGH_SPARE), sum(member.cell_fingers for member in used))
             if best is None or rank < best:
                 best = rank
     return best
@@ -145,13 +145,13 @@ def test_choice_matches_a_brute_force_search():
         points, candidates, windows, refused = random_problem(generator)
         expected = brute_force(points, candidates, windows, refused)
         try:
-            chosen = trim.choose(points, candidates, windows, admits=lambda candidate, point: (candidate, point.name) not in refused)
+            chosen = members.cover(points, candidates, windows, admits=lambda candidate, point: (candidate, point.name) not in refused)
         except ColdstartError:
             assert expected is None
             continue
         assert expected is not None
         solved += 1
-        rank = (len(chosen.members), -min(chosen.worst, trim.ENOUGH_SPARE), sum(member.cell_fingers for member in chosen.members))
+        rank = (len(chosen.members), -min(chosen.worst, members.ENOUGH_SPARE), sum(member.cell_fingers for member in chosen.members))
         assert rank[0] == expected[0] and rank[2] == expected[2]
         assert rank[1] == pytest.approx(expected[1], abs=1e-12)
         runs = sum(1 for row, candidate in enumerate(chosen.path) if row == 0 or candidate != chosen.path[row - 1])

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coldstart import ColdstartError, mismatch, spice, trim
+from coldstart import ColdstartError, members, mismatch, spice, trim
 from coldstart.kit import DEVICES, deck_header
 from coldstart.mismatch import COPIES, DRAWS, SEED, MismatchDeck, load_mismatch, plan, record, run_deck, write_record
 from coldstart.tables import MISMATCH_SIZES, load_table
@@ -95,14 +95,14 @@ def test_built_table_describes_its_run(built):
 
 
 def test_table_holds_every_size_a_member_reads(built):
-    """The sizing reads sigma only through trim.candidates, and the table keeps only MISMATCH_SIZES."""
+    """The sizing reads sigma only through members.candidates, and the table keeps only MISMATCH_SIZES."""
     read = set()
 
     def sigma(device, length, width):
         read.add((device, length, width))
         return built.sigma(device, length, width)
 
-    trim.candidates(sigma)
+    members.candidates(sigma)
     assert read == {(row["device"], row["length"], row["finger_width"]) for row in built.rows}
 
 

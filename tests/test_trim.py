@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from coldstart import ColdstartError, balance, trim
+from coldstart import ColdstartError, balance, members, trim
 from coldstart.balance import Family, Window
 from coldstart.mismatch import load_mismatch
-from coldstart.trim import Candidate, Member, Point
+from coldstart.members import Candidate, Point
+from coldstart.trim import Member
 from conftest import SIZING, TABLES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,7 +63,7 @@ def sigma_of_size(device, length, width):
     (Family(2.0, 2.0), 3, 4, 0.54745),  # 3 sqrt(0.3^2 / 4 + 0.18^2 / 3) = 3 sqrt(0.0333)
 ], ids=["one_0.35_um_up_finger", "four_2_um_up_fingers"])
 def test_mismatch_margin_against_a_hand_calculation(family, fingers, up_fingers, expected):
-    assert trim.mismatch_margin(sigma_of_size, family, fingers, up_fingers) == pytest.approx(expected, abs=1e-5)
+    assert members.mismatch_margin(sigma_of_size, family, fingers, up_fingers) == pytest.approx(expected, abs=1e-5)
 
 
 def test_the_built_members_carry_the_margin_of_their_finger_sizes():
@@ -80,23 +81,23 @@ def test_the_built_members_carry_the_margin_of_their_finger_sizes():
         expected = 3 * math.sqrt(pull_up ** 2 / up["fingers"] + pull_down ** 2 / down["fingers"])
         assert entry["margin"] == pytest.approx(expected, rel=1e-9), entry["name"]
         family = Family(up["length"], down["finger_width"])
-        margin = trim.mismatch_margin(table.sigma, family, down["fingers"], up["fingers"])
+        margin = members.mismatch_margin(table.sigma, family, down["fingers"], up["fingers"])
         assert margin == pytest.approx(expected, rel=1e-9), entry["name"]
 
 
 def test_candidates_keep_to_the_finger_rules():
-    found = trim.candidates(lambda device, length, width: 0.1)
-    assert all(item.ratio <= trim.MOST_RATIO + 1e-9 for item in found)
-    for up in trim.UP_FINGERS:
+    found = members.candidates(lambda device, length, width: 0.1)
+    assert all(item.ratio <= members.MOST_RATIO + 1e-9 for item in found)
+    for up in members.UP_FINGERS:
         narrow = [item for item in found if item.family.pull_down_width == 0.42 and item.up_fingers == up]
-        assert max(item.fingers for item in narrow) == trim.NARROW_FINGERS * up
-    assert {item.family.pull_up_length for item in found} == set(trim.MEMBER_LENGTHS)
-    assert max(trim.MEMBER_LENGTHS) == 8.0
+        assert max(item.fingers for item in narrow) == members.NARROW_FINGERS * up
+    assert {item.family.pull_up_length for item in found} == set(members.MEMBER_LENGTHS)
+    assert max(members.MEMBER_LENGTHS) == 8.0
     assert len(found) == len(set(found))
 
 
 def test_one_member_serves_sf_and_one_tt_and_fs():
-    chosen = trim.choose(POINTS, [LOW, CENTRED], BASE)
+    chosen = members.cover(POINTS, [LOW, CENTRED], BASE)
     assert [point.name for point in chosen.points] == ["sf", "tt", "fs"]
     assert chosen.path == (LOW, CENTRED, CENTRED)
     # the least is the overlap from sf to tt: ln 100 less 0.1 at the top of LOW, ln 10 less 1.7 at the foot of CENTRED
@@ -110,9 +111,9 @@ def test_the_larger_least_spare_wins_in_both_orders(reverse):
     if reverse:
         candidates.reverse()
         points.reverse()
-    chosen = trim.choose(points, candidates, BASE)
+    chosen = members.cover(points, candidates, BASE)
     assert chosen.members == (LOW, CENTRED)
-    off = trim.choose(points, [LOW, OFF_CENTRE], BASE)
+    off = members.cover(points, [LOW, OFF_CENTRE], BASE)
     assert off.members == (LOW, OFF_CENTRE) and off.worst < chosen.worst
 
 
@@ -120,7 +121,7 @@ def test_a_point_that_no_member_covers_fails_with_its_name():
     entries = dict(BASE)
     entries[LOW_FAMILY, "tt"] = entries[HIGH_FAMILY, "tt"] = None
     with pytest.raises(ColdstartError, match="no member covers tt"):
-        trim.choose(POINTS, [LOW, CENTRED], entries)
+        members.cover(POINTS, [LOW, CENTRED], entries)
 
 
 def test_windows_that_do_not_overlap_fail():
@@ -128,10 +129,10 @@ def test_windows_that_do_not_overlap_fail():
     gap = windows_for({(LOW_FAMILY, "sf"): (0.1, 10.0), (LOW_FAMILY, "tt"): None,
                        (HIGH_FAMILY, "sf"): None, (HIGH_FAMILY, "tt"): (4.76, 476.0)})
     with pytest.raises(ColdstartError, match="bridges sf and tt"):
-        trim.choose(POINTS[:2], [LOW, CENTRED], gap)
+        members.cover(POINTS[:2], [LOW, CENTRED], gap)
     closer = dict(gap)
     closer[HIGH_FAMILY, "tt"] = window(4.76, 47600.0)
-    assert trim.choose(POINTS[:2], [LOW, CENTRED], closer).members == (LOW, CENTRED)
+    assert members.cover(POINTS[:2], [LOW, CENTRED], closer).members == (LOW, CENTRED)
 
 
 @pytest.mark.parametrize("step, covered", [(1e-3, True), (-1e-3, False)])
@@ -144,10 +145,10 @@ def test_a_member_just_inside_its_margin_covers_and_just_outside_does_not(step, 
     assert candidate.ratio == pytest.approx(1.0)
     points = [Point("tt", 100.0)]
     if covered:
-        assert trim.choose(points, [candidate], entries).worst == pytest.approx(step, abs=1e-9)
+        assert members.cover(points, [candidate], entries).worst == pytest.approx(step, abs=1e-9)
     else:
         with pytest.raises(ColdstartError, match="no member covers tt"):
-            trim.choose(points, [candidate], entries)
+            members.cover(points, [candidate], entries)
 
 
 CLOSE = [Point("sf", 1.0), Point("tt", 1.01), Point("fs", 1.02)]
@@ -156,7 +157,7 @@ CLOSE = [Point("sf", 1.0), Point("tt", 1.01), Point("fs", 1.02)]
 def test_fewer_members_win_over_a_larger_spare():
     entries = windows_for({(LOW_FAMILY, point.name): (0.5, 2.0) for point in CLOSE} |
                           {(HIGH_FAMILY, "sf"): (1e-3, 1e3), (HIGH_FAMILY, "tt"): (1e-3, 1e3), (HIGH_FAMILY, "fs"): None})
-    chosen = trim.choose(CLOSE, [LOW, Candidate(HIGH_FAMILY, 1, 0.1)], entries)
+    chosen = members.cover(CLOSE, [LOW, Candidate(HIGH_FAMILY, 1, 0.1)], entries)
     assert chosen.members == (LOW,)
 
 
@@ -165,21 +166,21 @@ def test_past_enough_spare_fewer_fingers_win(reverse):
     # The larger member sits at the centre, the smaller one off it, and both keep more than ENOUGH_SPARE.
     small, large = Candidate(HIGH_FAMILY, 1, 0.1), Candidate(HIGH_FAMILY, 3, 0.1)
     entries = windows_for({(HIGH_FAMILY, point.name): (large.ratio / 1000, large.ratio * 1000) for point in CLOSE})
-    assert trim.spare(small, entries[HIGH_FAMILY, "sf"]) < trim.spare(large, entries[HIGH_FAMILY, "sf"])
+    assert members.spare(small, entries[HIGH_FAMILY, "sf"]) < members.spare(large, entries[HIGH_FAMILY, "sf"])
     candidates = [large, small] if reverse else [small, large]
-    assert trim.choose(CLOSE, candidates, entries).members == (small,)
+    assert members.cover(CLOSE, candidates, entries).members == (small,)
 
 
 def test_more_members_than_allowed_fail():
     with pytest.raises(ColdstartError, match="more than 1"):
-        trim.choose(POINTS, [LOW, CENTRED], BASE, most=1)
+        members.cover(POINTS, [LOW, CENTRED], BASE, most=1)
 
 
 def test_a_family_without_a_window_entry_fails():
     entries = dict(BASE)
     del entries[HIGH_FAMILY, "fs"]
     with pytest.raises(ColdstartError, match="no window of L 20 um"):
-        trim.choose(POINTS, [LOW, CENTRED], entries)
+        members.cover(POINTS, [LOW, CENTRED], entries)
 
 
 # PREDICTION AT EACH POINT
@@ -194,9 +195,9 @@ def test_members_are_ordered_by_their_spare_at_each_point(monkeypatch):
              ("fs", narrow.name): None, ("fs", wide.name): window(10.0, 1e4)}
     calls = []
 
-    def scans(task, tasks, jobs):
+    def scans(task, tasks, jobs, tables=None):
         calls.append(jobs)
-        return [found[point, sizing.name] for _, point, sizing, _, _ in tasks]
+        return [found[point, sizing.name] for point, sizing, _, _ in tasks]
 
     monkeypatch.setattr(trim, "run_all", scans)
     predictions = trim.predict([narrow, wide], POINTS, "unused", 0.1, 1.2, jobs=3)
@@ -216,8 +217,8 @@ def test_members_are_ordered_by_their_spare_at_each_point(monkeypatch):
 
 def test_a_point_where_no_member_keeps_its_margin_fails(monkeypatch):
     member = Member("delay_cell_m0", "plain_inverter_m0", LOW, LOW.sizing("delay_cell_m0"))
-    monkeypatch.setattr(trim, "run_all", lambda task, tasks, jobs: [window(0.95, 1.05)] * len(tasks))
-    with pytest.raises(ColdstartError, match="at sf no built member keeps its mismatch margin"):
+    monkeypatch.setattr(trim, "run_all", lambda task, tasks, jobs, tables=None: [window(0.95, 1.05)] * len(tasks))
+    with pytest.raises(ColdstartError, match="at sf the member delay_cell_m0 does not keep its mismatch margin"):
         trim.predict([member], POINTS, "unused", 0.1, 1.2)
 
 
