@@ -37,6 +37,13 @@ def main(argv=None):
     predict.add_argument("--sizing", default="build/sizing")
     predict.add_argument("--jobs", type=int, default=2)
 
+    report = commands.add_parser("trim-report", help="the trim report of a sizing run and a signoff run (doc/trim.md)")
+    report.add_argument("--sizing", default="build/sizing")
+    report.add_argument("--signoff", default="build/signoff/startup_clock")
+    report.add_argument("--sizing-run", required=True, help="name of the sizing run, for the report")
+    report.add_argument("--signoff-run", required=True, help="name of the signoff run, for the report")
+    report.add_argument("--out", default="doc/trim.md")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "tables":
@@ -58,6 +65,11 @@ def main(argv=None):
         elif arguments.command == "predict":
             from . import trim
             trim.predict_frequency(arguments.tables, arguments.sizing, arguments.jobs)
+        elif arguments.command == "trim-report":
+            from . import trim
+            from .netlist import write
+            runs = {"sizing": arguments.sizing_run, "signoff": arguments.signoff_run}
+            write(arguments.out, trim.trim_report(arguments.sizing, arguments.signoff, runs))
         elif arguments.command == "wiring":
             from . import trim, wiring as module
             cells = [name for sizing, inverter in trim.read_sizing(arguments.sizing) for name in (sizing.name, inverter)]

@@ -221,6 +221,87 @@ def read_trim(folder):
     return found
 
 
+def _positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+        raise ColdstartError(f"{what} {value!r} is not a number above zero")
+    return float(value)
+
+
+def read_target(folder):
+    """f0, the prediction margin, window, band, member share, ceilings and every point's member and predicted Hz
+    from the trim table, each checked."""
+    path, table = _read_json(folder, TRIM_FILE, "trim table")
+    members = read_trim(folder)
+    where = f"trim table {path} is garbled"
+    try:
+        found = {"f0": _positive(table["f0"], "f0"), "margin": _positive(table["margin"], "margin"),
+                 "share": int(_positive(table["share"], "share"))}
+        for name in ("window", "band"):
+            low, high = (_positive(value, f"{name} edge") for value in table[name])
+            if not low < high:
+                raise ColdstartError(f"{name} {low:g} to {high:g} Hz is empty")
+            found[name] = (low, high)
+        found["ceilings"] = {}
+        for corner in CORNERS:
+            entry = table["ceilings"][corner]
+            found["ceilings"][corner] = {"hz": _positive(entry["hz"], f"ceiling at {corner}"),
+                                         "candidate": str(entry["candidate"]),
+                                         "devices": int(_positive(entry["devices"], f"devices at {corner}"))}
+        found["points"] = [{"point": entry["point"], "member": members[entry["point"]][0],
+                            "hz": None if entry["hz"] is None and entry["point"] not in CORNERS
+                            else _positive(entry["hz"], f"Hz at {entry['point']}")}
+                           for entry in table["points"]]
+        found["outside"] = [corner for corner in table["outside"] if corner in CORNERS]
+        if len(found["outside"]) != len(table["outside"]):
+            raise ColdstartError(f"outside names {table['outside']!r}, not corners")
+    except (KeyError, TypeError, ValueError, ColdstartError) as error:
+        raise ColdstartError(f"{where}: {error}") from None
+    return found
+
+
+def read_trimmed(folder):
+    """{corner: trimmed Hz} of the clock bench from signoff's values.csv in the run folder."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise ColdstartError(f"signoff values {path} are missing: run signoff run first")
+    found = {}
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise ColdstartError(f"signoff values {path} are garbled: no row,where,value header")
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise ColdstartError(f"signoff values {path}:{number} is garbled: {line!r}")
+        if fields[0] != "trim_fastest":
+            continue
+        if fields[1] not in CORNERS or fields[1] in found:
+            raise ColdstartError(f"signoff values {path}:{number}: trim_fastest at {fields[1]!r} is not a new corner")
+        try:
+            found[fields[1]] = _positive(float(fields[2]), f"trim_fastest at {fields[1]}")
+        except ValueError:
+            raise ColdstartError(f"signoff values {path}:{number}: {fields[2]!r} is not a number") from None
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise ColdstartError(f"signoff values {path} have no trim_fastest at {', '.join(missing)}")
+    return found
+
+
+def trim_report(sizing_folder, signoff_folder, runs):
+    target = read_target(sizing_folder)
+    plans = read_rings(sizing_folder)
+    cells = {sizing.name: sum(device.fingers for device in sizing.delay_devices())
+             for sizing, _ in read_sizing(sizing_folder)}
+    path, data = _read_json(sizing_folder, FREQUENCY_FILE, "frequency file")
+    try:
+        extracted = {point: _positive(entry["hz"], f"Hz at {point}") for point, entry in data["points"].items()}
+    except (KeyError, TypeError, AttributeError, ColdstartError) as error:
+        raise ColdstartError(f"frequency file {path} is garbled: {error}") from None
+    missing = [entry["point"] for entry in target["points"] if entry["point"] not in extracted]
+    if missing:
+        raise ColdstartError(f"frequency file {path} has no prediction at {', '.join(missing)}")
+    return reports.trim_report(target, plans, cells, extracted, read_trimmed(signoff_folder), runs)
+
+
 # RINGS
 
 def _stages_task(task):
@@ -488,6 +569,8 @@ def write_trim(predictions, out, speeds=None, placements=None, hz=None):
                  "spares": {name: value for name, value in prediction.spares.items()}}
         if prediction.point.name in hz:
             entry["hz"] = hz[prediction.point.name]
+            entry["in_window"] = speeds is not None and hz[prediction.point.name] is not None and (
+                speeds.f0 / choice.WINDOW <= hz[prediction.point.name] <= speeds.f0 * choice.WINDOW)
         entries.append(entry)
     table = {"stages": STAGES, "requirement": balance.required_gain(STAGES), "supply": SUPPLY, "points": entries}
     if speeds is not None:
