@@ -11,7 +11,7 @@ from .sizing import Branch, CellSizing
 PULL_UP_WIDTH = 0.42
 PULL_DOWN_LENGTH = 0.35
 PULL_UP_LENGTHS = (0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0)
-PULL_DOWN_WIDTHS = (0.42, 2.0)
+PULL_DOWN_WIDTHS = (0.42, 2.0, 5.0)
 UNIT = (0.42, 0.35)  # finger width and length of the devices that define a point's p/n ratio
 UNIT_BIAS = 0.1      # V, |vgs| = |vds| of the p/n ratio
 

@@ -11,6 +11,7 @@ from .sizing import Branch, CellSizing
 MISMATCH_SIGMAS = 3.0
 MOST_RATIO = 300.0       # largest pull-down to pull-up width ratio of a member
 NARROW_FINGERS = 4       # 0.42 um pull-down fingers per pull-up finger; wider pull-downs take 2 um fingers
+MIDDLE_FINGERS = 5       # 2 um pull-down fingers per pull-up finger; wider pull-downs take 5 um fingers
 UP_FINGERS = (1, 2, 4)   # pull-up fingers, more of them to cut the mismatch
 
 # The layout generator taps the n-well only above the pull-up columns, and LU.3 keeps every p-diff within 15 um
@@ -72,13 +73,14 @@ def mismatch_margin(sigma, family, fingers, up_fingers=1):
 
 
 def candidates(sigma, lengths=MEMBER_LENGTHS):
-    narrow = min(balance.PULL_DOWN_WIDTHS)
+    narrow, middle, _ = balance.PULL_DOWN_WIDTHS
     found = []
     for length in lengths:
         for width in balance.PULL_DOWN_WIDTHS:
             family = balance.Family(length, width)
             for up in UP_FINGERS:
-                most = NARROW_FINGERS * up if width == narrow else int(MOST_RATIO * up * balance.PULL_UP_WIDTH / width + 1e-9)
+                most = {narrow: NARROW_FINGERS * up, middle: MIDDLE_FINGERS * up}.get(
+                    width, int(MOST_RATIO * up * balance.PULL_UP_WIDTH / width + 1e-9))
                 found += [Candidate(family, fingers, mismatch_margin(sigma, family, fingers, up), up)
                           for fingers in range(1, most + 1)]
     return found

@@ -55,7 +55,7 @@ def single_sizing(points, scans, families):
 
 def balance_report(tables, points, sections, scans, low_scans, selection, requirement):
     families = sorted({family for family, _ in scans}, key=lambda item: (item.pull_down_width, item.pull_up_length))
-    narrow, wide = balance.PULL_DOWN_WIDTHS
+    narrow, *wider = balance.PULL_DOWN_WIDTHS
     lines = [
         "# Balance of the delay cell across the process",
         "",
@@ -82,11 +82,9 @@ def balance_report(tables, points, sections, scans, low_scans, selection, requir
         "",
         *window_rows(points, scans, narrow),
         "",
-        f"Windows of k with {wide:g} um pull-down fingers (the kit bins the lvt nfet by finger width, so these "
-        "differ):",
-        "",
-        *window_rows(points, scans, wide),
-        "",
+        *[line for wide in wider for line in (
+            f"Windows of k with {wide:g} um pull-down fingers (the kit bins the lvt nfet by finger width, so these "
+            "differ):", "", *window_rows(points, scans, wide), "")],
         "![Gain at the threshold against k](balance.png)",
         "",
         "At 50 mV the cell's gain peaks near 1 or a little above, so the 50 mV curves of the plot show where the "
@@ -121,7 +119,8 @@ def balance_report(tables, points, sections, scans, low_scans, selection, requir
         f"The windows at sf and fs lie far apart: the unit ratio runs from {corners['sf'].ratio:.3g} at sf to "
         f"{corners['fs'].ratio:.3g} at fs, while one window spans two to three decades of k. A long pull-up moves "
         "every window to smaller k, by a similar factor at every corner, so the spread stays. The bank "
-        f"therefore holds {len(selection.members)} members, each a cell of its own balance (doc/sizing.md). The "
+        f"needs {len(selection.members)} members for balance alone, each a cell of its own balance. The bank holds "
+        "more, because the members are chosen for speed as well (doc/sizing.md, doc/trim.md). The "
         "members take pull-ups of 8 um at most, so the 20 um columns stand here for the study only.",
         "",
     ]
