@@ -45,17 +45,20 @@ build/gds/ready: build/cells/ready $(wildcard coldstart/layout/*.py)
 wiring: build/doc/wiring.md
 build/doc/wiring.md: build/gds/ready $(wildcard cells/*.spice) coldstart/wiring.py
 	signoff extract $(CONFIG)
-	$(PY) -m coldstart wiring --sizing build/sizing --extracted build/extracted --report $@ --data build/sizing/wiring.json
+	$(PY) -m coldstart wiring --sizing build/sizing --extracted build/extracted --gds build/gds --report $@ \
+		--data build/sizing/wiring.json
 
 # FREQUENCY OF EACH PREDICTED RING, WITH THE WIRING OF THE EXTRACTED CELLS
 predict: build/sizing/frequency.json
 build/sizing/frequency.json: build/doc/wiring.md coldstart/ring.py coldstart/trim.py
 	$(PY) -m coldstart predict --tables build/tables --sizing build/sizing --jobs $(JOBS)
 
-# Copy the generated schematics, reports and plot over the committed ones
+# Copy the generated schematics, wiring data, reports and plot over the committed ones. The sizing run
+# estimates the wiring of its candidates from cells/wiring.json.
 update-cells: schematics wiring plot
 	rm -f cells/*.spice
 	cp build/cells/*.spice cells/
+	cp build/sizing/wiring.json cells/wiring.json
 	cp build/doc/sizing.md build/doc/balance.md build/doc/balance.png build/doc/wiring.md doc/
 
 # TESTS AND SIGN-OFF

@@ -29,6 +29,7 @@ def main(argv=None):
     wiring = commands.add_parser("wiring", help="report the wiring capacitance of each net from the extracted cells")
     wiring.add_argument("--sizing", default="build/sizing")
     wiring.add_argument("--extracted", default="build/extracted")
+    wiring.add_argument("--gds", default="build/gds")
     wiring.add_argument("--report", default="build/doc/wiring.md")
     wiring.add_argument("--data", default="build/sizing/wiring.json")
 
@@ -72,8 +73,8 @@ def main(argv=None):
             write(arguments.out, trim.trim_report(arguments.sizing, arguments.signoff, runs))
         elif arguments.command == "wiring":
             from . import trim, wiring as module
-            cells = [name for sizing, inverter in trim.read_sizing(arguments.sizing) for name in (sizing.name, inverter)]
-            module.write_report(cells, arguments.extracted, arguments.report, arguments.data)
+            module.write_report(trim.read_sizing(arguments.sizing), arguments.extracted, arguments.gds,
+                                arguments.report, arguments.data)
     except ColdstartError as error:
         print(f"coldstart: {error}", file=sys.stderr)
         return 1

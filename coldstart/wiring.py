@@ -1,13 +1,26 @@
 import json
+import math
 import re
 from collections import defaultdict
+from dataclasses import dataclass
 from pathlib import Path
 
+import gdstk
+
 from . import ColdstartError
+from .layout import draw_cell
 from .netlist import write
-from .sizing import INPUT, OUTPUT
+from .ring import Wiring
+from .sizing import GROUND, INPUT, NODE_A, NODE_B, OUTPUT, SUPPLY
 
 GENERATOR = "coldstart/wiring.py (python -m coldstart wiring)"
+
+# Keys of the wiring data beside the cell names
+GENERATED_BY = "generated_by"
+OUTLINES = "outlines"
+DELAY_CELL, INVERTER = "delay cell", "plain inverter"
+NETS = (INPUT, OUTPUT, NODE_A, NODE_B, SUPPLY, GROUND)
+DRAWN_TOLERANCE = 0.005   # um, between the generator's bounding box and that of the GDS file
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)$", re.IGNORECASE)
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(f|p|a)?$", re.IGNORECASE)
 SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18}
@@ -75,27 +88,236 @@ def stage_output(pairs):
     return total(pairs, OUTPUT) + total(pairs, INPUT)
 
 
-def report(cells, folder):
-    """Per-net wiring of every cell from its extracted netlist in folder; returns (markdown, data)."""
-    data = {}
+# DRAWN OUTLINES
+
+def drawn_cells(sizings):
+    """{cell: (kind, devices)} of every member's delay cell and plain inverter."""
+    found = {}
+    for sizing, inverter in sizings:
+        found[sizing.name] = (DELAY_CELL, sizing.delay_devices())
+        found[inverter] = (INVERTER, sizing.inverter_devices())
+    return found
+
+
+def outlines(sizings, gds_folder):
+    """{cell: {kind, width, height}} in um, from the layout generator, each checked against its GDS file.
+
+    The outline carries a halo that the GDS file does not hold, so the two are compared by the bounding box of
+    the drawn shapes, which catches a layout drawn by another version of the generator than the one extracted.
+    """
+    found = {}
+    for cell, (kind, devices) in drawn_cells(sizings).items():
+        path = Path(gds_folder) / f"{cell}.gds"
+        if not path.is_file():
+            raise ColdstartError(f"wiring: layout {path} is missing: run make layout first")
+        layout = draw_cell(cell, devices)
+        try:
+            tops = gdstk.read_gds(path).top_level()
+        except (OSError, RuntimeError) as error:
+            raise ColdstartError(f"wiring: layout {path} cannot be read: {error}") from None
+        if len(tops) != 1 or tops[0].name != cell:
+            raise ColdstartError(f"wiring: layout {path} does not hold {cell} alone as its top cell")
+        drawn, stored = layout.cell.bounding_box(), tops[0].bounding_box()
+        if stored is None or any(abs(first - second) > DRAWN_TOLERANCE
+                                 for first, second in zip((*drawn[0], *drawn[1]), (*stored[0], *stored[1]))):
+            raise ColdstartError(f"wiring: layout {path} spans {stored}, while the generator draws {cell} over "
+                                 f"{drawn}: run make layout and extract again")
+        width, height = layout.size
+        found[cell] = {"kind": kind, "width": round(width, 4), "height": round(height, 4)}
+    return found
+
+
+def semi_perimeter(width, height):
+    return width + height
+
+
+_sizes = {}
+
+
+def drawn_size(sizing):
+    """Width and height (um) of the delay cell's outline, from the layout generator in memory.
+
+    The sizing run asks for the same candidate at several points, so each set of devices is drawn once.
+    """
+    devices = tuple(sizing.delay_devices())
+    if devices not in _sizes:
+        _sizes[devices] = draw_cell(sizing.name, list(devices)).size
+    return _sizes[devices]
+
+
+# ESTIMATE FROM THE OUTLINE
+
+@dataclass(frozen=True)
+class Sample:
+    width: float    # um
+    height: float   # um
+    wiring: Wiring
+
+    @property
+    def size(self):
+        return semi_perimeter(self.width, self.height)
+
+
+@dataclass(frozen=True)
+class Coefficients:
+    per_um: dict    # (net, other net) -> F per um of semi-perimeter, both orders
+    cells: tuple    # the delay cells of the fit
+
+    def wiring(self, size):
+        """The Wiring of a delay cell of the given semi-perimeter (um)."""
+        couplings = defaultdict(dict)
+        for (net, other), value in self.per_um.items():
+            couplings[net][other] = value * size
+        return Wiring(couplings)
+
+
+def fit(samples):
+    """Least squares through zero, per net pair, of the wiring over the semi-perimeter of {cell: Sample}."""
+    if not samples:
+        raise ColdstartError("wiring: no drawn delay cell to fit the wiring estimate on")
+    pairs = sorted({tuple(sorted(pair)) for sample in samples.values() for pair in sample.wiring.couplings})
+    squares = sum(sample.size ** 2 for sample in samples.values())
+    per_um = {}
+    for net, other in pairs:
+        value = sum(sample.size * sample.wiring.between(net, other) for sample in samples.values()) / squares
+        per_um[net, other] = per_um[other, net] = value
+    return Coefficients(per_um, tuple(sorted(samples)))
+
+
+def _farad_wiring(nets, cell):
+    """The Wiring of one cell's entry of the wiring data, which is in fF."""
+    couplings = {}
+    for net, others in nets.items():
+        couplings[net] = {}
+        for other, value in others.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ColdstartError(f"{cell} wiring from {net} to {other} {value!r} is not a number")
+            couplings[net][other] = value * 1e-15
+    return Wiring(couplings)
+
+
+def _positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ColdstartError(f"{what} {value!r} is not a length above zero")
+    return float(value)
+
+
+def read_samples(path):
+    """{delay cell: Sample} from a wiring data file (wiring.json)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ColdstartError(f"wiring coefficients file {path} is missing: run make update-cells")
+    try:
+        data = json.loads(path.read_text())
+        drawn = data[OUTLINES]
+        samples = {}
+        for cell, outline in drawn.items():
+            if outline["kind"] not in (DELAY_CELL, INVERTER):
+                raise ColdstartError(f"{cell} is of kind {outline['kind']!r}, not a {DELAY_CELL} or {INVERTER}")
+            width = _positive(outline["width"], f"{cell} width")
+            height = _positive(outline["height"], f"{cell} height")
+            if outline["kind"] == DELAY_CELL:
+                samples[cell] = Sample(width, height, _farad_wiring(data[cell], cell))
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError, ColdstartError) as error:
+        raise ColdstartError(f"wiring coefficients file {path} is garbled: {error}") from None
+    if not samples:
+        raise ColdstartError(f"wiring coefficients file {path} is garbled: it outlines no {DELAY_CELL}")
+    return samples
+
+
+def coefficients(path):
+    """The wiring estimate's Coefficients, fitted over the drawn delay cells of a wiring data file."""
+    return fit(read_samples(path))
+
+
+def estimate(sizing, coefficients):
+    """The estimated Wiring of a delay cell that need not be drawn yet, from the outline that the layout
+    generator gives it."""
+    if not isinstance(coefficients, Coefficients):
+        raise ColdstartError(f"wiring estimate: {coefficients!r} is not a wiring.Coefficients")
+    return coefficients.wiring(semi_perimeter(*drawn_size(sizing)))
+
+
+def leave_one_out(samples):
+    """{cell: Wiring estimated with the coefficients fitted on the other delay cells}."""
+    if len(samples) < 2:
+        raise ColdstartError("wiring: leaving one out needs two or more drawn delay cells")
+    return {cell: fit({other: sample for other, sample in samples.items() if other != cell}).wiring(sample.size)
+            for cell, sample in samples.items()}
+
+
+# REPORT
+
+def _estimate_lines(samples):
+    """The fit and its leave-one-out figures, for the report."""
+    found = fit(samples)
+    lines = ["## Wiring estimate of a cell not drawn yet", "",
+             "The sizing run estimates the wiring of a candidate delay cell from the outline that the layout "
+             "generator draws for it in memory, as a coefficient times the semi-perimeter (width plus height) "
+             "for every net pair. The coefficients are a least-squares fit through zero, per net pair, over "
+             "the drawn delay cells below, which the sizing run reads from cells/wiring.json.", "",
+             "| cell | width (um) | height (um) | semi-perimeter (um) |", "| --- | --- | --- | --- |"]
+    for cell, sample in sorted(samples.items()):
+        lines.append(f"| {cell} | {sample.width:.2f} | {sample.height:.2f} | {sample.size:.2f} |")
+    lines += ["", "Coefficients in aF per um of semi-perimeter:", "",
+              "| net | " + " | ".join(NETS[1:]) + " |", "| --- |" + " --- |" * (len(NETS) - 1)]
+    for row, net in enumerate(NETS[:-1]):
+        cells = ["" if column <= row else f"{found.per_um.get((net, other), 0.0) * 1e18:.1f}"
+                 for column, other in enumerate(NETS[1:], 1)]
+        lines.append(f"| {net} | " + " | ".join(cells) + " |")
+    lines += ["", "Each net's total in fF per um, and the leave-one-out check: every delay cell estimated with "
+              "the coefficients fitted on the others, as the ratio of the estimate to the extracted total of "
+              "each net.", "",
+              "| | " + " | ".join(NETS) + " |", "| --- |" + " --- |" * len(NETS),
+              "| fF per um | " + " | ".join(f"{found.wiring(1.0).total(net) * 1e15:.3f}" for net in NETS) + " |"]
+    if len(samples) >= 2:
+        for cell, estimated in sorted(leave_one_out(samples).items()):
+            extracted = samples[cell].wiring
+            lines.append(f"| {cell} | " + " | ".join(_ratio(estimated.total(net), extracted.total(net))
+                                                    for net in NETS) + " |")
+    return lines + [""]
+
+
+def _ratio(estimated, extracted):
+    return f"{estimated / extracted:.2f}" if extracted > 0 else "-"
+
+
+def report(cells, folder, drawn=None):
+    """Per-net wiring of every cell from its extracted netlist in folder; returns (markdown, data).
+
+    drawn, where given, holds the outlines of the cells as outlines() gives them. The delay cells among them
+    give the wiring estimate, whose fit the report lists.
+    """
+    data = {GENERATED_BY: f"{GENERATOR} from the netlists of signoff extract; make update-cells copies it to "
+                          f"cells/wiring.json", OUTLINES: drawn or {}}
     lines = ["# Wiring capacitance of the drawn cells", "",
              f"Generated by {GENERATOR} from the netlists that `signoff extract` writes. Do not edit.", "",
              "Each capacitor is counted on both of its nets. A stage output of a ring carries the out net of one "
              "cell and the in net of the next.", ""]
+    samples = {}
     for cell in cells:
         pairs = read_extracted(Path(folder) / f"{cell}.spice", cell)
         data[cell] = {net: {other: round(value * 1e15, 4) for other, value in sorted(others.items())}
                       for net, others in sorted(pairs.items())}
-        lines += [f"## {cell}", "", "| net | wiring (fF) | largest parts (fF) |", "| --- | --- | --- |"]
+        lines += [f"## {cell}", ""]
+        if drawn and cell in drawn:
+            width, height = drawn[cell]["width"], drawn[cell]["height"]
+            lines += [f"Drawn outline {width:.2f} um by {height:.2f} um.", ""]
+            if drawn[cell]["kind"] == DELAY_CELL:
+                samples[cell] = Sample(width, height, _farad_wiring(data[cell], cell))
+        lines += ["| net | wiring (fF) | largest parts (fF) |", "| --- | --- | --- |"]
         for net in sorted(pairs, key=lambda name: -total(pairs, name)):
             parts = sorted(pairs[net].items(), key=lambda item: -item[1])[:3]
             text = ", ".join(f"{other} {value * 1e15:.2f}" for other, value in parts)
             lines.append(f"| {net} | {total(pairs, net) * 1e15:.2f} | {text} |")
         lines += ["", f"Wiring on one stage output: {stage_output(pairs) * 1e15:.2f} fF.", ""]
+    if samples:
+        lines += _estimate_lines(samples)
     return "\n".join(lines), data
 
 
-def write_report(cells, folder, markdown, data):
-    text, found = report(cells, folder)
+def write_report(sizings, extracted, gds_folder, markdown, data):
+    drawn = outlines(sizings, gds_folder)
+    text, found = report(list(drawn), extracted, drawn)
     write(markdown, text)
     write(data, json.dumps(found, indent=2) + "\n")

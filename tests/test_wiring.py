@@ -1,8 +1,11 @@
+import json
+
 import gdstk
 import pytest
 
-from coldstart import ColdstartError, wiring
-from coldstart.layout import rules
+from coldstart import ColdstartError, ring, trim, wiring
+from coldstart.layout import draw_cell, rules, write_cell
+from coldstart.sizing import Branch, CellSizing
 from conftest import COMMITTED_CELLS, ROOT
 
 CASE = ROOT / "tests" / "cases" / "wiring_cell.spice"
@@ -94,3 +97,159 @@ def test_gate_net_against_its_drawn_poly(cell):
     rails = pairs["in"]["vdd"] + pairs["in"]["vss"]
     print(f"{cell}: in to the rails {rails * 1e15:.2f} fF extracted, {estimate * 1e15:.2f} fF from the drawn poly")
     assert rails == pytest.approx(estimate, rel=0.25, abs=0)
+
+
+# WIRING ESTIMATE
+
+COMMITTED = ROOT / "cells" / "wiring.json"
+SIZING = ROOT / "build" / "sizing"
+
+
+def outline(kind, width, height):
+    return {"kind": kind, "width": width, "height": height}
+
+
+def write_data(path, data):
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_fit_is_least_squares_through_zero_over_the_delay_cells(tmp_path):
+    # Semi-perimeters of 10 and 20 um: in to vss (10 * 1 + 20 * 3) / (10^2 + 20^2) = 0.14 fF per um, and out to a,
+    # drawn in the larger cell alone, 20 * 2 / 500 = 0.08. The inverter's wiring is left out of the fit.
+    data = {"outlines": {"cell_p": outline(wiring.DELAY_CELL, 6.0, 4.0),
+                         "cell_q": outline(wiring.DELAY_CELL, 12.0, 8.0),
+                         "inverter_q": outline(wiring.INVERTER, 1.0, 1.0)},
+            "cell_p": {"in": {"vss": 1.0}, "vss": {"in": 1.0}},
+            "cell_q": {"in": {"vss": 3.0}, "vss": {"in": 3.0}, "out": {"a": 2.0}, "a": {"out": 2.0}},
+            "inverter_q": {"in": {"vss": 50.0}, "vss": {"in": 50.0}}}
+    found = wiring.coefficients(write_data(tmp_path / "wiring.json", data))
+    assert found.cells == ("cell_p", "cell_q")
+    assert found.per_um["in", "vss"] == found.per_um["vss", "in"] == pytest.approx(0.14e-15, rel=1e-12, abs=0)
+    assert found.per_um["out", "a"] == pytest.approx(0.08e-15, rel=1e-12, abs=0)
+    assert found.wiring(50.0).total("in") == pytest.approx(7e-15, rel=1e-12, abs=0)
+
+
+GOOD = {"outlines": {"cell_p": {"kind": "delay cell", "width": 6.0, "height": 4.0}},
+        "cell_p": {"in": {"vss": 1.0}, "vss": {"in": 1.0}}}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("{", "garbled"),
+    ("[]", "garbled"),
+    (json.dumps({"cell_p": GOOD["cell_p"]}), "garbled: 'outlines'"),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": 6.0}}}), "garbled: 'height'"),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": 0.0, "height": 4.0}}}),
+     "width 0.0 is not a length above zero"),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": "6", "height": 4.0}}}),
+     "width '6' is not a length"),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": 6.0, "height": True}}}),
+     "height True is not a length"),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "nokind", "width": 6.0, "height": 4.0}}}), "'nokind'"),
+    (json.dumps({"outlines": GOOD["outlines"]}), "garbled: 'cell_p'"),
+    (json.dumps({**GOOD, "cell_p": {"in": {"vss": 1.0}, "vss": {"in": 2.0}}}), "not the same from vss to in"),
+    (json.dumps({**GOOD, "cell_p": {"in": {"vss": -1.0}, "vss": {"in": -1.0}}}), "negative"),
+    (json.dumps({**GOOD, "cell_p": {"in": {"vss": "1"}, "vss": {"in": "1"}}}), "'1' is not a number"),
+    (json.dumps({**GOOD, "cell_p": {"in": {"vss": True}, "vss": {"in": True}}}), "True is not a number"),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "plain inverter", "width": 6.0, "height": 4.0}}}),
+     "outlines no delay cell"),
+])
+def test_missing_or_garbled_coefficients_file_fails(tmp_path, text, message):
+    path = tmp_path / "wiring.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ColdstartError, match=message):
+        wiring.coefficients(path)
+
+
+def test_a_good_coefficients_file_is_read(tmp_path):
+    found = wiring.coefficients(write_data(tmp_path / "wiring.json", GOOD))
+    assert found.per_um["in", "vss"] == pytest.approx(0.1e-15, rel=1e-12, abs=0)
+
+
+def test_estimate_refuses_other_coefficients():
+    with pytest.raises(ColdstartError, match="not a wiring.Coefficients"):
+        sizing = CellSizing("delay_cell_t", Branch(0.42, 1, 0.35), Branch(0.42, 1, 0.35))
+        wiring.estimate(sizing, {("in", "vss"): 1.0})
+
+
+def test_leave_one_out_needs_two_cells(tmp_path):
+    samples = wiring.read_samples(write_data(tmp_path / "wiring.json", GOOD))
+    with pytest.raises(ColdstartError, match="two or more"):
+        wiring.leave_one_out(samples)
+
+
+def test_a_cell_twice_as_large_gets_about_twice_the_wiring():
+    """A pull-up of 8 um and twice the 2 um pull-down fingers draw the cell 1.90 times as wide and 1.99 times as
+    tall."""
+    coefficients = wiring.coefficients(COMMITTED)
+    small = CellSizing("delay_cell_small", Branch(0.42, 1, 0.35), Branch(2.0, 8, 0.35))
+    large = CellSizing("delay_cell_large", Branch(0.42, 1, 8.0), Branch(2.0, 16, 0.35))
+    (small_width, small_height), (large_width, large_height) = wiring.drawn_size(small), wiring.drawn_size(large)
+    assert 1.8 < large_width / small_width < 2.2 and 1.8 < large_height / small_height < 2.2
+    small_wiring, large_wiring = wiring.estimate(small, coefficients), wiring.estimate(large, coefficients)
+    for net in wiring.NETS:
+        assert 1.8 < large_wiring.total(net) / small_wiring.total(net) < 2.2
+
+
+def committed_estimates():
+    if not (SIZING / "wiring.json").is_file():
+        pytest.fail(f"wiring.json is missing from {SIZING}: run make wiring first")
+    sizings = {sizing.name: sizing for sizing, _ in trim.read_sizing(SIZING)}
+    coefficients = wiring.coefficients(COMMITTED)
+    return {cell: (wiring.estimate(sizings[cell], coefficients), sample.wiring)
+            for cell, sample in wiring.read_samples(SIZING / "wiring.json").items()}
+
+
+# Bands of the estimate with the committed coefficients over the extracted wiring of the drawn members. The fit on
+# the three members of this build gave 0.96 to 1.03 on a stage output and 0.74 to 1.35 on the four nets.
+STAGE_OUTPUT_BAND = (0.9, 1.1)
+NET_BAND = (0.6, 1.4)
+
+
+def test_estimate_of_each_drawn_member_is_near_its_extracted_wiring():
+    for cell, (estimated, extracted) in committed_estimates().items():
+        output = (estimated.total("in") + estimated.total("out")) / (extracted.total("in") + extracted.total("out"))
+        nets = {net: estimated.total(net) / extracted.total(net) for net in ("in", "out", "a", "b")}
+        print(f"{cell}: stage output {output:.3f}, " + ", ".join(f"{net} {value:.2f}" for net, value in nets.items()))
+        assert STAGE_OUTPUT_BAND[0] <= output <= STAGE_OUTPUT_BAND[1], cell
+        for net, value in nets.items():
+            assert NET_BAND[0] <= value <= NET_BAND[1], (cell, net)
+
+
+def test_wiring_data_keeps_the_ring_model_reading_it(tmp_path):
+    for cell in ("cell_x", "cell_y"):
+        (tmp_path / f"{cell}.spice").write_text(CASE.read_text())
+    drawn = {"cell_x": outline(wiring.DELAY_CELL, 5.0, 3.0), "cell_y": outline(wiring.INVERTER, 2.0, 3.0)}
+    markdown, data = wiring.report(["cell_x", "cell_y"], tmp_path, drawn)
+    write_data(tmp_path / ring.WIRING_FILE, data)
+    assert data["generated_by"].startswith(wiring.GENERATOR)
+    assert ring.stage_wiring(tmp_path, "cell_x").total("in") == pytest.approx(3.15e-15, rel=1e-9, abs=0)
+    assert wiring.coefficients(tmp_path / ring.WIRING_FILE).cells == ("cell_x",)
+    assert "Drawn outline 5.00 um by 3.00 um." in markdown
+
+
+# DRAWN OUTLINES AGAINST THE GDS FILES
+
+def test_outlines_are_taken_from_the_generator(tmp_path):
+    sizing = CellSizing("delay_cell_t", Branch(0.42, 1, 0.35), Branch(0.42, 2, 0.35))
+    write_cell(tmp_path / "delay_cell_t.gds", sizing.name, sizing.delay_devices())
+    write_cell(tmp_path / "plain_inverter_t.gds", "plain_inverter_t", sizing.inverter_devices())
+    found = wiring.outlines([(sizing, "plain_inverter_t")], tmp_path)
+    width, height = draw_cell(sizing.name, sizing.delay_devices()).size
+    assert found["delay_cell_t"] == {"kind": wiring.DELAY_CELL, "width": width, "height": height}
+    assert found["plain_inverter_t"]["kind"] == wiring.INVERTER
+
+
+def test_outline_of_a_layout_drawn_otherwise_fails(tmp_path):
+    sizing = CellSizing("delay_cell_t", Branch(0.42, 1, 0.35), Branch(0.42, 2, 0.35))
+    other = CellSizing("delay_cell_t", Branch(0.42, 1, 0.35), Branch(0.42, 3, 0.35))
+    write_cell(tmp_path / "delay_cell_t.gds", sizing.name, other.delay_devices())
+    write_cell(tmp_path / "plain_inverter_t.gds", "plain_inverter_t", sizing.inverter_devices())
+    with pytest.raises(ColdstartError, match="run make layout"):
+        wiring.outlines([(sizing, "plain_inverter_t")], tmp_path)
+    (tmp_path / "plain_inverter_t.gds").unlink()
+    write_cell(tmp_path / "delay_cell_t.gds", sizing.name, sizing.delay_devices())
+    with pytest.raises(ColdstartError, match="plain_inverter_t.gds is missing"):
+        wiring.outlines([(sizing, "plain_inverter_t")], tmp_path)

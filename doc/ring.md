@@ -49,6 +49,63 @@ stage before really gives it. Nothing in it is fitted to a ring.
 
 A call takes 1 to 2 s.
 
+## Wiring of a cell not drawn yet
+
+The sizing run predicts the ring frequency of every candidate before any of them is drawn or extracted. It takes
+the wiring from coldstart/wiring.py estimate(), which draws the candidate's delay cell in memory with the layout
+generator and gives every net pair a coefficient times the semi-perimeter (width plus height) of the outline.
+The coefficients are a least-squares fit through zero, per net pair, over the drawn delay cells of the committed
+wiring data (cells/wiring.json, which `make update-cells` copies from the wiring step). doc/wiring.md lists the
+coefficients and each net's leave-one-out ratio.
+
+The figures below come from one run of `build/venv/bin/python studies/wiring_estimate.py` on this build's three
+members, with the extracted netlists of the main build. Each row of the first table fits a single measure of the
+drawn cell through zero on two members and predicts the third, over the in, out, a and b totals (12 ratios).
+The study lists six more measures (height, diffusion perimeter, poly area, li area, met1 area and met1
+perimeter), whose largest errors on the in net are 18 to 72%.
+
+| measure | rms error | largest error | largest error of in |
+| --- | --- | --- | --- |
+| semi-perimeter | 25% | 47% | 5% |
+| square root of area | 25% | 37% | 12% |
+| poly perimeter | 23% | 45% | 45% |
+| li perimeter | 20% | 48% | 48% |
+| diffusion area | 29% | 49% | 42% |
+| width | 41% | 91% | 28% |
+| area | 50% | 91% | 58% |
+
+We keep the semi-perimeter. No other measure is clearly better on three cells, and the semi-perimeter predicts the
+in net within 5%, against 12% for the square root of the area and 45 and 48% for the poly and li perimeters. The in
+net carries most of the wiring on a stage output. The out and b nets are the weak part (0.64 to 1.47 of their
+extracted totals when left out).
+
+Each member's ring, left out of the fit, at the points where build/sizing/trim.json predicts it (5 stages with
+the buffer cell, as `python -m coldstart predict` runs them), as the estimate's frequency over that with the
+extracted wiring:
+
+| point | member | extracted wiring (Hz) | estimate, member left out | estimate, fit on all three | no wiring |
+| --- | --- | --- | --- | --- | --- |
+| tt | m1 | 321.2 | 0.995 | 0.996 | 1.175 |
+| ss | m1 | 33.3 | 0.996 | 0.997 | 1.174 |
+| ff | m2 | 334.0 | 0.996 | 0.998 | 1.080 |
+| sf | m0 | 624.6 | 1.006 | 1.004 | 1.091 |
+| fs | m2 | 268.3 | 0.997 | 0.998 | 1.081 |
+| ss_0.5 | m1 | 109.7 | 0.996 | 0.997 | 1.174 |
+| ff_0.5 | m1 | 841.5 | 0.993 | 0.994 | 1.172 |
+| sf_0.5 | m1 | 139.3 | 0.998 | 0.998 | 1.175 |
+| fs_0.5 | m2 | 150.2 | 0.997 | 0.998 | 1.083 |
+
+The wiring slows the rings by 7 to 15%, and the estimate of a member left out gives its frequency within 0.7%.
+The wiring on a stage output (in plus out) came out at 0.94, 1.01 and 1.05 of the extracted figure for m0, m1
+and m2.
+
+- The fit covers semi-perimeters of 21.7 to 29.7 um, while the candidates of the sizing run span 9.7 to 411.5 um.
+  Of the 282 timed candidates, 19 fall inside that span, 16 under it and 247 over it (median 128 um). For all
+  but a few candidates the estimate is a linear law that no extraction has checked.
+- One estimate draws the cell, which took a median of 53 ms and at most 256 ms over 282 candidates (every tenth
+  of the sizing run's 2,814), 19.1 s in all, on a machine shared with other workers. A candidate asked for again
+  comes from a cache.
+
 ## Agreement with ngspice
 
 studies/ring_frequency.py runs 5-stage rings of the predicted member at each of the nine process points in

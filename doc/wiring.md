@@ -6,6 +6,8 @@ Each capacitor is counted on both of its nets. A stage output of a ring carries 
 
 ## delay_cell_m0
 
+Drawn outline 15.55 um by 7.75 um.
+
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
 | vss | 14.77 | b 5.33, vdd 4.41, in 3.81 |
@@ -19,6 +21,8 @@ Wiring on one stage output: 9.45 fF.
 
 ## plain_inverter_m0
 
+Drawn outline 4.04 um by 7.36 um.
+
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
 | vss | 3.32 | vdd 1.24, in 1.09, out 0.99 |
@@ -29,6 +33,8 @@ Wiring on one stage output: 9.45 fF.
 Wiring on one stage output: 3.40 fF.
 
 ## delay_cell_m1
+
+Drawn outline 15.55 um by 6.20 um.
 
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
@@ -43,6 +49,8 @@ Wiring on one stage output: 8.39 fF.
 
 ## plain_inverter_m1
 
+Drawn outline 4.04 um by 5.81 um.
+
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
 | vss | 3.31 | vdd 1.97, in 0.95, out 0.39 |
@@ -53,6 +61,8 @@ Wiring on one stage output: 8.39 fF.
 Wiring on one stage output: 2.66 fF.
 
 ## delay_cell_m2
+
+Drawn outline 14.30 um by 15.39 um.
 
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
@@ -67,6 +77,8 @@ Wiring on one stage output: 11.18 fF.
 
 ## plain_inverter_m2
 
+Drawn outline 3.67 um by 15.01 um.
+
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
 | vss | 6.80 | vdd 4.49, in 1.36, out 0.94 |
@@ -75,3 +87,32 @@ Wiring on one stage output: 11.18 fF.
 | out | 1.44 | vss 0.94, in 0.44, vdd 0.06 |
 
 Wiring on one stage output: 4.28 fF.
+
+## Wiring estimate of a cell not drawn yet
+
+The sizing run estimates the wiring of a candidate delay cell from the outline that the layout generator draws for it in memory, as a coefficient times the semi-perimeter (width plus height) for every net pair. The coefficients are a least-squares fit through zero, per net pair, over the drawn delay cells below, which the sizing run reads from cells/wiring.json.
+
+| cell | width (um) | height (um) | semi-perimeter (um) |
+| --- | --- | --- | --- |
+| delay_cell_m0 | 15.55 | 7.75 | 23.30 |
+| delay_cell_m1 | 15.55 | 6.20 | 21.75 |
+| delay_cell_m2 | 14.30 | 15.39 | 29.70 |
+
+Coefficients in aF per um of semi-perimeter:
+
+| net | out | a | b | vdd | vss |
+| --- | --- | --- | --- | --- | --- |
+| in | 14.9 | 33.4 | 56.3 | 83.9 | 143.7 |
+| out |  | 7.6 | 26.0 | 1.8 | 4.7 |
+| a |  |  | 5.7 | 25.0 | 40.1 |
+| b |  |  |  | 8.7 | 184.2 |
+| vdd |  |  |  |  | 407.1 |
+
+Each net's total in fF per um, and the leave-one-out check: every delay cell estimated with the coefficients fitted on the others, as the ratio of the estimate to the extracted total of each net.
+
+| | in | out | a | b | vdd | vss |
+| --- | --- | --- | --- | --- | --- | --- |
+| fF per um | 0.332 | 0.055 | 0.112 | 0.281 | 0.527 | 0.780 |
+| delay_cell_m0 | 1.00 | 0.64 | 0.78 | 0.73 | 2.12 | 1.32 |
+| delay_cell_m1 | 0.95 | 1.47 | 1.00 | 1.44 | 1.09 | 1.29 |
+| delay_cell_m2 | 1.04 | 1.15 | 1.24 | 1.02 | 0.56 | 0.67 |
