@@ -16,21 +16,24 @@ DEFAULT_FOLDER = "build/tables"
 
 # SIZES
 # Lengths and finger widths, um. The tables between corners hold only the sizes that the balance classes use.
+# The 5 um nfet finger is the widest, for the wide pull-downs of the members chosen for speed, whose extracted
+# device count and transient time grow with the number of fingers.
 CORNER_SIZES = {
-    "nfet": ((0.35, 1.0), (0.42, 1.0, 2.0)),
+    "nfet": ((0.35, 1.0), (0.42, 1.0, 2.0, 5.0)),
     "pfet": ((0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0), (0.42, 1.0)),
 }
 BETWEEN_SIZES = {
-    "nfet": ((0.35,), (0.42, 1.0, 2.0)),
+    "nfet": ((0.35,), (0.42, 1.0, 2.0, 5.0)),
     "pfet": ((0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 20.0), (0.42,)),
 }
 
 # The mismatch table holds only the sizes that a member can use, the only ones that anything reads from it
 # (trim.candidates through sigma): 0.42 um pull-up fingers of lengths up to 8 um (trim.MEMBER_LENGTHS) and 0.35 um
-# pull-down fingers 0.42 and 2 um wide (balance.PULL_DOWN_WIDTHS). The 1 um nfet and the 20 um pfet of
-# BETWEEN_SIZES would add a third to the mismatch decks, the largest part of this step, for figures nobody reads.
+# pull-down fingers 0.42, 2 and 5 um wide (balance.PULL_DOWN_WIDTHS, where the 5 um finger is still to be added).
+# The 1 um nfet and the 20 um pfet of BETWEEN_SIZES would add a third to the mismatch decks, the largest part of
+# this step, for figures nobody reads.
 MISMATCH_SIZES = {
-    "nfet": ((0.35,), (0.42, 2.0)),
+    "nfet": ((0.35,), (0.42, 2.0, 5.0)),
     "pfet": ((0.35, 0.5, 1.0, 2.0, 4.0, 8.0), (0.42,)),
 }
 

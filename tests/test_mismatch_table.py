@@ -94,7 +94,7 @@ def test_built_table_describes_its_run(built):
     assert built.seeds == list(range(SEED, SEED + len(built.seeds)))
 
 
-def test_table_holds_every_size_a_member_reads(built):
+def test_table_holds_only_the_sizes_a_member_reads(built):
     """The sizing reads sigma only through members.candidates, and the table keeps only MISMATCH_SIZES."""
     read = set()
 
@@ -164,12 +164,13 @@ def test_plan_draws_each_size_under_distinct_seeds(copies, draws, decks):
 
 
 def test_plan_of_the_table_fills_its_decks():
-    """The table's 8 sizes of 600 copies fill six decks of 800 instances, the fewest that can hold them."""
+    """The table's 9 sizes of 600 copies fill six decks of 800 instances and one of 600, the fewest that can
+    hold them."""
     sizes = {device: [(length, width) for length in lengths for width in widths]
              for device, (lengths, widths) in MISMATCH_SIZES.items()}
     found = plan(sizes)
-    assert [deck.copies * len(deck.sizes) for deck in found] == [mismatch.MOST_INSTANCES] * 6
-    assert sum(deck.copies * len(deck.sizes) for deck in found) == 8 * COPIES
+    assert [deck.copies * len(deck.sizes) for deck in found] == [mismatch.MOST_INSTANCES] * 6 + [600]
+    assert sum(deck.copies * len(deck.sizes) for deck in found) == 9 * COPIES
     for device, pairs in sizes.items():
         for length, width in pairs:
             assert sum((device, length, width) in deck.sizes for deck in found) == DRAWS

@@ -288,10 +288,16 @@ def test_tables_hold_their_points_grid(tables, device, point):
 
 # AGAINST NGSPICE
 
+# By name, the device being the name's first word
 OPERATING_POINTS = {
     "nfet": {"vgs": 0.0925, "vds": 0.0675, "vsb": 0.03, "length": 0.35, "finger_width": 0.42},
     "pfet": {"vgs": 0.0925, "vds": 0.0675, "vsb": 0.03, "length": 4.0, "finger_width": 0.42},
+    "nfet_wide": {"vgs": 0.0925, "vds": 0.0675, "vsb": 0.03, "length": 0.35, "finger_width": 5.0},
 }
+
+
+def point_device(name):
+    return name.split("_")[0]
 
 
 # A drain away from the probe geometries of the sweep: two fingers' share of a shared diffusion, 1 um wide
@@ -308,14 +314,15 @@ def direct_operating_points(folder):
     """One ngspice run with each device biased by its node voltages, source at ground."""
     lines = ["* device tables against a direct operating point", *deck_header("tt")]
     prints = []
-    for device, point in OPERATING_POINTS.items():
+    for label, point in OPERATING_POINTS.items():
+        device = point_device(label)
         sign = 1 if device == "nfet" else -1
-        name = f"x{device}"
-        lines += [f"{name} {device}_d {device}_g 0 {device}_b {DEVICES[device]} "
+        name = f"x{label}"
+        lines += [f"{name} {label}_d {label}_g 0 {label}_b {DEVICES[device]} "
                   f"w={point['finger_width']:g} l={point['length']:g}",
-                  f"v{device}_g {device}_g 0 {sign * point['vgs']:g}",
-                  f"v{device}_d {device}_d 0 {sign * point['vds']:g}",
-                  f"v{device}_b {device}_b 0 {-sign * point['vsb']:g}"]
+                  f"v{label}_g {label}_g 0 {sign * point['vgs']:g}",
+                  f"v{label}_d {label}_d 0 {sign * point['vds']:g}",
+                  f"v{label}_b {label}_b 0 {-sign * point['vsb']:g}"]
         prints += [f"print @m.{name}.m{DEVICES[device]}[{quantity}]" for quantity in ("id", "gm", "gds")]
 
     # Junctions: gate, source and body at 0, the drain set to give the forward voltage in the own polarity
@@ -332,7 +339,7 @@ def direct_operating_points(folder):
     found = {}
     for match in re.finditer(r"^@m\.x(\w+)\.m\S+\[(\w+)\] = (\S+)$", log, re.M):
         found[match.group(1), match.group(2)] = float(match.group(3))
-    if len(found) != 6 + 3 * len(JUNCTION_POINTS):
+    if len(found) != 3 * len(OPERATING_POINTS) + 3 * len(JUNCTION_POINTS):
         raise ColdstartError(f"direct operating point printed {sorted(found)} instead of every probe")
     return found
 
@@ -343,12 +350,12 @@ def direct(tmp_path_factory):
 
 
 def test_table_matches_a_direct_operating_point(tables, direct):
-    for device, point in OPERATING_POINTS.items():
-        table = tables[device, "tt"]
+    for label, point in OPERATING_POINTS.items():
+        table = tables[point_device(label), "tt"]
         for quantity in ("id", "gm", "gds"):
-            expected = abs(direct[device, quantity])
+            expected = abs(direct[label, quantity])
             found = table.value(quantity, **point)
-            assert found == pytest.approx(expected, rel=0.03, abs=0), f"{device} {quantity}"
+            assert found == pytest.approx(expected, rel=0.03, abs=0), f"{label} {quantity}"
 
 
 @pytest.mark.parametrize("name", JUNCTION_POINTS)
@@ -397,6 +404,17 @@ def test_pfet_over_nfet_current(tables, corner, ratio):
     size = {"length": 0.35, "finger_width": 1.0}
     found = tables["pfet", corner].id(0.1, 0.1, **size) / tables["nfet", corner].id(0.1, 0.1, **size)
     assert ratio / 1.5 < found < ratio * 1.5
+
+
+# FINGER WIDTHS
+
+def test_wide_nfet_finger_carries_about_its_share_of_current(tables):
+    """A 5 um finger against a 2 um one at 100 mV, tt. The kit fits each width bin on its own, and here its 5 um
+    bin carries about a tenth more current per um than the 2 um one (2.76 against 5/2), so the band runs from
+    5/2 to 1.2 x 5/2. A width read from a neighbour's index gives 1, 0.4 or 6.9."""
+    table = tables["nfet", "tt"]
+    wide, narrow = (table.id(0.1, 0.1, length=0.35, finger_width=width) for width in (5.0, 2.0))
+    assert 2.5 < wide / narrow < 3.0
 
 
 # SIMULATOR OPTIONS
@@ -455,11 +473,12 @@ def direct_between_point(folder):
     corner, factor = BETWEEN[BETWEEN_POINT]
     lines = ["* between point by alterparam", f".lib {model_library()} {corner}", *deck_header(corner)[1:]]
     prints = []
-    for device, point in OPERATING_POINTS.items():
+    for point_name, point in OPERATING_POINTS.items():
+        device = point_device(point_name)
         sign = 1 if device == "nfet" else -1
         for label, bias in BETWEEN_BIASES.items():
-            name = f"x{device}_{label}"
-            nodes = [f"{device}_{label}_{terminal}" for terminal in ("d", "g", "b")]
+            name = f"x{point_name}_{label}"
+            nodes = [f"{point_name}_{label}_{terminal}" for terminal in ("d", "g", "b")]
             lines += [f"{name} {nodes[0]} {nodes[1]} 0 {nodes[2]} {DEVICES[device]} "
                       f"w={point['finger_width']:g} l={point['length']:g}",
                       f"v{nodes[1]} {nodes[1]} 0 {sign * bias['vgs']:g}",
@@ -488,12 +507,14 @@ def between(tmp_path_factory):
     pytest.param("nfet", "off_grid", marks=pytest.mark.xfail(
         strict=False, reason="known miss: trilinear interpolation puts gds 1.01% above ngspice at this bias")),
     ("pfet", "off_grid"),
+    ("nfet_wide", "on_grid"),
+    ("nfet_wide", "off_grid"),
 ])
 def test_between_table_matches_a_direct_operating_point(tables, between, device, bias):
     size = {name: OPERATING_POINTS[device][name] for name in ("length", "finger_width")}
     for quantity in ("id", "gm", "gds"):
         expected = abs(between[f"{device}_{bias}", quantity])
-        found = tables[device, BETWEEN_POINT].value(quantity, **BETWEEN_BIASES[bias], **size)
+        found = tables[point_device(device), BETWEEN_POINT].value(quantity, **BETWEEN_BIASES[bias], **size)
         print(f"{device} {bias} {quantity}: table {found:.5g}, ngspice {expected:.5g}")
         assert found == pytest.approx(expected, rel=0.01, abs=0), f"{device} {quantity}"
 

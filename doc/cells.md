@@ -29,7 +29,7 @@ member). The run of this change chose three members:
 A longer pull-up moves the balance point to a smaller k, so the pull-down stays within a few hundred times
 the pull-up (the largest k allowed is 300). A pull-up is 8 um long at most, because the generator taps the
 n-well only above the columns and LU.3 keeps every p-diff within 15 um of an n-tap. Several pull-up fingers
-cut the mismatch of a short pull-up, which is large in this kit (0.59 in ln id for one 0.42/0.35 um pfet
+cut the mismatch of a short pull-up, which is large in this kit (0.62 in ln id for one 0.42/0.35 um pfet
 finger).
 
 The cell model solves the three inner nodes on the interpolated channel and junction currents of the tables,

@@ -21,9 +21,9 @@ count errs towards the longer ring. The three members of this build need 5 stage
 
 | member | points | least gain | m |
 | --- | --- | --- | --- |
-| m0 | sf | 2.58 (sf) | 0.69 |
+| m0 | sf | 2.58 (sf) | 0.73 |
 | m1 | tt, ss, ss_0.5, ff_0.5, sf_0.5 | 2.47 (sf_0.5) | 0.54 |
-| m2 | ff, fs, fs_0.5 | 2.27 (fs) | 0.39 |
+| m2 | ff, fs, fs_0.5 | 2.27 (fs) | 0.40 |
 
 ## Frequency
 

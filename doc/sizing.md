@@ -8,9 +8,9 @@ The tool chooses the fewest members whose windows (doc/balance.md) cover every p
 
 | member | pull-up (W/L, fingers) | pull-down (W/L, fingers) | k | mismatch margin (ln k) |
 | --- | --- | --- | --- | --- |
-| delay_cell_m0 | 0.42/0.35 um x 4 | 2/0.35 um x 7 | 8.33 | 0.91 |
+| delay_cell_m0 | 0.42/0.35 um x 4 | 2/0.35 um x 7 | 8.33 | 0.95 |
 | delay_cell_m1 | 0.42/2 um x 4 | 0.42/0.35 um x 7 | 1.75 | 0.64 |
-| delay_cell_m2 | 0.42/8 um x 1 | 2/0.35 um x 8 | 38.1 | 0.48 |
+| delay_cell_m2 | 0.42/8 um x 1 | 2/0.35 um x 8 | 38.1 | 0.49 |
 
 ## Trim table
 
@@ -18,15 +18,15 @@ For each process point the tool predicts the member whose own window (the built 
 
 | point | p/n unit ratio | predicted member | spare (ln k) | then |
 | --- | --- | --- | --- | --- |
-| sf | 1.25 | delay_cell_m0 | 0.28 | delay_cell_m1 (-2.85), delay_cell_m2 (-6.82) |
-| sf_0.5 | 50 | delay_cell_m1 | 0.34 | delay_cell_m0 (0.11), delay_cell_m2 (-3.84) |
-| ss | 244 | delay_cell_m1 | 1.75 | delay_cell_m0 (-0.59), delay_cell_m2 (-3.09) |
-| ss_0.5 | 621 | delay_cell_m1 | 2.13 | delay_cell_m0 (-1.95), delay_cell_m2 (-2.07) |
-| tt | 1.37e+03 | delay_cell_m1 | 1.22 | delay_cell_m2 (-1.11), delay_cell_m0 (-3.27) |
-| ff_0.5 | 2.59e+03 | delay_cell_m1 | 0.33 | delay_cell_m2 (-0.22), delay_cell_m0 (-4.46) |
-| ff | 4.22e+03 | delay_cell_m2 | 0.60 | delay_cell_m1 (-0.52), delay_cell_m0 (-5.50) |
-| fs_0.5 | 2.48e+04 | delay_cell_m2 | 1.54 | delay_cell_m1 (-2.02), delay_cell_m0 (-6.36) |
-| fs | 2.67e+05 | delay_cell_m2 | 0.38 | delay_cell_m1 (-5.15), delay_cell_m0 (-inf) |
+| sf | 1.25 | delay_cell_m0 | 0.25 | delay_cell_m1 (-2.85), delay_cell_m2 (-6.83) |
+| sf_0.5 | 50 | delay_cell_m1 | 0.34 | delay_cell_m0 (0.07), delay_cell_m2 (-3.85) |
+| ss | 244 | delay_cell_m1 | 1.75 | delay_cell_m0 (-0.63), delay_cell_m2 (-3.11) |
+| ss_0.5 | 621 | delay_cell_m1 | 2.14 | delay_cell_m0 (-1.99), delay_cell_m2 (-2.08) |
+| tt | 1.37e+03 | delay_cell_m1 | 1.22 | delay_cell_m2 (-1.13), delay_cell_m0 (-3.30) |
+| ff_0.5 | 2.59e+03 | delay_cell_m1 | 0.34 | delay_cell_m2 (-0.23), delay_cell_m0 (-4.50) |
+| ff | 4.22e+03 | delay_cell_m2 | 0.58 | delay_cell_m1 (-0.52), delay_cell_m0 (-5.53) |
+| fs_0.5 | 2.48e+04 | delay_cell_m2 | 1.53 | delay_cell_m1 (-2.02), delay_cell_m0 (-6.39) |
+| fs | 2.67e+05 | delay_cell_m2 | 0.37 | delay_cell_m1 (-5.15), delay_cell_m0 (-inf) |
 
 ## Stage count of each ring
 
@@ -34,9 +34,9 @@ Each member's ring takes the least odd stage count n, 5 or more, with A cos(pi/n
 
 | member | points | least gain at 100 mV | gain margin m | stages |
 | --- | --- | --- | --- | --- |
-| delay_cell_m0 | sf | 2.58 (sf) | 0.69 | 5 |
+| delay_cell_m0 | sf | 2.58 (sf) | 0.73 | 5 |
 | delay_cell_m1 | tt, ss, ss_0.5, ff_0.5, sf_0.5 | 2.47 (sf_0.5) | 0.54 | 5 |
-| delay_cell_m2 | ff, fs, fs_0.5 | 2.27 (fs) | 0.39 | 5 |
+| delay_cell_m2 | ff, fs, fs_0.5 | 2.27 (fs) | 0.40 | 5 |
 
 ## Gain of the predicted member at each corner
 
@@ -68,10 +68,10 @@ Standard deviation of ln(id) of one finger at |VGS| = |VDS| = 50 mV, from the ki
 
 | device | W/L (um) | sigma of ln id |
 | --- | --- | --- |
-| nfet | 0.42/0.35 | 0.414 |
+| nfet | 0.42/0.35 | 0.418 |
 | nfet | 2/0.35 | 0.184 |
-| pfet | 0.42/0.35 | 0.593 |
-| pfet | 0.42/2 | 0.293 |
-| pfet | 0.42/8 | 0.147 |
+| pfet | 0.42/0.35 | 0.616 |
+| pfet | 0.42/2 | 0.288 |
+| pfet | 0.42/8 | 0.151 |
 
-The least spare or overlap on the chosen path is 0.26 in ln k.
+The least spare or overlap on the chosen path is 0.23 in ln k.
