@@ -13,13 +13,15 @@ from coldstart.sizing import Branch, CellSizing  # noqa: E402
 OUT = ROOT / "build" / "studies" / "generator_sizes"
 
 # Wide fingers, odd pull-down counts, two long pull-ups, short devices of one finger, and a pull-down ten times
-# the pull-up, whose out link needs a met1 jog in the channel
+# the pull-up, whose out link needs a met1 jog in the channel, and the 5 um pull-down fingers of the widest table
 SIZINGS = {
     "w1": CellSizing("delay_cell_w1", Branch(1.0, 1, 4.0), Branch(1.0, 2, 0.35)),
     "odd": CellSizing("delay_cell_odd", Branch(0.42, 1, 4.0), Branch(0.42, 3, 0.35)),
     "n2": CellSizing("delay_cell_n2", Branch(0.42, 2, 8.0), Branch(1.0, 5, 0.35)),
     "short": CellSizing("delay_cell_short", Branch(0.42, 1, 0.35), Branch(0.42, 1, 0.35)),
     "k10": CellSizing("delay_cell_k10", Branch(0.42, 1, 0.35), Branch(0.42, 10, 0.35)),
+    "w5": CellSizing("delay_cell_w5", Branch(0.42, 1, 4.0), Branch(5.0, 5, 0.35)),
+    "w5n9": CellSizing("delay_cell_w5n9", Branch(0.42, 4, 0.35), Branch(5.0, 9, 0.35)),
 }
 
 

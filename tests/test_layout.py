@@ -5,17 +5,20 @@ import pytest
 
 from coldstart import ColdstartError
 from coldstart.layout import plan_cell, rules, write_cell
+from coldstart.layout.plan import contacts
 from coldstart.sizing import PORTS, Branch, CellSizing, Device
 
 SIZING = CellSizing("delay_cell_tt", Branch(0.42, 1, 4.0), Branch(0.42, 3, 0.35))
 
 # Sizes that take the generator's other paths: an odd and an even pull-down count, wide fingers, two long
-# pull-ups, and a wide pull-down whose out link needs a met1 jog in the channel
+# pull-ups, a wide pull-down whose out link needs a met1 jog in the channel, and pull-downs of the 5 um finger
 SIZINGS = [SIZING,
            CellSizing("delay_cell_wide", Branch(1.0, 1, 4.0), Branch(1.0, 2, 0.35)),
            CellSizing("delay_cell_long", Branch(0.42, 2, 8.0), Branch(1.0, 5, 0.35)),
            CellSizing("delay_cell_short", Branch(0.42, 1, 0.35), Branch(0.42, 1, 0.35)),
-           CellSizing("delay_cell_k10", Branch(0.42, 1, 0.35), Branch(0.42, 10, 0.35))]
+           CellSizing("delay_cell_k10", Branch(0.42, 1, 0.35), Branch(0.42, 10, 0.35)),
+           CellSizing("delay_cell_w5", Branch(0.42, 1, 4.0), Branch(5.0, 5, 0.35)),
+           CellSizing("delay_cell_w5n9", Branch(0.42, 4, 0.35), Branch(5.0, 9, 0.35))]
 
 
 def polygons(cell, layer):
@@ -122,3 +125,15 @@ def test_source_net_on_no_drain_is_refused():
     devices = SIZING.inverter_devices() + [Device("M9", "nfet", 0.42, 1, 0.35, "out", "in", "c", "vss")]
     with pytest.raises(ColdstartError, match="source net c on no drain"):
         plan_cell("bad", devices)
+
+
+@pytest.mark.parametrize("width, count", [(420, 1), (1000, 3), (2000, 6), (5000, 14), (625, 1), (630, 2)])
+def test_contacts_fill_a_finger_inside_licon_5c(width, count):
+    """As many contacts at licon.1 and licon.2 as fit with licon.5c at both ends; 630 nm is the narrowest
+    finger that takes two."""
+    found = contacts(width)
+    assert len(found) == count
+    assert all(rules.on_grid(offset) for offset in found)
+    assert all(second - first == rules.CONTACT_PITCH for first, second in zip(found, found[1:]))
+    assert found[0] >= rules.DIFF_ENCLOSURE and width - found[-1] - rules.CONTACT >= rules.DIFF_ENCLOSURE
+    assert abs(found[0] - (width - found[-1] - rules.CONTACT)) <= rules.GRID

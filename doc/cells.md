@@ -90,12 +90,15 @@ delay_cell_m1 was inside (5.55 fF extracted against 4.86 fF), and the other five
 5.00 against 3.74 fF for delay_cell_m0, 6.56 against 5.23 fF for delay_cell_m2, and 1.40 against 0.91, 1.63
 against 1.28 and 2.40 against 1.88 fF for the inverters of m0, m1 and m2.
 
-Cells of other sizes come from the same generator. `studies/generator_sizes.py` writes five delay cells and
+Cells of other sizes come from the same generator. `studies/generator_sizes.py` writes seven delay cells and
 their inverters (1 um fingers, three pull-down fingers, two 8 um pull-ups over five 1 um pull-down fingers,
-single 0.35 um fingers, and ten pull-down fingers under one, where `out` needs a met1 jog in the channel) with
-a signoff configuration. All ten passed drc, lvs and pex in `signoff run --only drawn` on this change.
-tests/test_layout.py draws the same sizes and checks the labels, the wells, the lvtn cover and that every
-finger is drawn once.
+single 0.35 um fingers, ten pull-down fingers under one, where `out` needs a met1 jog in the channel, and
+pull-downs of the 5 um finger, five under one 0.42/4 um pull-up and nine under four 0.42/0.35 um pull-ups)
+with a signoff configuration. All fourteen passed drc, lvs and pex in `signoff run --only drawn` on this
+change, and the summed junctions of every net of the 5 um cells equal those of the extraction. The 5 um
+finger needed no change to the generator: it takes 14 contacts across each terminal, and its devices fold into
+the two rows like any other width. tests/test_layout.py draws the same sizes and checks the labels, the wells,
+the lvtn cover and that every finger is drawn once.
 
 ## Rings
 
