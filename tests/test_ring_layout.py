@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import re
 
 import gdstk
@@ -5,8 +7,8 @@ import pytest
 
 from coldstart import ColdstartError, netlist
 from coldstart.layout import CellLayout, draw_cell, draw_ring, rules, write_ring, write_rings
-from coldstart.layout.ring import ACROSS, ALONG, check_spacing, via_landing, wire_boxes
-from coldstart.sizing import RING_PORTS, Branch, CellSizing
+from coldstart.layout.ring import ACROSS, ALONG, check_spacing, draw_loads, farthest, via_landing, wire_boxes
+from coldstart.sizing import RING_PORTS, SUPPLY, Branch, CellSizing, RingPlan, load_branch, stage_nodes
 from conftest import COMMITTED_RINGS, ROOT
 from test_layout import metal_labels
 
@@ -250,3 +252,229 @@ def test_met2_of_two_nets_keeps_its_spacing(gap, clear, axis):
             with pytest.raises(ColdstartError, match="met2 of n1 and n2"):
                 check_spacing("ring_x", wires)
     check_spacing("ring_x", {"n1": [first, second]})
+
+
+# STAGE LOADS
+MEMBER = CellSizing("delay_cell_m", Branch(0.42, 4, 0.35), Branch(2.0, 7, 0.35))  # 15.55 um, as wide as ring_m0's
+WIDE5 = CellSizing("delay_cell_w5n9", Branch(0.42, 4, 0.35), Branch(5.0, 9, 0.35))
+LOAD = load_branch(3)
+LOAD_LINE = re.compile(r"^XML(\d+)_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+)((?: \w+=\S+)*)$")
+REFERENCE = ROOT / "tests" / "cases" / "ring_polygons.json"
+
+
+def load_lines(text):
+    """{gate node: [(drain, source, body, model, parameters)]} of the load fingers of a ring netlist."""
+    found = {}
+    for line in text.splitlines():
+        match = LOAD_LINE.match(line)
+        if match:
+            parameters = {key: float(value) for key, value in (item.split("=") for item in match.group(8).split())}
+            drain, gate, source, body, model = match.group(3, 4, 5, 6, 7)
+            found.setdefault(gate, []).append((drain, source, body, model, parameters))
+    return found
+
+
+def nm(polygon):
+    (left, bottom), (right, top) = polygon.bounding_box()
+    return tuple(round(value * 1000) for value in (left, bottom, right, top))
+
+
+@pytest.fixture(scope="module", params=[(MEMBER, 5), (MEMBER, 7), (WIDE5, 5)],
+                ids=lambda param: f"{param[0].name}-{param[1]}")
+def loaded(request, tmp_path_factory):
+    sizing, stages = request.param
+    plan = RingPlan(stages, LOAD)
+    path = write_ring(tmp_path_factory.mktemp("gds") / "ring.gds", sizing, plan)
+    return sizing, plan, draw_ring(sizing, plan), gdstk.read_gds(path).top_level()[0]
+
+
+def test_loaded_ring_keeps_its_ports_and_stage_labels(loaded):
+    _, plan, _, cell = loaded
+    found = metal_labels(cell)
+    assert set(found) == set(RING_PORTS) | set(stage_nodes(plan.stages))
+    assert all(found[node] == rules.METAL2 for node in stage_nodes(plan.stages))
+    for port in RING_PORTS:
+        label = next(label for label in cell.labels if label.text == port)
+        assert any(polygon.contain(label.origin) for polygon in polygons(cell, rules.LABELS[found[port]][1])), port
+    assert len(polygons(cell, rules.NWELL)) == 1
+
+
+def test_load_fingers_match_the_netlist(loaded):
+    """Count, width and length of every node's fingers, and the drawn source and drain of each against its line."""
+    sizing, plan, ring, cell = loaded
+    lines = load_lines(netlist.ring(sizing, plan))
+    nodes = stage_nodes(plan.stages)
+    assert set(lines) == set(ring.loads) == set(nodes)
+
+    gates = {nm(gate) for gate in gdstk.boolean(polygons(cell, rules.POLY), polygons(cell, rules.DIFF), "and")}
+    per_cell = gate_count(draw_cell(sizing.name, sizing.delay_devices()).cell)
+    assert len(gates) == (plan.stages + 1) * per_cell + plan.stages * LOAD.fingers
+    terminals = gdstk.boolean(polygons(cell, rules.DIFF), polygons(cell, rules.POLY), "not")
+    for node in nodes:
+        assert len(lines[node]) == len(ring.loads[node]) == LOAD.fingers
+        for (drain, source, body, model, parameters), box in zip(lines[node], ring.loads[node]):
+            assert (drain, source, body, model) == (SUPPLY, SUPPLY, SUPPLY, "sky130_fd_pr__pfet_01v8_lvt")
+            assert box in gates
+            assert (box[2] - box[0], box[3] - box[1]) == (round(parameters["l"] * 1000), round(parameters["w"] * 1000))
+            ends = [piece for piece in terminals if nm(piece)[1] == box[1] and nm(piece)[0] in
+                    (box[0] - rules.TERMINAL, box[2])]
+            assert len(ends) == 2
+            for piece in ends:
+                assert piece.area() == pytest.approx(parameters["ad"]) == pytest.approx(parameters["as"])
+                assert piece.perimeter() == pytest.approx(parameters["pd"]) == pytest.approx(parameters["ps"])
+
+
+def test_load_gates_sit_on_their_stage_node(loaded):
+    """Each node's fingers share one poly plate, whose one contact has a via on the met2 of the node's label."""
+    _, plan, ring, cell = loaded
+    plates = {}
+    for node, boxes in ring.loads.items():
+        found = [polygon for polygon in polygons(cell, rules.POLY)
+                 if all(polygon.contain(((box[0] + box[2]) / 2000, (box[1] + box[3]) / 2000)) for box in boxes)]
+        assert len(found) == 1, node
+        plates[node] = found[0]
+    assert len({id(plate) for plate in plates.values()}) == plan.stages
+
+    for node, plate in plates.items():
+        cuts = [nm(cut) for cut in polygons(cell, rules.LICON)
+                if plate.contain(((nm(cut)[0] + nm(cut)[2]) / 2000, (nm(cut)[1] + nm(cut)[3]) / 2000))]
+        assert len(cuts) == 1, node
+        x, y = (cuts[0][0] + cuts[0][2]) // 2, (cuts[0][1] + cuts[0][3]) // 2
+        assert containing(cell, rules.VIA, x, y), node
+        _, label_x, label_y = ring.nodes[node]
+        wire = containing(cell, rules.METAL2, label_x, label_y)
+        assert len(wire) == 1 and wire[0].contain((x / 1000, y / 1000)), node
+
+
+def test_load_row_lies_in_the_well_over_the_supply_rail(loaded):
+    _, _, ring, cell = loaded
+    rail = containing(cell, rules.METAL1, *ring.ports[SUPPLY][1:])
+    rail_top = nm(rail[0])[3]
+    well = polygons(cell, rules.NWELL)
+    for boxes in ring.loads.values():
+        for box in boxes:
+            assert box[1] > rail_top
+            grown = gdstk.rectangle(((box[0] - rules.TERMINAL - rules.WELL_ENCLOSURE) / 1000,
+                                     (box[1] - rules.WELL_ENCLOSURE) / 1000),
+                                    ((box[2] + rules.TERMINAL + rules.WELL_ENCLOSURE) / 1000,
+                                     (box[3] + rules.WELL_ENCLOSURE) / 1000))
+            assert not gdstk.boolean(grown, well, "not"), box
+            gate = gdstk.rectangle((box[0] / 1000, box[1] / 1000), (box[2] / 1000, box[3] / 1000))
+            for layer in (rules.PSDM, rules.LVTN):
+                assert not gdstk.boolean(gate, polygons(cell, layer), "not"), (box, layer)
+    assert ring.outline[3] >= max(box[3] for boxes in ring.loads.values() for box in boxes) + rules.WELL_ENCLOSURE
+
+
+def reference_module():
+    spec = importlib.util.spec_from_file_location("ring_polygons", ROOT / "tests" / "cases" / "ring_polygons.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("plan", ["count", "plan"])
+def test_load_free_plan_draws_the_ring_drawn_before_loads(plan):
+    """Polygons, labels and outline against those of the generator before it drew loads."""
+    module = reference_module()
+    reference = json.loads(REFERENCE.read_text())["rings"]
+    assert set(reference) == {module.key(sizing, stages) for sizing, stages in module.RINGS}
+    for sizing, stages in module.RINGS:
+        ring = draw_ring(sizing, stages if plan == "count" else RingPlan(stages))
+        expected = reference[module.key(sizing, stages)]
+        assert list(ring.outline) == expected["outline"]
+        assert module.polygon_digest(ring.cell) == expected["polygons"]
+        assert ring.loads == {}
+
+
+def garbled(change):
+    plan = RingPlan(5, LOAD)
+    object.__setattr__(plan, *change)
+    return plan
+
+
+@pytest.mark.parametrize("plan, word", [
+    ({"stages": 5, "load": LOAD}, "stage count"),
+    ("5", "stage count"),
+    (None, "stage count"),
+    (garbled(("stages", 4)), "stage count 4"),
+    (garbled(("load", 3)), "ring load 3 is not a Branch"),
+    (garbled(("load", Branch(0.42, 0, 8.0))), "finger count 0"),
+    (RingPlan(5, Branch(0.421, 3, 8.0)), "load finger width of 0.421 um is off the 5 nm grid"),
+    (RingPlan(5, Branch(0.42, 3, 8.002)), "load length of 8.002 um is off the 5 nm grid"),
+], ids=["dict", "text", "none", "even stages", "load of no branch", "no load fingers", "width off grid",
+        "length off grid"])
+def test_garbled_plan_is_refused(tmp_path, plan, word):
+    with pytest.raises(ColdstartError, match=word):
+        write_ring(tmp_path / "ring_m.gds", MEMBER, plan)
+    assert not (tmp_path / "ring_m.gds").exists()
+
+
+def supply_tap(sizing):
+    stage = draw_cell(sizing.name, sizing.delay_devices())
+    rail = containing(stage.cell, rules.METAL1, *stage.ports[SUPPLY][1:])
+    centre = (nm(rail[0])[1] + nm(rail[0])[3]) // 2
+    taps = [nm(tap) for tap in polygons(stage.cell, rules.TAP) if (nm(tap)[1] + nm(tap)[3]) // 2 == centre]
+    assert len(taps) == 1
+    return taps[0]
+
+
+@pytest.mark.parametrize("extra, fits", [(0, True), (rules.GRID, False)])
+def test_longest_load_finger_lands_both_terminals_on_the_rail_tap(extra, fits):
+    """The terminal contacts sit CONTACT_TO_GATE inside the ends of a finger, and both land on the li over the tap."""
+    tap = supply_tap(MEMBER)
+    longest = tap[2] - tap[0] + 2 * rules.CONTACT_TO_GATE - 2 * rules.TERMINAL
+    plan = RingPlan(3, Branch(0.42, 1, (longest + extra) / 1000))
+    if fits:
+        ring = draw_ring(MEMBER, plan)
+        assert {box[2] - box[0] for boxes in ring.loads.values() for box in boxes} == {longest}
+    else:
+        with pytest.raises(ColdstartError, match="is longer than the li of the supply rail"):
+            draw_ring(MEMBER, plan)
+
+
+def test_load_on_a_narrow_cell_is_refused():
+    with pytest.raises(ColdstartError, match="load finger of 8 um is longer than the li of the supply rail of delay_cell_x"):
+        draw_ring(SIZING, RingPlan(5, LOAD))
+
+
+@pytest.mark.parametrize("fingers, fits", [(20, True), (21, False)])
+def test_load_stays_within_latchup_reach_of_the_tap(fingers, fits):
+    """The rail's tap is the only one under a load: the top of the 21st finger lies 15.05 um from it."""
+    plan = RingPlan(3, load_branch(fingers))
+    if fits:
+        assert len(draw_ring(MEMBER, plan).loads["n1"]) == fingers
+    else:
+        with pytest.raises(ColdstartError, match="over the 15 um of LU.3"):
+            draw_ring(MEMBER, plan)
+
+
+def test_cell_without_a_supply_tap_takes_no_load():
+    stage = draw_cell(MEMBER.name, MEMBER.delay_devices())
+    bare = gdstk.Cell("bare")
+    bare.add(*[polygon for polygon in stage.cell.polygons if (polygon.layer, polygon.datatype) != rules.TAP])
+    layout = CellLayout(stage.name, bare, stage.outline, stage.ports)
+    with pytest.raises(ColdstartError, match="has no tap contact on its supply rail"):
+        draw_loads(layout, LOAD, stage_nodes(3), "ring_m")
+
+
+@pytest.mark.parametrize("xs, low, high, expected", [
+    ([0, 1000], 0, 1000, 500),
+    ([0, 400, 1000], 0, 1000, 300),
+    ([0, 600, 1000], 0, 1000, 300),
+    ([0], -300, 100, 300),
+    ([0], -100, 300, 300),
+    ([500], 0, 100, 500),
+])
+def test_farthest_point_from_the_taps(xs, low, high, expected):
+    assert farthest(xs, low, high) == expected
+
+
+def test_writers_draw_and_netlist_a_loaded_ring(tmp_path):
+    sizings = [(MEMBER, "plain_inverter_m")]
+    plans = {MEMBER.name: RingPlan(5, LOAD)}
+    write_rings(sizings, plans, tmp_path)
+    netlist.write_rings(sizings, plans, tmp_path)
+    cell = gdstk.read_gds(tmp_path / "ring_m.gds").top_level()[0]
+    lines = load_lines((tmp_path / "ring_m.spice").read_text())
+    per_cell = gate_count(draw_cell(MEMBER.name, MEMBER.delay_devices()).cell)
+    assert gate_count(cell) == 6 * per_cell + sum(len(found) for found in lines.values()) == 6 * per_cell + 15

@@ -1,7 +1,5 @@
 from pathlib import Path
 
-from .. import ColdstartError
-
 from ..sizing import ring_name, ring_plan
 from .cells import CellLayout, draw_cell, write_cell
 from .plan import cell_diffusion, plan_cell
@@ -19,7 +17,4 @@ def write_cells(sizings, out):
 
 def write_rings(sizings, plans, out):
     for sizing, _ in sizings:
-        plan = ring_plan(plans, sizing.name)
-        if plan.load is not None:
-            raise ColdstartError(f"layout: the ring of {sizing.name} has a stage load, which the generator does not draw yet")
-        write_ring(Path(out) / f"{ring_name(sizing.name)}.gds", sizing, plan.stages)
+        write_ring(Path(out) / f"{ring_name(sizing.name)}.gds", sizing, ring_plan(plans, sizing.name))

@@ -92,7 +92,8 @@ class Plan:
 
 
 def load_diffusion(device):
-    """Drawn source and drain of every finger of a stage load, each finger a column of its own."""
+    """Drawn source and drain of every finger of a stage load, each finger on a diffusion of its own with a
+    terminal at each end of its gate."""
     width = device.finger_width
     area = round(width * rules.TERMINAL / 1000, 6)
     perimeter = round(2 * (width + rules.TERMINAL / 1000), 6)

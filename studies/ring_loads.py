@@ -1,0 +1,42 @@
+# Usage: build/venv/bin/python studies/ring_loads.py, then in build/studies/ring_loads
+# signoff run signoff/ring_loads.toml --only drawn
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from coldstart import netlist, trim  # noqa: E402
+from coldstart.layout import write_cell, write_ring  # noqa: E402
+from coldstart.sizing import Branch, CellSizing, RingPlan, load_branch  # noqa: E402
+
+OUT = ROOT / "build" / "studies" / "ring_loads"
+
+# The built members, and a member of 5 um pull-down fingers, each with a 3-finger load at 5 and 7 stages
+FINGERS = 3
+STAGES = (5, 7)
+WIDE = CellSizing("delay_cell_w5n9", Branch(0.42, 4, 0.35), Branch(5.0, 9, 0.35))
+
+
+def main():
+    members = [sizing for sizing, _ in trim.read_sizing(ROOT / "build" / "sizing")] + [WIDE]
+    cells = []
+    for sizing in members:
+        netlist.write(OUT / "cells" / f"{sizing.name}.spice", netlist.delay_cell(sizing))
+        write_cell(OUT / "gds" / f"{sizing.name}.gds", sizing.name, sizing.delay_devices())
+        cells.append(sizing.name)
+        for stages in STAGES:
+            plan = RingPlan(stages, load_branch(FINGERS))
+            name = sizing.name.replace("delay_cell_", "ring_", 1) + f"_load{FINGERS}_{stages}"
+            netlist.write(OUT / "cells" / f"{name}.spice", netlist.ring(sizing, plan, name))
+            write_ring(OUT / "gds" / f"{name}.gds", sizing, plan, name)
+            cells.append(name)
+    limits = Path("..", "..", "..", "signoff", "startup_clock.limits.toml").as_posix()
+    config = [f'include = "{limits}"', "", "[library]", f"cells = {cells!r}".replace("'", '"'),
+              'layout = "gds/{cell}.gds"', 'schematic = "cells/{cell}.spice"', "", "[spice]", 'options = "gmin=1e-15"']
+    netlist.write(OUT / "signoff" / "ring_loads.toml", "\n".join(config) + "\n")
+    print(f"wrote {len(cells)} cells and signoff/ring_loads.toml under {OUT}")
+
+
+if __name__ == "__main__":
+    main()

@@ -137,6 +137,42 @@ puts about 19 fF more on n1 than on the other nodes, 12.3 to 13.6 fF of it to vs
 of the row (78 um on ring_m0). On ring_m0, a feedback track 500 nm further below the rail saved 3.3 fF on n1
 and 140 nm wide met2 throughout saved 0.9 fF, so neither was kept.
 
+### Stage loads
+
+A member's ring plan (sizing.RingPlan) can add a load on every stage node: pfet_01v8_lvt fingers of 0.42/8 um
+(sizing.LOAD_FINGER) with the gate on the node and source, drain and body on vdd. The loads are placed in a row
+over the cells, and the n-well of the vdd rail is extended over the row. Each finger lies along the row with a
+terminal at each end, and the fingers of one node are stacked 0.69 um apart under one poly plate. The load of a
+node sits over the cell that the node drives. Both columns of terminals go down to the rail on li, and the
+plate is contacted under its left end, where a met2 branch from the node's wire lands on it through a via. The
+ports and the met2 labels of the stage nodes are those of the ring without loads, and a plan with no load
+draws that ring polygon for polygon.
+
+The rail's n-tap is the only tap under the loads, so LU.3 limits a load to 20 fingers, whose top lies about
+14.4 um from the tap. Both terminal columns must also land on the li over the tap, which takes a tap at least
+8.45 um long for an 8 um finger. The members of this build, 14.3 to 15.6 um wide, take it, and the 8 um wide
+delay cell of the ring tests is refused. The generator refuses either limit with its figures.
+
+`studies/ring_loads.py` writes the rings of the three members and of a member of nine 5 um pull-down fingers
+under four 0.42/0.35 um pull-ups, each with a three-finger load at 5 and 7 stages. All eight passed drc, lvs and
+pex in `signoff run --only drawn` on this change:
+
+| member | 5 stages (um2) | 7 stages (um2) |
+| --- | --- | --- |
+| m0 | 960.5 | 1280.7 |
+| m1 | 815.9 | 1087.9 |
+| m2 | 1539.7 | 2052.9 |
+| 9 x 5/0.35 um pull-down | 1766.8 | 2355.7 |
+
+The load row adds 2.57 um to the outline height of a ring with three-finger loads (960.5 against 728.7 um2 for
+ring_m0 at 5 stages). Note that Magic gives a load finger's source the whole vdd diffusion of the ring and still
+keeps each finger's own drain, so the extracted vdd junction area is about twice the drawn one (27.9 against
+14.8 um2 on ring_m0 with three-finger loads). These junctions sit at zero bias between vdd and the vdd well.
+The other nets match the schematic. tests/test_ring_layout.py checks each node's fingers against the netlist in
+count, size and drawn source and drain, their gates against the node's met2, the well and implants, both
+limits, and the load-free rings against tests/cases/ring_polygons.json, which holds the rings as the generator
+drew them before it drew loads.
+
 ## Results
 
 Figures from `signoff run signoff/startup_clock.toml` on this change: the gain bench on the extracted cells at
