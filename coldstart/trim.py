@@ -568,9 +568,9 @@ def write_trim(predictions, out, speeds=None, placements=None, hz=None):
                  "inverters": [member.inverter for member in prediction.order],
                  "spares": {name: value for name, value in prediction.spares.items()}}
         if prediction.point.name in hz:
-            entry["hz"] = hz[prediction.point.name]
-            entry["in_window"] = speeds is not None and hz[prediction.point.name] is not None and (
-                speeds.f0 / choice.WINDOW <= hz[prediction.point.name] <= speeds.f0 * choice.WINDOW)
+            entry["hz"] = None if hz[prediction.point.name] is None else float(hz[prediction.point.name])
+            entry["in_window"] = bool(speeds is not None and hz[prediction.point.name] is not None and (
+                speeds.f0 / choice.WINDOW <= hz[prediction.point.name] <= speeds.f0 * choice.WINDOW))
         entries.append(entry)
     table = {"stages": STAGES, "requirement": balance.required_gain(STAGES), "supply": SUPPLY, "points": entries}
     if speeds is not None:
