@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/startup_clock.toml
 
-.PHONY: all venv tables sizing plot schematics layout wiring predict update-cells test signoff
+.PHONY: all venv tables sizing plot schematics layout wiring predict update-cells trim-report test signoff
 
 all: layout wiring plot predict
 
@@ -23,7 +23,7 @@ build/tables/ready: $(VENV)/ready coldstart/tables.py coldstart/mismatch.py cold
 
 # SIZING AND VIEWS
 sizing: build/sizing/cells.json
-build/sizing/cells.json: build/tables/ready coldstart/trim.py coldstart/balance.py coldstart/reports.py coldstart/cell.py coldstart/ring.py coldstart/sizing.py $(wildcard coldstart/layout/*.py)
+build/sizing/cells.json: build/tables/ready cells/wiring.json coldstart/trim.py coldstart/members.py coldstart/balance.py coldstart/reports.py coldstart/cell.py coldstart/ring.py coldstart/sizing.py coldstart/wiring.py $(wildcard coldstart/layout/*.py)
 	$(PY) -m coldstart size --tables build/tables --out build/sizing --reports build/doc --jobs $(JOBS)
 
 # Balance plot of the sizing run
@@ -60,6 +60,13 @@ update-cells: schematics wiring plot
 	cp build/cells/*.spice cells/
 	cp build/sizing/wiring.json cells/wiring.json
 	cp build/doc/sizing.md build/doc/balance.md build/doc/balance.png build/doc/wiring.md doc/
+
+# Trim report of the last sizing and signoff runs, committed in doc/trim.md as the record of those runs
+COMMIT = $(shell git rev-parse --short HEAD)
+trim-report:
+	$(PY) -m coldstart trim-report --sizing build/sizing --signoff build/signoff/startup_clock --out doc/trim.md \
+		--sizing-run "the sizing run of \`make\` at commit $(COMMIT)" \
+		--signoff-run "\`signoff run signoff/startup_clock.toml\` at the same commit"
 
 # TESTS AND SIGN-OFF
 test: all

@@ -321,7 +321,7 @@ SWITCH_DEVICES = 24
 
 # PLACEMENT
 MOST_PLACED_STAGES = 15  # longest ring the placement tries
-MOST_LOAD_FINGERS = 64   # per stage node
+MOST_LOAD_FINGERS = 32   # per stage node, the most the placement tries
 
 
 def share(members):

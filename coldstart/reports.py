@@ -145,17 +145,20 @@ def sizing_report(tables, members, selection, predictions, figures, sigma, requi
         "Each member is a delay cell of its own balance. Its pull-up has one, two or four 0.42 um fingers of one "
         f"length from {min(member_lengths):g} to {max(member_lengths):g} um, and the length sets the balance in "
         "steps. Its pull-down has 0.35 um fingers, whose count sets the balance finely: up to four 0.42 um fingers "
-        "for each pull-up finger, and 2 um fingers beyond that to keep the device count down. No member has k above "
+        "for each pull-up finger, then up to five 2 um fingers, and 5 um fingers beyond that to keep the device "
+        "count down. No member has k above "
         f"{most_ratio:g}, and more pull-up fingers cut the mismatch of a short pull-up.",
         "",
-        "The tool chooses the fewest members whose windows (doc/balance.md) cover every process point with a "
-        "mismatch margin, and whose windows overlap from one point to the next in the order of the p/n ratio by "
-        "the margins of both. Among sets of that size it takes the one with the largest least spare, and past a "
-        "spare of ln 2 the one with the fewest fingers. The margin is three standard deviations of ln(Ip/In) "
-        "between the INV2 pull-up and pull-down, from the kit's mismatch models at tt (the mismatch table of "
-        "`python -m coldstart tables`). At a corner a member must also have a gain at 50 mV of at least "
-        f"{ratio_floor:g} times that of its plain inverter, read from scans of its family at 50 mV. The table of "
-        "gains below gives the exact figure of each predicted member.",
+        "The tool chooses members for balance and speed together. Each member serves a run of neighbouring "
+        "corners in the order of the p/n ratio, keeps its window (doc/balance.md) with a mismatch margin at every "
+        "point from the first of them to the last, and its predicted ring frequencies there span no more than the "
+        "trim window allows (doc/trim.md). A halfway point between two members keeps one of them in its window, "
+        "and the windows of neighbouring points' members overlap by the margins of both. The fewest members win, "
+        "then the largest least spare, and past a spare of ln 2 the fewest devices. The margin is three standard "
+        "deviations of ln(Ip/In) between the INV2 pull-up and pull-down, from the kit's mismatch models at tt (the "
+        "mismatch table of `python -m coldstart tables`). At a corner a member must also have a gain at 50 mV of "
+        f"at least {ratio_floor:g} times that of its plain inverter, read from scans of its family at 50 mV. The "
+        "table of gains below gives the exact figure of each predicted member.",
         "",
         "| member | pull-up (W/L, fingers) | pull-down (W/L, fingers) | k | mismatch margin (ln k) |",
         "| --- | --- | --- | --- | --- |",
@@ -169,8 +172,8 @@ def sizing_report(tables, members, selection, predictions, figures, sigma, requi
         "",
         "## Trim table",
         "",
-        "For each process point the tool predicts the member whose own window (the built cell, scanned in k) "
-        "leaves the largest spare, and orders the others after it. The spare is ln k from the member to the "
+        "For each process point the tool predicts the member that serves it, and orders the others after it by "
+        "the spare of their own windows (the built cell, scanned in k). The spare is ln k from the member to the "
         "nearer edge of its window less its mismatch margin.",
         "",
         "| point | p/n unit ratio | predicted member | spare (ln k) | then |",
@@ -185,12 +188,12 @@ def sizing_report(tables, members, selection, predictions, figures, sigma, requi
         "",
         "## Stage count of each ring",
         "",
-        "Each member's ring takes the least odd stage count n, 5 or more, with A cos(pi/n) >= 1 + m (equation 1 of "
+        "Each member's ring takes at least the least odd stage count n, 5 or more, with A cos(pi/n) >= 1 + m (equation 1 of "
         "the cold-start paper, Section III-B). A is the least gain at the 100 mV threshold over the points where the "
         "member is predicted, and m its mismatch margin in gain terms: the relative fall of the gain when the "
         "pull-down is scaled by exp(-margin) or exp(+margin) in k, the largest over those points (doc/ring.md).",
         "",
-        "| member | points | least gain at 100 mV | gain margin m | stages |",
+        "| member | points | least gain at 100 mV | gain margin m | least stages |",
         "| --- | --- | --- | --- | --- |",
     ]
     for member in members:

@@ -127,12 +127,14 @@ class CellSizing:
 
 # STAGE LOAD
 LOAD_KIND = "pfet"
-LOAD_FINGER = (0.42, 8.0)  # um, width and length of one load finger
+LOAD_FINGER = (0.42, 8.0)  # um, width and the longest length of one load finger
+LOAD_LENGTHS = (8.0, 4.0, 2.0, 1.0)  # um, the longest that the member's cell has room for is drawn
 
 
-def load_branch(fingers):
-    width, length = LOAD_FINGER
-    return Branch(width, fingers, length).check("stage load")
+def load_branch(fingers, length=LOAD_FINGER[1]):
+    if length not in LOAD_LENGTHS:
+        raise ColdstartError(f"stage load: finger length {length!r} um is not one of {LOAD_LENGTHS}")
+    return Branch(LOAD_FINGER[0], fingers, length).check("stage load")
 
 
 @dataclass(frozen=True)

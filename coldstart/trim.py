@@ -16,7 +16,8 @@ from .kit import CORNERS, DEVICES, POINTS, split_point
 from .members import Point, spare
 from .mismatch import load_mismatch
 from .netlist import write as _write
-from .sizing import Branch, CellSizing, RingPlan, check_stages, load_branch, ring_name
+from .layout.ring import draw_ring
+from .sizing import LOAD_LENGTHS, Branch, CellSizing, RingPlan, check_stages, load_branch, ring_name
 from .tables import load_table
 
 SUPPLY = 0.1
@@ -359,19 +360,19 @@ def read_rings(folder):
 # RING FREQUENCY
 
 def _ring_task(task):
-    """Hz, or the ColdstartError of the ring model, of (sizing, point, stages, load fingers, wiring) rings."""
+    """Hz, or the ColdstartError of the ring model, of (sizing, point, stages, load, wiring) rings."""
     found = []
     for sizing, point, stages, load, wiring in task:
         try:
-            found.append(ring.frequency(sizing, _tables(point), SUPPLY, stages, wiring, buffered=True,
-                                        **({"load": load_branch(load)} if load else {})))
+            found.append(ring.frequency(sizing, _tables(point), SUPPLY, stages, wiring, buffered=True, load=load))
         except ColdstartError as error:
             found.append(error)
     return found
 
 
 def ring_frequencies(cases, tables, jobs=1):
-    """Hz or ColdstartError of every (sizing, point, stages, load fingers, wiring) ring, jobs processes at a time."""
+    """Hz or ColdstartError of every (sizing, point, stages, load Branch or None, wiring) ring, jobs processes at a
+    time."""
     cases = list(cases)
     size = max(1, -(-len(cases) // (4 * max(jobs, 1))))
     chunks = [cases[start:start + size] for start in range(0, len(cases), size)]
@@ -389,8 +390,7 @@ def predict_frequency(table_folder, sizing_folder, jobs=1):
             raise ColdstartError(f"the trim table predicts {cell_name} at {point}, which the sizing or rings file "
                                  f"does not hold")
         plan = plans[cell_name]
-        cases.append((sizings[cell_name], point, plan.stages, 0 if plan.load is None else plan.load.fingers,
-                      ring.stage_wiring(sizing_folder, cell_name)))
+        cases.append((sizings[cell_name], point, plan.stages, plan.load, ring.stage_wiring(sizing_folder, cell_name)))
     found = ring_frequencies(cases, load_points(table_folder, list(table)), jobs)
     points = {}
     for case, hz in zip(cases, found):
@@ -422,7 +422,7 @@ def _estimate(candidate, coefficients):
 def candidate_speeds(pairs, coefficients, tables, jobs):
     """Hz at the least stage count with no load of every (candidate, corner), on the wiring estimate. A ring that
     the model finds dying away or unsettled gets no speed, so its candidate does not count there."""
-    cases = [(candidate.sizing(CELL_PREFIX + "x"), corner, ring.LEAST_STAGES, 0, _estimate(candidate, coefficients))
+    cases = [(candidate.sizing(CELL_PREFIX + "x"), corner, ring.LEAST_STAGES, None, _estimate(candidate, coefficients))
              for candidate, corner in pairs]
     found = ring_frequencies(cases, tables, jobs)
     return {pair: hz for pair, hz in zip(pairs, found) if not isinstance(hz, ColdstartError)}
@@ -521,16 +521,43 @@ def curve_data(points, scans, low_scans, members, predictions):
                         for member in members]}
 
 
+def load_room(sizing, stages=ring.LEAST_STAGES):
+    """The longest load finger that the member's drawn ring has room for, and the most fingers of it on a node, or
+    (None, 0). The layout generator refuses a finger longer than the cell's supply rail and a load that reaches past
+    LU.3 from the rail's tap, so it is asked directly."""
+    def fits(fingers, length):
+        try:
+            draw_ring(sizing, RingPlan(stages, load_branch(fingers, length)))
+        except ColdstartError:
+            return False
+        return True
+
+    for length in LOAD_LENGTHS:
+        if not fits(1, length):
+            continue
+        low, high = 1, choice.MOST_LOAD_FINGERS
+        if fits(high, length):
+            return length, high
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (middle, high) if fits(middle, length) else (low, middle)
+        return length, low
+    return None, 0
+
+
 def place_members(members, predictions, counts, f0, tables, coefficients, jobs):
-    """members.Placement of every member's ring, over the corners it serves."""
-    placements = {}
+    """members.Placement and load finger length of every member's ring, over the corners it serves."""
+    placements, lengths = {}, {}
     for member in members:
         corners = [prediction.point.name for prediction in predictions
                    if prediction.member == member and prediction.point.name in CORNERS]
         wiring_estimate = _estimate(member.candidate, coefficients)
+        length, most = load_room(member.sizing, counts[member.name].stages)
+        lengths[member.name] = length
 
-        def frequency(stages, load, member=member, corners=corners, wiring_estimate=wiring_estimate):
-            found = ring_frequencies([(member.sizing, corner, stages, load, wiring_estimate) for corner in corners],
+        def frequency(stages, load, member=member, corners=corners, wiring_estimate=wiring_estimate, length=length):
+            branch = load_branch(load, length) if load else None
+            found = ring_frequencies([(member.sizing, corner, stages, branch, wiring_estimate) for corner in corners],
                                      tables, jobs)
             for corner, hz in zip(corners, found):
                 if isinstance(hz, ColdstartError):
@@ -542,17 +569,19 @@ def place_members(members, predictions, counts, f0, tables, coefficients, jobs):
             placements[member.name] = choice.Placement(counts[member.name].stages, 0, {}, choice.ring_devices(
                 member.candidate.cell_fingers, counts[member.name].stages), ())
             continue
-        placements[member.name] = choice.place(frequency, counts[member.name].stages, member.candidate.cell_fingers, f0)
-    return placements
+        placements[member.name] = choice.place(frequency, counts[member.name].stages, member.candidate.cell_fingers,
+                                               f0, most_load=most)
+    return placements, lengths
 
 
-def point_frequencies(predictions, placements, tables, coefficients, jobs):
+def point_frequencies(predictions, placements, lengths, tables, coefficients, jobs):
     """The sizing run's predicted Hz of the serving member's placed ring at every point."""
     cases = []
     for prediction in predictions:
         member = prediction.member
         placement = placements[member.name]
-        cases.append((member.sizing, prediction.point.name, placement.stages, placement.load,
+        load = load_branch(placement.load, lengths[member.name]) if placement.load else None
+        cases.append((member.sizing, prediction.point.name, placement.stages, load,
                       _estimate(member.candidate, coefficients)))
     found = ring_frequencies(cases, tables, jobs)
     return {prediction.point.name: (None if isinstance(hz, ColdstartError) else hz)
@@ -624,13 +653,14 @@ def size(table_folder, out, report_folder, jobs=2, wiring_file=WIRING_ESTIMATE):
 
     # STAGE COUNTS AND LOADS
     counts = ring_stages(members, predictions, tables, jobs)
-    placements = place_members(members, predictions, counts, speeds.f0, tables, coefficients, jobs)
-    hz = point_frequencies(predictions, placements, tables, coefficients, jobs)
+    placements, lengths = place_members(members, predictions, counts, speeds.f0, tables, coefficients, jobs)
+    hz = point_frequencies(predictions, placements, lengths, tables, coefficients, jobs)
     for corner in sorted({corner for placement in placements.values() for corner in placement.outside}):
         print("coldstart: " + choice.outside_message(corner, hz[corner], speeds.ceilings[corner].hz, speeds.f0),
               file=sys.stderr)
     placed = {name: dataclasses.replace(count, stages=placements[name].stages) for name, count in counts.items()}
-    loads = {name: load_branch(placement.load) if placement.load else None for name, placement in placements.items()}
+    loads = {name: load_branch(placement.load, lengths[name]) if placement.load else None
+             for name, placement in placements.items()}
 
     out, report_folder = Path(out), Path(report_folder)
     sections = {name: split_point(name) for name in POINTS}
