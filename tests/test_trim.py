@@ -91,6 +91,10 @@ def test_candidates_keep_to_the_finger_rules():
     for up in members.UP_FINGERS:
         narrow = [item for item in found if item.family.pull_down_width == 0.42 and item.up_fingers == up]
         assert max(item.fingers for item in narrow) == members.NARROW_FINGERS * up
+        middle = [item for item in found if item.family.pull_down_width == 2.0 and item.up_fingers == up]
+        assert max(item.fingers for item in middle) == members.MIDDLE_FINGERS * up
+        wide = [item for item in found if item.family.pull_down_width == 5.0 and item.up_fingers == up]
+        assert max(item.ratio for item in wide) == pytest.approx(members.MOST_RATIO, rel=0.2)
     assert {item.family.pull_up_length for item in found} == set(members.MEMBER_LENGTHS)
     assert max(members.MEMBER_LENGTHS) == 8.0
     assert len(found) == len(set(found))
