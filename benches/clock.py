@@ -40,7 +40,6 @@ TRANSIENT_BUDGET = 25.0      # s of one transient on one core
 SESSION_TIMES = {
     "loading": re.compile(r"Netlist loading time\s*=\s*(\S+)"),
     "expansion": re.compile(r"Subckt and Param expansion time\s*=\s*(\S+)"),
-    "parsing": re.compile(r"Netlist parsing time\s*=\s*(\S+)"),
     "transient": re.compile(r"Transient analysis time\s*=\s*(\S+)"),
     "points": re.compile(r"Transient timepoints\s*=\s*(\S+)"),
 }
@@ -247,7 +246,8 @@ def session_times(text):
             found[key] = float(match.group(1)) if match else math.nan
         except ValueError:
             found[key] = math.nan
-    return found["loading"] + found["expansion"] + found["parsing"], found["transient"], found["points"]
+    # ngspice's "Netlist parsing time" lies inside its expansion time, so it is not added again
+    return found["loading"] + found["expansion"], found["transient"], found["points"]
 
 
 def simulate(member, setting, netlists, stop, name):

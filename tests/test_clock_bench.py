@@ -358,7 +358,7 @@ def test_a_run_still_short_after_the_extension_fails(member, tmp_path, monkeypat
 def test_session_times_come_from_rusage():
     text = ("Netlist loading time = 9.5\nSubckt and Param expansion time = 3.0\nNetlist parsing time = 1.25\n"
             "Transient timepoints = 1024\nTransient analysis time = 8.75\n")
-    assert bench.session_times(text) == (13.75, 8.75, 1024.0)
+    assert bench.session_times(text) == (12.5, 8.75, 1024.0)
     load, transient, points = bench.session_times("no times here")
     assert math.isnan(load) and math.isnan(transient) and math.isnan(points)
 
