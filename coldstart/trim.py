@@ -428,6 +428,13 @@ def candidate_speeds(pairs, coefficients, tables, jobs):
     return {pair: hz for pair, hz in zip(pairs, found) if not isinstance(hz, ColdstartError)}
 
 
+def speed_pairs(pool, spares, devices, limit, admits):
+    """(candidate, corner) pairs that can count: inside the window with the margin, within limit devices and
+    admitted by admits(candidate, corner)."""
+    return [(candidate, corner) for corner in CORNERS for candidate in pool
+            if spares[candidate, corner] >= 0 and devices[candidate] <= limit and admits(candidate, Point(corner, 0))]
+
+
 def choose_for_speed(points, pool, windows, admits, least_members, coefficients, tables, jobs):
     """Members for balance and speed, with the fewest members whose equal device share still serves every corner."""
     order = sorted(points, key=lambda point: (point.ratio, point.name))
@@ -438,10 +445,8 @@ def choose_for_speed(points, pool, windows, admits, least_members, coefficients,
             spares[candidate, point.name] = spare(candidate, found)
             reaches[candidate, point.name] = choice.reach(candidate, point, found)
     devices = {candidate: choice.ring_devices(candidate.cell_fingers, ring.LEAST_STAGES) for candidate in pool}
-    widest = choice.share(least_members)
-    pairs = [(candidate, corner) for corner in CORNERS for candidate in pool
-             if spares[candidate, corner] >= 0 and devices[candidate] <= widest and admits(candidate, Point(corner, 0))]
-    speeds = candidate_speeds(pairs, coefficients, tables, jobs)
+    speeds = candidate_speeds(speed_pairs(pool, spares, devices, choice.share(least_members), admits), coefficients,
+                              tables, jobs)
 
     best = None
     for count in range(least_members, choice.MOST_MEMBERS + 1):
@@ -479,6 +484,15 @@ def low_supply_ratio(candidate, corner, cell_scans, inverter_scans):
     if cell is None or inverter is None or not inverter > 0:
         return None
     return cell / inverter
+
+
+def admitted(candidate, point, cell_scans, inverter_scans):
+    """Whether a candidate meets the low-supply admission at a point: at a corner its gain at LOW_SUPPLY is at
+    least RATIO_FLOOR times its plain inverter's. The halfway points have no admission."""
+    if point not in CORNERS:
+        return True
+    found = low_supply_ratio(candidate, point, cell_scans, inverter_scans)
+    return found is not None and found >= RATIO_FLOOR
 
 
 @dataclass(frozen=True)
@@ -631,10 +645,7 @@ def size(table_folder, out, report_folder, jobs=2, wiring_file=WIRING_ESTIMATE):
     windows = {key: scan.window for key, scan in scans.items()}
 
     def admits(candidate, point):
-        if point.name not in CORNERS:
-            return True
-        found = low_supply_ratio(candidate, point.name, low_scans, inverter_scans)
-        return found is not None and found >= RATIO_FLOOR
+        return admitted(candidate, point.name, low_scans, inverter_scans)
 
     # BALANCE ALONE, THEN BALANCE AND SPEED
     pool = choice.candidates(sigma)

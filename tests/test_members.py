@@ -192,3 +192,31 @@ def test_a_corner_under_the_band_stays_outside(hz):
 def test_a_ring_the_largest_load_cannot_centre_stays_outside():
     found = members.place(ring_law({"tt": 1e6}), 5, 40, f0=500.0, most_stages=7, most_load=4)
     assert found.outside == ("tt",)
+
+
+# COUNTING AT A CORNER
+
+def scans_with(gain):
+    from coldstart.balance import Scan
+    return {(FAMILY, corner): Scan((0.1, 1000.0), (gain, gain), None) for corner in ("tt", "ss", "ff", "sf", "fs")}
+
+
+@pytest.mark.parametrize("cell, admitted", [(1.0499, False), (1.05, True), (1.2, True)])
+def test_the_low_supply_admission_at_its_floor(cell, admitted):
+    from coldstart import trim
+    assert trim.RATIO_FLOOR == 1.05
+    assert trim.admitted(A, "tt", scans_with(cell), scans_with(1.0)) is admitted
+    assert trim.admitted(A, "ss_0.5", scans_with(cell), scans_with(1.0)) is True
+
+
+def test_a_candidate_counts_only_within_its_share_and_its_admission():
+    from coldstart import trim
+    pool = [A, B, C]
+    spares = {(candidate, corner): 1.0 for candidate in pool for corner in ("tt", "ss", "ff", "sf", "fs")}
+    devices = {A: 475, B: 476, C: 477}
+    found = trim.speed_pairs(pool, spares, devices, 476, lambda candidate, point: True)
+    assert {candidate for candidate, _ in found} == {A, B}
+    found = trim.speed_pairs(pool, spares, devices, 476, lambda candidate, point: candidate != A or point.name != "fs")
+    assert (A, "fs") not in found and (A, "tt") in found
+    spares[B, "ss"] = -0.001
+    assert (B, "ss") not in trim.speed_pairs(pool, spares, devices, 476, lambda candidate, point: True)
