@@ -142,6 +142,68 @@ in ``signoff/pending``.
      - The supply-current row at fs on the whole bank, compared with the tool's prediction (bank, not built
        yet).
 
+Third round: members for one frequency
+--------------------------------------
+
+The first members were chosen for balance alone, and their 5-stage rings spread 17 times in frequency over the
+five corners. The plan then chose members for balance and speed together, and that change was reviewed once,
+from the specification and the plan alone, with short ngspice 45 runs on the kit's models at 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covering test or run
+   * - F1
+     - The fastest fs candidate fails the gain row, so a ceiling taken over window membership alone sets f0
+       from a cell that the block cannot use. At fs, 5-stage rings of 2 um pull-ups over 2/0.35 um
+       pull-downs with 1, 2 and 4 pull-up fingers run 385, 419 and 451 Hz, at 50 mV ratios of 1.14, 1.06 and
+       0.99.
+     - high
+     - A candidate counts towards a ceiling only where it also meets the 50 mV cell-over-inverter admission
+       (the cell at least 1.05 times its plain inverter) at that corner.
+     - ``tests/test_members.py`` (the admission at its floor, counting pairs), the ceiling table of
+       ``doc/trim.md``, and the gain row at the five corners in ``signoff run``.
+   * - F2
+     - One member cannot keep a factor-2 window over two neighbouring process points, because both device
+       currents move the same way by 1.5 to 2 from one point to the next. The frequency rules at all nine
+       points would take 7 to 9 members.
+     - high
+     - The frequency rules hold at the five corners, where the spread row binds. The halfway points keep a
+       member by balance alone, and their predicted frequency is a figure of the trim table.
+     - ``tests/test_members.py`` (a run needs the window at its halfway points), the trim table at the nine
+       points in ``doc/trim.md``, and the trimmed_spread goal at the five corners.
+   * - F3
+     - A ceiling over every candidate size pushes the block past its device budget. The fs candidates take
+       225 to 2,725 devices per 5-stage ring for 335 to 451 Hz, and the ss speed cell alone is 625.
+     - high
+     - Each member has an equal share of 2,000 devices after the switches (24 devices per member until the
+       bank is drawn), and only candidates within it count. Pull-downs beyond five 2 um fingers per pull-up
+       finger take 5 um fingers.
+     - ``tests/test_members.py`` (share, and a candidate one device past it), the device table of
+       ``doc/trim.md``, and the extracted device count of the rings in ``signoff run``.
+   * - F4
+     - A session's load time, not its transient, sets the cost of a large bank, and it grows with the square
+       of the device count. A 2,450-device bank loaded in 224 s against a 44 s transient.
+     - high
+     - The tool holds the block near 2,000 devices and reports the load time that ``coldstart/load_time.py``
+       expects. The clock bench runs about 25 points per period and prints every session's load and
+       transient time.
+     - ``studies/session_load.py`` (``doc/load_time.md``, 1,860 devices against the law) and the clock
+       bench's session lines after ``signoff run`` in CI.
+   * - F5
+     - The span that one member may serve with a prediction error m is 2/m^2, not 2/m. With m = 1.3 and a
+       span of 1.245, fs placed at m f0/sqrt(2) puts ff at 1.49 f0, above the window.
+     - medium
+     - A member serves a run of corners only where its predictions span at most 2/m^2, and the placement
+       puts them in the band m f0/sqrt(2) to sqrt(2) f0/m. The tool states m = 1.1.
+     - ``tests/test_members.py`` (the span just inside and just past its limit, in both directions) and the
+       trimmed spread on the extracted member rings in ``signoff run``.
+
 Notes on C1
 -----------
 
