@@ -8,7 +8,7 @@ import numpy as np
 
 from . import ColdstartError, balance
 from .cell import CHANNEL, POLARITY, CellModel
-from .sizing import GROUND, INPUT, NODE_A, NODE_B, OUTPUT, SUPPLY
+from .sizing import GROUND, INPUT, LOAD_KIND, NODE_A, NODE_B, OUTPUT, SUPPLY, Branch, CellSizing
 
 LEAST_STAGES = 5   # shorter rings are not shown to start
 MOST_STAGES = 31
@@ -20,6 +20,11 @@ BEYOND_RAILS = 0.1     # of the supply, grid past each rail
 INNER_ITERATIONS = 100
 INNER_STEP = 0.005     # V per Newton step of a and b
 INNER_SETTLED = 1e-9   # V
+FIGURES = ("current", "input_self", "input_cross", "output_self", "output_cross")
+OUTPUT_SELF = FIGURES.index("output_self")
+
+# STAGE LOAD
+LOAD_POINTS = 201      # over the swing, for the mean capacitance
 
 # RING TRANSIENT
 EDGE_STEPS = 50        # time steps per rail-to-rail swing at the fastest node's slope
@@ -276,10 +281,12 @@ class StageTable:
     """One delay cell over a grid of vin and vout, with a and b at DC.
 
     current is the net current into out. A change of vin and vout moves the charge on in by
-    input_self dvin + input_cross dvout, and that on out by output_self dvout + output_cross dvin.
+    input_self dvin + input_cross dvout, and that on out by output_self dvout + output_cross dvin. load is the
+    part of output_self that the stage load holds, which the buffer output of a ring does not carry.
     """
     levels: np.ndarray   # V, of both axes
     figures: np.ndarray  # current (A), input_self, input_cross, output_self, output_cross (F), over (vin, vout)
+    load: np.ndarray = None  # F, over vout
 
     def at(self, vin, vout):
         """The figures at arrays of vin and vout, bilinear, held at the grid edge beyond it."""
@@ -294,8 +301,8 @@ class StageTable:
                 + found[:, i, j + 1] * (1 - across) * up + found[:, i + 1, j + 1] * across * up)
 
 
-def stage_table(model, wiring=None):
-    """The stage table of a delay cell model, from the device tables and the cell's wiring.
+def stage_table(model, wiring=None, load=None):
+    """The stage table of a delay cell model, from the device tables, the cell's wiring and the stage load.
 
     The charge of out and of the next cell's gates comes from the table capacitances: cdd and the drawn drain
     junctions of M3 and M4 on out, and cgg of the six gates, less each gate's coupling to a node that moves with
@@ -307,7 +314,10 @@ def stage_table(model, wiring=None):
     J^-1 (C dx/dt - C_in dvin/dt - C_out dvout/dt) off their DC values, with J their conductance matrix, and
     that moves the current into out through M3 and M4. Without the lag the members' rings came out 4 to 9%
     fast against ngspice.
+
+    The stage load (sizing.Branch of load fingers) adds its gate capacitance at vout to the charge of out.
     """
+    load = _check_load(load)
     wiring = Wiring() if wiring is None else wiring
     if not isinstance(wiring, Wiring):
         raise ColdstartError(f"wiring {wiring!r} is not a ring.Wiring")
@@ -370,10 +380,54 @@ def stage_table(model, wiring=None):
     output_self = output_self - through_a * taken[NODE_A, OUTPUT] - through_b * taken[NODE_B, OUTPUT]
     output_cross = output_cross - through_a * taken[NODE_A, INPUT] - through_b * taken[NODE_B, INPUT]
 
+    # STAGE LOAD
+    held = None
+    if load is not None:
+        held = _load_capacitance(model.tables, load, supply, levels)
+        output_self = output_self + held[None, :]
+
     figures = np.stack([net[OUTPUT], input_self, input_cross, output_self, output_cross])
     if not np.all(np.isfinite(figures)):
         raise ColdstartError("stage table: a current or capacitance is not finite")
-    return StageTable(levels, figures)
+    return StageTable(levels, figures, held)
+
+
+# STAGE LOAD
+
+def _check_load(load):
+    if load is None:
+        return None
+    if not isinstance(load, Branch):
+        raise ColdstartError(f"stage load {load!r} is not a sizing.Branch")
+    if isinstance(load.fingers, bool) or not isinstance(load.fingers, (int, np.integer)):
+        raise ColdstartError(f"stage load: finger count {load.fingers!r} is not a whole number")
+    try:
+        return load.check("stage load")
+    except TypeError:
+        raise ColdstartError(f"stage load {load!r} is garbled") from None
+
+
+def _load_capacitance(tables, load, supply, vout):
+    """Gate capacitance of the load fingers, F, at node voltages vout, with source, drain and body on the
+    supply."""
+    if not isinstance(tables, dict) or LOAD_KIND not in tables:
+        raise ColdstartError(f"stage load: no {LOAD_KIND} table given")
+    table, sign = tables[LOAD_KIND], POLARITY[LOAD_KIND]
+    cgg = table.value("cgg", sign * (np.asarray(vout, dtype=float) - supply), 0.0, 0.0, length=load.length,
+                      finger_width=load.finger_width)
+    return load.fingers * cgg
+
+
+def load_capacitance(tables, load, supply):
+    """Mean capacitance of a stage load (sizing.Branch) over a swing from 0 to the supply, its gate charge over the
+    swing, F, from the table cgg."""
+    supply = _supply(supply)
+    if load is None:
+        raise ColdstartError("stage load: none given")
+    load = _check_load(load)
+    levels = np.linspace(0.0, supply, LOAD_POINTS)
+    return float(np.trapezoid(_load_capacitance(tables, load, supply, levels), levels) / supply)
+
 
 # RING TRANSIENT
 
@@ -384,66 +438,162 @@ class Oscillation:
     steps: int
 
 
-def oscillate(table, stages, supply, buffered=False):
-    """Period of a ring of identical stages by integrating the node equations of the stage outputs in time.
+class _Batch:
+    """The stage tables of a batch of rings on one padded array, each ring on its own grid, looked up together."""
 
-    Stage i drives node i from node i - 1, and node n closes the ring on node 1. A buffer cell, where buffered,
-    loads node 1 and drives a node of its own. The charge equations of all nodes are solved together at each
-    step, so every edge runs on the input waveform that the stage before gives it. The ring starts from the
-    rails in turn with two neighbours low, and the period is read once it and the swing of node 1 hold from one
-    turn to the next, so a ring that dies away is not taken for one that runs.
+    def __init__(self, tables, buffered):
+        width = max(len(table.levels) for table in tables)
+        self.width = width
+        self.rows = np.arange(len(tables))[:, None] * width
+        self.origin = np.array([[table.levels[0]] for table in tables])
+        self.spacing = np.array([[table.levels[1] - table.levels[0]] for table in tables])
+        self.top = np.array([[len(table.levels) - 1 - 1e-9] for table in tables])
+        figures = np.zeros((len(FIGURES), len(tables), width, width))
+        loads = np.zeros((len(tables), width))
+        for ring, table in enumerate(tables):
+            count = len(table.levels)
+            figures[:, ring, :count, :count] = table.figures
+            if table.load is not None:
+                loads[ring, :count] = table.load
+        self.figures = figures.reshape(len(FIGURES), -1)
+        self.loads = loads.reshape(-1)
+        self.unload_buffer = buffered and any(table.load is not None for table in tables)
+
+    def at(self, rings, vin, vout):
+        """StageTable.at over (ring, node) arrays of vin and vout. The arithmetic is that of StageTable.at, so a
+        ring's figures are the same to the last bit."""
+        origin, spacing, top = self.origin[rings], self.spacing[rings], self.top[rings]
+        x = np.minimum(np.maximum((vin - origin) / spacing, 0.0), top)
+        y = np.minimum(np.maximum((vout - origin) / spacing, 0.0), top)
+        i, j = x.astype(int), y.astype(int)
+        across, up = x - i, y - j
+        place = (self.rows[rings] + i) * self.width + j
+        found, width = self.figures, self.width
+        stay, stop = 1 - across, 1 - up
+        figures = (np.take(found, place, axis=1) * stay * stop + np.take(found, place + width, axis=1) * across * stop
+                   + np.take(found, place + 1, axis=1) * stay * up
+                   + np.take(found, place + width + 1, axis=1) * across * up)
+
+        # The buffer output is not a stage node and carries no stage load, so its load is taken off again.
+        if self.unload_buffer:
+            level, share = self.rows[rings, 0] + j[:, -1], up[:, -1]
+            figures[OUTPUT_SELF, :, -1] -= self.loads[level] * (1 - share) + self.loads[level + 1] * share
+        return figures
+
+
+def oscillate_many(tables, stages, supply, buffered=False):
+    """oscillate for many rings at once, each with its own StageTable, all of one stage count, supply and buffering.
+
+    The rings are integrated in lock-step over a batch axis. Each keeps its own time, time step, step cuts,
+    crossings, swing and settling test, so it takes exactly the steps it would take alone. One entry is returned
+    per table: the ring's Oscillation, or the ColdstartError that the ring alone would raise (it dies away or does
+    not settle), so one bad ring does not stop the others.
     """
     stages = check_stages(stages)
+    supply = _supply(supply)
+    if isinstance(tables, (StageTable, str, bytes)) or not hasattr(tables, "__iter__"):
+        raise ColdstartError(f"stage tables {tables!r} are not a list of ring.StageTable")
+    tables = list(tables)
+    for table in tables:
+        if not isinstance(table, StageTable):
+            raise ColdstartError(f"stage table {table!r} is not a ring.StageTable")
+    if not tables:
+        return []
+    count = len(tables)
+
+    # NODE EQUATIONS
     size = stages + (1 if buffered else 0)
     sources = np.array([(index - 1) % stages for index in range(stages)] + ([0] if buffered else []))
     targets = np.arange(size)
-    places = np.concatenate([targets * size + targets, targets * size + sources,
-                             sources * size + sources, sources * size + targets])
+    driven = np.argsort(sources[:stages])  # the stage that each ring node drives
+    places = np.concatenate([targets * size + targets, targets * size + sources, sources * size + targets])
+    batch = _Batch(tables, buffered)
 
-    def slope(volts):
-        current, input_self, input_cross, output_self, output_cross = table.at(volts[sources], volts[targets])
-        matrix = np.bincount(places, np.concatenate([output_self, output_cross, input_self, input_cross]),
-                             minlength=size * size)
-        return np.linalg.solve(matrix.reshape(size, size), current)
+    def slope(rings, volts):
+        # The diagonal is summed in the order that a ring alone sums it, node 1 taking the input of the stage it
+        # drives before that of the buffer, so that the slopes agree with it to the last bit.
+        current, input_self, input_cross, output_self, output_cross = batch.at(rings, volts[:, sources],
+                                                                               volts[:, targets])
+        diagonal = output_self.copy()
+        diagonal[:, :stages] += input_self[:, driven]
+        if buffered:
+            diagonal[:, 0] += input_self[:, stages]
+        matrix = np.zeros((len(rings), size * size))
+        matrix[:, places] = np.concatenate([diagonal, output_cross, input_cross], axis=1)
+        return np.linalg.solve(matrix.reshape(-1, size, size), current[..., None])[..., 0]
 
-    volts = np.array([supply * (index % 2) for index in range(stages)] + ([supply] if buffered else []), float)
+    # STATE OF EVERY RING
+    start = np.array([supply * (index % 2) for index in range(stages)] + ([supply] if buffered else []), float)
     middle, limit = supply / 2, supply / EDGE_STEPS
-    time, steps, crossings, lowest, highest = 0.0, 0, [], volts[0], volts[0]
-    while steps < MOST_STEPS:
-        first = slope(volts)
-        step = limit / max(float(np.max(np.abs(first))), 1e-30)
+    volts = np.tile(start, (count, 1))
+    first = np.zeros((count, size))
+    time, step = np.zeros(count), np.zeros(count)
+    steps = np.zeros(count, dtype=int)
+    lowest, highest = volts[:, 0].copy(), volts[:, 0].copy()
+    retry = np.zeros(count, dtype=bool)  # the last step was cut, so the next one keeps its first slope
+    crossings = [[] for _ in range(count)]
+    results = [None] * count
+    running = np.ones(count, dtype=bool)
+
+    def finish(ring, result):
+        results[ring] = result
+        running[ring] = False
+
+    while True:
+        for ring in np.flatnonzero(running & (steps >= MOST_STEPS)):
+            finish(ring, _unsettled(stages))
+        rings = np.flatnonzero(running)
+        if not rings.size:
+            return results
+
+        # FIRST SLOPE AND TIME STEP
+        new = rings[~retry[rings]]
+        if new.size:
+            first[new] = slope(new, volts[new])
+            step[new] = limit / np.maximum(np.max(np.abs(first[new]), axis=1), 1e-30)
 
         # RK4, the step cut where it moves a node much further than the first slope says
-        while True:
-            steps += 1
-            second = slope(volts + step / 2 * first)
-            third = slope(volts + step / 2 * second)
-            fourth = slope(volts + step * third)
-            after = volts + step / 6 * (first + 2 * second + 2 * third + fourth)
-            if np.all(np.isfinite(after)) and np.max(np.abs(after - volts)) <= 2 * limit:
-                break
-            if steps >= MOST_STEPS:
-                raise _unsettled(stages)
-            step /= 4
+        steps[rings] += 1
+        before, early, length = volts[rings], first[rings], step[rings, None]
+        second = slope(rings, before + length / 2 * early)
+        third = slope(rings, before + length / 2 * second)
+        fourth = slope(rings, before + length * third)
+        after = before + length / 6 * (early + 2 * second + 2 * third + fourth)
+        kept = np.all(np.isfinite(after), axis=1) & (np.max(np.abs(after - before), axis=1) <= 2 * limit)
+        step[rings[~kept]] /= 4
+        retry[rings] = ~kept
+        rings, before, after = rings[kept], before[kept], after[kept]
 
-        lowest, highest = min(lowest, after[0]), max(highest, after[0])
-        if volts[0] < middle <= after[0]:
-            crossings.append((time + step * (middle - volts[0]) / (after[0] - volts[0]), highest - lowest))
-            lowest = highest = after[0]
-            swing = crossings[-1][1]
-            if len(crossings) > FIRST_TURNS and swing < LEAST_SWING * supply:
-                raise ColdstartError(f"a ring of {stages} stages dies away: its swing fell to {swing * 1000:.3g} mV "
-                                     f"in turn {len(crossings) - 1}")
-            if len(crossings) >= FIRST_TURNS + 3:
-                (early, _), (before, first_swing), (last, last_swing) = crossings[-3:]
-                settled = (abs((last - before) / (before - early) - 1) < SETTLED
-                           and abs(last_swing / first_swing - 1) < SETTLED)
-                if settled and last_swing >= LEAST_SWING * supply:
-                    return Oscillation(1 / (last - before), len(crossings) - 1, steps)
-            if len(crossings) > MOST_TURNS:
-                break
-        volts, time = after, time + step
-    raise _unsettled(stages)
+        # SWING AND RISING CROSSINGS OF NODE 1
+        lowest[rings] = np.minimum(lowest[rings], after[:, 0])
+        highest[rings] = np.maximum(highest[rings], after[:, 0])
+        rising = (before[:, 0] < middle) & (middle <= after[:, 0])
+        for ring, below, above in zip(rings[rising], before[rising, 0], after[rising, 0]):
+            turns = crossings[ring]
+            turns.append((time[ring] + step[ring] * (middle - below) / (above - below), highest[ring] - lowest[ring]))
+            lowest[ring] = highest[ring] = above
+            result = _turn(turns, stages, supply, int(steps[ring]))
+            if result is not None:
+                finish(ring, result)
+
+        volts[rings], time[rings] = after, time[rings] + step[rings]
+
+
+def _turn(crossings, stages, supply, steps):
+    """The outcome of a ring at a rising crossing of node 1: an Oscillation once it has settled, an error where it
+    dies away or runs out of turns, else None."""
+    swing = crossings[-1][1]
+    if len(crossings) > FIRST_TURNS and swing < LEAST_SWING * supply:
+        return ColdstartError(f"a ring of {stages} stages dies away: its swing fell to {swing * 1000:.3g} mV in turn "
+                              f"{len(crossings) - 1}")
+    if len(crossings) >= FIRST_TURNS + 3:
+        (early, _), (before, first_swing), (last, last_swing) = crossings[-3:]
+        settled = abs((last - before) / (before - early) - 1) < SETTLED and abs(last_swing / first_swing - 1) < SETTLED
+        if settled and last_swing >= LEAST_SWING * supply:
+            return Oscillation(float(1 / (last - before)), len(crossings) - 1, steps)
+    if len(crossings) > MOST_TURNS:
+        return _unsettled(stages)
+    return None
 
 
 def _unsettled(stages):
@@ -451,15 +601,66 @@ def _unsettled(stages):
                           f"steps and {MOST_TURNS} turns")
 
 
-def frequency(sizing, tables, supply, stages, wiring=None, buffered=False):
-    """Frequency (Hz) of a ring of the member's delay cell at one process point, from the device tables.
+def oscillate(table, stages, supply, buffered=False):
+    """Period of a ring of identical stages by integrating the node equations of the stage outputs in time.
 
-    supply in V. wiring (Wiring) is that of every cell, and buffered adds the buffer cell on node 1, as in the
-    ring subcircuit.
+    Stage i drives node i from node i - 1, and node n closes the ring on node 1. A buffer cell, where buffered,
+    loads node 1 and drives a node of its own. The charge equations of all nodes are solved together at each
+    step, so every edge runs on the input waveform that the stage before gives it. The ring starts from the
+    rails in turn with two neighbours low, and the period is read once it and the swing of node 1 hold from one
+    turn to the next, so a ring that dies away is not taken for one that runs. This is oscillate_many on one
+    table, with the ring's error raised.
     """
-    stages = check_stages(stages)
+    found = oscillate_many([table], stages, supply, buffered)[0]
+    if isinstance(found, ColdstartError):
+        raise found
+    return found
+
+
+# FREQUENCY
+
+def _supply(supply):
     supply = _number(supply, "supply")
     if not supply > 0:
         raise ColdstartError(f"supply {supply:g} V is not above zero")
+    return supply
+
+
+def frequency(sizing, tables, supply, stages, wiring=None, buffered=False, load=None):
+    """Frequency (Hz) of a ring of the member's delay cell at one process point, from the device tables.
+
+    supply in V. wiring (Wiring) is that of every cell, load (sizing.Branch) the stage load on every stage node,
+    and buffered adds the buffer cell on node 1, as in the ring subcircuit.
+    """
+    stages = check_stages(stages)
+    supply = _supply(supply)
     model = CellModel(sizing.delay_devices(), tables, supply)
-    return oscillate(stage_table(model, wiring), stages, supply, buffered).frequency
+    return oscillate(stage_table(model, wiring, load), stages, supply, buffered).frequency
+
+
+def frequencies(cases, supply, stages, buffered=True):
+    """Frequencies (Hz) of many rings of one stage count at one supply, integrated together.
+
+    cases is a list of (CellSizing, device tables, Wiring or None, stage load Branch or None). One entry is
+    returned per case: the frequency, or the ColdstartError of that case (a garbled case, a stage table that
+    cannot be built, a ring that dies away or does not settle).
+    """
+    stages = check_stages(stages)
+    supply = _supply(supply)
+    if isinstance(cases, (str, bytes)) or not hasattr(cases, "__iter__"):
+        raise ColdstartError(f"cases {cases!r} are not a list of (sizing, tables, wiring, load)")
+    found, built = [], {}
+    for index, case in enumerate(cases):
+        try:
+            if not isinstance(case, (tuple, list)) or len(case) != 4:
+                raise ColdstartError(f"case {index} is not (sizing, tables, wiring, load): {case!r}")
+            sizing, tables, wiring, load = case
+            if not isinstance(sizing, CellSizing):
+                raise ColdstartError(f"case {index}: {sizing!r} is not a CellSizing")
+            built[index] = stage_table(CellModel(sizing.delay_devices(), tables, supply), wiring, load)
+            found.append(None)
+        except ColdstartError as error:
+            found.append(error)
+    for index, result in zip(built, oscillate_many(list(built.values()), stages, supply, buffered)):
+        found[index] = result.frequency if isinstance(result, Oscillation) else result
+    return found

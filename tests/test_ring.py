@@ -194,9 +194,9 @@ def test_gain_margin_of_a_built_member(centre):
 
 # FREQUENCY MODEL
 
-def tanh_table(gain, capacitance=50e-15, conductance=1e-10, supply=SUPPLY):
+def tanh_table(gain, capacitance=50e-15, conductance=1e-10, supply=SUPPLY, points=49):
     """A stand-in stage: out settles through one conductance towards a tanh of vin, with fixed capacitances."""
-    levels = np.linspace(-0.01, supply + 0.01, 49)
+    levels = np.linspace(-0.01, supply + 0.01, points)
     vin, vout = np.meshgrid(levels, levels, indexing="ij")
     middle = supply / 2
     target = middle - middle * np.tanh(gain * (vin - middle) / middle)
