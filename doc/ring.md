@@ -46,8 +46,26 @@ stage before really gives it. Nothing in it is fitted to a ring.
   dying away, and the integration stops after 40,000 steps or 40 turns.
 - `buffered` adds the buffer cell of the ring subcircuit on n1. Its output carries only its own drains, so it
   switches fast and loads n1 through its gate-to-drain capacitance, which lowers the frequency by 13 to 14%.
+- A stage load (`load`, a sizing.Branch of pfet_01v8_lvt fingers of 0.42 x 8 um with the gate on the stage node
+  and source, drain and body on the supply) adds the fingers' cgg at vgs = supply - vout, vds = 0 and vsb = 0 to
+  the charge of out. The buffer output is not a stage node and carries no load. `load_capacitance` gives the
+  load's mean capacitance over the swing, its gate charge from 0 to the supply over the supply, which is 6.91 fF
+  per finger at tt.
 
-A call takes 1 to 2 s.
+The sizing run evaluates hundreds of rings, so `frequencies` builds the stage table of every case and integrates
+all the rings together with `oscillate_many`. The rings share one stage count, supply and buffering and run in
+lock-step over a batch axis, each with its own time step, step cuts, crossings and settling test, and a ring that
+dies away or does not settle returns its error without stopping the others. `oscillate` is `oscillate_many` on
+one table, and the batch gives the same frequencies, turns and steps to the last bit as the single-ring
+integration of commit dab9958 on the members' rings (tests/test_ring_batch.py). A stage table takes about 0.5 s
+and is now most of a ring's cost, because the integration takes tens of milliseconds per ring in a batch of 100.
+A ring that never crosses the middle, such as a cell far outside its window, runs to the 40,000-step limit and
+holds up its batch until then (six such rings took 64 s together).
+
+We kept the 2.5 mV grid. A 5 mV grid moved the members' rings at their points by 0.12% at most (0.06% with the
+buffer) and built the stage table about 2.4 times faster, but it failed the transfer-curve test of
+tests/test_ring.py, where the current on the curve at vin = 30 mV came to 1.4% of that 10 mV off it, over the 1%
+limit.
 
 ## Wiring of a cell not drawn yet
 
@@ -132,3 +150,9 @@ tests/test_ring.py holds the one-point check: the member with the largest spare 
 2.78 in ln k from the nearer edge of a window 3.03 in ln k from centre to edge), as a bare ring and with its
 buffer, against ngspice transients of its schematic cell. It passes within 0.75 to 1.33, which catches a factor
 of 2 either way, and printed 150.6 Hz against 150.4 Hz, and 128.8 Hz against 128.7 Hz with the buffer.
+
+tests/test_ring_load.py checks the stage load at tt against ngspice, each within 0.9 to 1.1, so half or twice the
+load fails. The mean capacitance of 4 load fingers under a 10 us gate ramp from 0 to 100 mV came to 27.66 fF in
+the model and in ngspice. The 5-stage m1 ring with its buffer and 4 load fingers on every stage node, as the ring
+writer gives it, ran at 272.7 Hz in the model and 272.1 Hz in ngspice, against 377.4 Hz and 376.9 Hz without
+the load.
