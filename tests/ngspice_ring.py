@@ -10,6 +10,7 @@ RISES = 6
 SLOWEST = 0.6        # of the expected frequency, the slowest ring the transient still measures
 POINTS_PER_TURN = 100
 RAMP_POINTS = 1000   # time points of the gate ramp of a load
+RAMP_LEVELS = (0.1, 0.5, 0.9)  # of the swing, where the gate current of a load is read
 
 
 def ring_deck(netlist, cell, corner, stages, supply, expected, buffered=False):
@@ -66,21 +67,23 @@ def planned_ring_frequency(folder, name, sizing, plan, corner, supply, expected)
 
 def load_deck(load, corner, supply, ramp):
     """One stage load as the ring writer draws it, its gate ramped from 0 to the supply in ramp seconds, with the
-    gate charge over the ramp and the gate current halfway, each as a capacitance (C = I / (dV/dt))."""
+    gate charge over the ramp and the gate current at RAMP_LEVELS of it, each as a capacitance (C = I / (dV/dt))."""
     lines = [f"* {load.fingers} load fingers at {corner}, gate ramped to {supply * 1000:g} mV", *kit.deck_header(corner)]
     for device in RingPlan(MIN_STAGES, load).load_devices("gate", 1):
         lines += netlist.instance_lines(device, load_diffusion(device))
     step = ramp / RAMP_POINTS
     lines += [f"vdd vdd 0 {supply!r}", f"vgate gate 0 pwl(0 0 {ramp!r} {supply!r})",
               ".control", "set num_threads=1", f"tran {step:.4g} {ramp!r} 0 {step:.4g}",
-              f"meas tran charge integ i(vgate) from=0 to={ramp!r}",
-              f"meas tran middle find i(vgate) at={ramp / 2!r}",
-              f"let mean_farad = -charge / {supply!r}", f"let middle_farad = -middle * {ramp!r} / {supply!r}",
-              "print mean_farad", "print middle_farad", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              f"meas tran charge integ i(vgate) from=0 to={ramp!r}", f"let mean_farad = -charge / {supply!r}",
+              "print mean_farad"]
+    for index, level in enumerate(RAMP_LEVELS):
+        lines += [f"meas tran gate{index} find i(vgate) at={ramp * level!r}",
+                  f"let farad{index} = -gate{index} * {ramp!r} / {supply!r}", f"print farad{index}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def load_capacitance(folder, name, load, corner, supply, ramp):
-    """ngspice capacitance of a stage load, F: the mean over the swing and the value halfway up it."""
+    """ngspice capacitance of a stage load, F: the mean over the swing, and {gate voltage: F} at RAMP_LEVELS of it."""
     text = spice.run(load_deck(load, corner, supply, ramp), folder, name)
-    return printed(text, "mean_farad"), printed(text, "middle_farad")
+    return printed(text, "mean_farad"), {level * supply: printed(text, f"farad{index}")
+                                         for index, level in enumerate(RAMP_LEVELS)}

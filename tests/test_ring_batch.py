@@ -62,6 +62,7 @@ def test_member_rings_as_recorded(members, monkeypatch):
               for point, (cell, _) in RECORDED.items()]
     found = ring.oscillate_many(tables, 5, SUPPLY, buffered=True)
     for (point, (cell, expected)), result in zip(RECORDED.items(), found):
+        assert isinstance(result, ring.Oscillation), f"{cell} at {point}: {result}"
         print(f"{cell} at {point}: {result.frequency!r} Hz against {expected!r} Hz recorded, "
               f"{result.turns} turns, {result.steps} steps")
         assert result.frequency == pytest.approx(expected, rel=1e-9)
@@ -83,6 +84,27 @@ def test_tables_on_different_grids():
     found = ring.oscillate_many([fine, coarse], 5, SUPPLY, buffered=True)
     same(found[0], ring.oscillate(fine, 5, SUPPLY, buffered=True))
     same(found[1], ring.oscillate(coarse, 5, SUPPLY, buffered=True))
+
+
+def notched_table():
+    """tanh_table(3.0) with out's own capacitance cut to a hundredth in a notch at 70 mV, so that a node runs
+    through the notch far faster than its first slope says and the step is cut. Recorded with ring.oscillate of
+    commit dab9958: 128.589546525125 Hz, 4 turns and 882 steps with the buffer."""
+    table = tanh_table(3.0)
+    figures = table.figures.copy()
+    figures[3] = figures[3] * (1 - 0.99 * np.exp(-((table.levels[None, :] - 0.07) / 0.005) ** 2))
+    return ring.StageTable(table.levels, figures)
+
+
+@pytest.mark.parametrize("notched_first", [True, False])
+def test_step_cuts_in_a_batch(notched_first):
+    tables = [notched_table(), tanh_table(3.0)]
+    if not notched_first:
+        tables.reverse()
+    found = ring.oscillate_many(tables, 5, SUPPLY, buffered=True)
+    notched = found[0] if notched_first else found[1]
+    assert (notched.frequency, notched.turns, notched.steps) == (pytest.approx(128.589546525125, rel=1e-9), 4, 882)
+    same(found[1] if notched_first else found[0], ring.oscillate(tanh_table(3.0), 5, SUPPLY, buffered=True))
 
 
 @pytest.mark.parametrize("dying_first", [True, False])

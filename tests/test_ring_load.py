@@ -33,20 +33,29 @@ def test_load_capacitance_is_per_finger(member):
     _, tables = member
     one = ring.load_capacitance(tables, load_branch(1), SUPPLY)
     assert 1e-15 < one < 100e-15
-    assert ring.load_capacitance(tables, load_branch(3), SUPPLY) == pytest.approx(3 * one, rel=1e-12)
+    assert ring.load_capacitance(tables, load_branch(3), SUPPLY) == pytest.approx(3 * one, rel=1e-12, abs=0)
 
 
 def test_load_capacitance_against_ngspice(member, tmp_path):
     """The mean capacitance of the load over the swing against the gate charge that ngspice gives for a ramp of
-    the gate from 0 to the supply, with source, drain and body on the supply. It holds within CHECK_BAND, so half
-    or twice the load fails."""
+    the gate from 0 to the supply, with source, drain and body on the supply, and the capacitance at three gate
+    voltages against the gate current there. Each holds within CHECK_BAND, so half or twice the load fails. The
+    capacitance rises by about 3% over the swing, and its rise must have the sign of ngspice's, so a load read at
+    the wrong polarity (vgs = vout - supply, 4% high) fails too."""
     _, tables = member
     load = load_branch(LOAD_FINGERS)
     model = ring.load_capacitance(tables, load, SUPPLY)
-    mean, middle = load_capacitance(tmp_path, "load", load, POINT, SUPPLY, RAMP)
+    mean, points = load_capacitance(tmp_path, "load", load, POINT, SUPPLY, RAMP)
+    at = {level: ring._load_capacitance(tables, load, SUPPLY, level) for level in points}
     print(f"{LOAD_FINGERS} load fingers at {POINT}: model {model * 1e15:.3f} fF, ngspice {mean * 1e15:.3f} fF over "
-          f"the swing and {middle * 1e15:.3f} fF halfway, ratio {model / mean:.4f}")
+          f"the swing, ratio {model / mean:.4f}; at " + ", ".join(
+              f"{level * 1000:.0f} mV {at[level] * 1e15:.3f} fF against {found * 1e15:.3f} fF"
+              for level, found in points.items()))
     assert CHECK_BAND[0] <= model / mean <= CHECK_BAND[1]
+    for level, found in points.items():
+        assert CHECK_BAND[0] <= at[level] / found <= CHECK_BAND[1]
+    (low, low_found), *_, (high, high_found) = sorted(points.items())
+    assert (at[high] - at[low]) * (high_found - low_found) > 0
 
 
 # LOADED RING
@@ -77,7 +86,7 @@ def test_the_buffer_output_carries_no_load():
         expected = table.at(vin[ring_index], vout[ring_index])
         assert np.array_equal(found[:, ring_index, :-1], expected[:, :-1])
         assert np.array_equal(found[[0, 1, 2, 4], ring_index, -1], expected[[0, 1, 2, 4], -1])
-    assert found[3, 1, -1] == pytest.approx(plain.at(vin[1], vout[1])[3, -1], rel=1e-12)
+    assert found[3, 1, -1] == pytest.approx(plain.at(vin[1], vout[1])[3, -1], rel=1e-12, abs=0)
     assert found[3, 0, -1] == plain.at(vin[0], vout[0])[3, -1]
 
 

@@ -57,8 +57,9 @@ all the rings together with `oscillate_many`. The rings share one stage count, s
 lock-step over a batch axis, each with its own time step, step cuts, crossings and settling test, and a ring that
 dies away or does not settle returns its error without stopping the others. `oscillate` is `oscillate_many` on
 one table, and the batch gives the same frequencies, turns and steps to the last bit as the single-ring
-integration of commit dab9958 on the members' rings (tests/test_ring_batch.py). A stage table takes about 0.5 s
-and is now most of a ring's cost, because the integration takes tens of milliseconds per ring in a batch of 100.
+integration of commit dab9958 on the members' rings (tests/test_ring_batch.py). On one core, 100 rings (the
+members at their nine points, with the buffer and wiring) took 72 s through `frequencies` against 179 s one at a
+time before. The stage table is now most of it, 0.56 s per ring against 64 ms per ring for the integration.
 A ring that never crosses the middle, such as a cell far outside its window, runs to the 40,000-step limit and
 holds up its batch until then (six such rings took 64 s together).
 
@@ -152,7 +153,7 @@ buffer, against ngspice transients of its schematic cell. It passes within 0.75 
 of 2 either way, and printed 150.6 Hz against 150.4 Hz, and 128.8 Hz against 128.7 Hz with the buffer.
 
 tests/test_ring_load.py checks the stage load at tt against ngspice, each within 0.9 to 1.1, so half or twice the
-load fails. The mean capacitance of 4 load fingers under a 10 us gate ramp from 0 to 100 mV came to 27.66 fF in
-the model and in ngspice. The 5-stage m1 ring with its buffer and 4 load fingers on every stage node, as the ring
-writer gives it, ran at 272.7 Hz in the model and 272.1 Hz in ngspice, against 377.4 Hz and 376.9 Hz without
-the load.
+load fails. The mean capacitance of 4 load fingers under a 10 us gate ramp from 0 to 100 mV came to 27.66 fF in the
+model and in ngspice, and both rise from 27.33 fF at 10 mV to 28.03 fF at 90 mV. The 5-stage m1 ring with its
+buffer and 4 load fingers on every stage node, as the ring writer gives it, ran at 272.7 Hz in the model and 272.1
+Hz in ngspice, against 377.4 Hz and 376.9 Hz without the load.
