@@ -15,11 +15,12 @@ MOST_STAGES = 31
 WIRING_FILE = "wiring.json"
 
 # STAGE TABLE
-GRID_STEP = 0.0025     # V, over vin and vout
+GRID_STEP = 0.004      # V, over vin and vout
 BEYOND_RAILS = 0.1     # of the supply, grid past each rail
 INNER_ITERATIONS = 100
-INNER_STEP = 0.005     # V per Newton step of a and b
-INNER_SETTLED = 1e-9   # V
+INNER_STEP = 0.02      # V per Newton step of a and b
+INNER_SETTLED = 1e-7   # V
+COARSE = 4             # grid levels per level of the first, coarse solve of the inner nodes
 FIGURES = ("current", "input_self", "input_cross", "output_self", "output_cross")
 OUTPUT_SELF = FIGURES.index("output_self")
 
@@ -237,10 +238,13 @@ def _node_currents(model, volts):
     return net, slopes
 
 
-def _inner_nodes(model, vin, vout, low, high):
-    """a and b at DC with in and out held, by Newton over arrays of vin and vout."""
-    a = np.clip(model.supply - vin, low, high)
-    b = a.copy()
+def _inner_nodes(model, vin, vout, low, high, guess=None):
+    """a and b at DC with in and out held, by Newton over arrays of vin and vout, from guess (a, b) where given."""
+    if guess is None:
+        a = np.clip(model.supply - vin, low, high)
+        b = a.copy()
+    else:
+        a, b = (np.clip(value, low, high) for value in guess)
     for _ in range(INNER_ITERATIONS):
         volts = {SUPPLY: model.supply, GROUND: 0.0, INPUT: vin, OUTPUT: vout, NODE_A: a, NODE_B: b}
         net, slopes = _node_currents(model, volts)
@@ -274,6 +278,16 @@ def _junction_capacitance(model, device, volts, side):
     node = device.drain if side == "drain" else device.source
     return table.junction_values(("cj",), sign * (volts[device.body] - volts[node]), finger_width=device.finger_width,
                                  junctions=junction.count, area=junction.area, perimeter=junction.perimeter)[0]
+
+
+def _spread(coarse, size):
+    """A coarse grid of every COARSE-th level, bilinear over the full grid of size levels."""
+    index = np.arange(size) / COARSE
+    low = np.minimum(index.astype(int), coarse.shape[0] - 1)
+    high = np.minimum(low + 1, coarse.shape[0] - 1)
+    part = np.clip(index - low, 0.0, 1.0)
+    rows = coarse[low] * (1 - part)[:, None] + coarse[high] * part[:, None]
+    return rows[:, low] * (1 - part)[None, :] + rows[:, high] * part[None, :]
 
 
 @dataclass(frozen=True)
@@ -328,7 +342,13 @@ def stage_table(model, wiring=None, load=None):
     low, high = -BEYOND_RAILS * supply, (1 + BEYOND_RAILS) * supply
     levels = np.linspace(low, high, int(round((high - low) / GRID_STEP)) + 1)
     vin, vout = np.meshgrid(levels, levels, indexing="ij")
-    a, b = _inner_nodes(model, vin, vout, low, high)
+
+    # The inner nodes are solved first on every COARSE-th level and taken from there as the guess of the full grid,
+    # because Newton's clipped steps take most of their iterations to travel from a blind start.
+    coarse = levels[::COARSE]
+    rough = _inner_nodes(model, *np.meshgrid(coarse, coarse, indexing="ij"), low, high)
+    guess = [_spread(value, len(levels)) for value in rough]
+    a, b = _inner_nodes(model, vin, vout, low, high, guess)
     volts = {SUPPLY: supply, GROUND: 0.0, INPUT: vin, OUTPUT: vout, NODE_A: a, NODE_B: b}
     net, slopes = _node_currents(model, volts)
 
@@ -436,6 +456,7 @@ class Oscillation:
     frequency: float  # Hz
     turns: int        # periods integrated
     steps: int
+    swing: float = math.nan  # V, of node 1 over the last turn
 
 
 class _Batch:
@@ -590,7 +611,7 @@ def _turn(crossings, stages, supply, steps):
         (early, _), (before, first_swing), (last, last_swing) = crossings[-3:]
         settled = abs((last - before) / (before - early) - 1) < SETTLED and abs(last_swing / first_swing - 1) < SETTLED
         if settled and last_swing >= LEAST_SWING * supply:
-            return Oscillation(float(1 / (last - before)), len(crossings) - 1, steps)
+            return Oscillation(float(1 / (last - before)), len(crossings) - 1, steps, float(last_swing))
     if len(crossings) > MOST_TURNS:
         return _unsettled(stages)
     return None
@@ -639,7 +660,14 @@ def frequency(sizing, tables, supply, stages, wiring=None, buffered=False, load=
 
 
 def frequencies(cases, supply, stages, buffered=True):
-    """Frequencies (Hz) of many rings of one stage count at one supply, integrated together.
+    """Frequencies (Hz) of many rings of one stage count at one supply, integrated together, as oscillations()
+    gives them."""
+    return [found.frequency if isinstance(found, Oscillation) else found
+            for found in oscillations(cases, supply, stages, buffered)]
+
+
+def oscillations(cases, supply, stages, buffered=True):
+    """Oscillations of many rings of one stage count at one supply, integrated together.
 
     cases is a list of (CellSizing, device tables, Wiring or None, stage load Branch or None). One entry is
     returned per case: the frequency, or the ColdstartError of that case (a garbled case, a stage table that
@@ -662,5 +690,5 @@ def frequencies(cases, supply, stages, buffered=True):
         except ColdstartError as error:
             found.append(error)
     for index, result in zip(built, oscillate_many(list(built.values()), stages, supply, buffered)):
-        found[index] = result.frequency if isinstance(result, Oscillation) else result
+        found[index] = result
     return found

@@ -30,6 +30,10 @@ WIRING_ESTIMATE = Path("cells/wiring.json")  # committed wiring of the drawn cel
 
 STAGES = 5                # the shortest ring of the bank sets the gain each window must meet
 RATIO_FLOOR = 1.05        # the cell over its plain inverter at 50 mV at a corner, with room for the model's 2%
+# A member near the strong edge of its window still oscillates but leaves its stage nodes short of the rails. The
+# ff and fs member of a trial run swung n1 by 0.61 of the supply at fs in the model and 0.60 in ngspice, and a 1.5
+# times stronger pull-up took its clock under half the supply, so a candidate counts only above this swing.
+LEAST_RING_SWING = 0.7
 
 
 def gain_at(sizing, tables, supply, inverter=False):
@@ -361,22 +365,28 @@ def read_rings(folder):
 
 def _ring_task(task):
     """Hz, or the ColdstartError of the ring model, of (sizing, point, stages, load, wiring) rings."""
-    found = []
-    for sizing, point, stages, load, wiring in task:
-        try:
-            found.append(ring.frequency(sizing, _tables(point), SUPPLY, stages, wiring, buffered=True, load=load))
-        except ColdstartError as error:
-            found.append(error)
+    found = [None] * len(task)
+    for stages in sorted({case[2] for case in task}):
+        indices = [index for index, case in enumerate(task) if case[2] == stages]
+        cases = [(task[index][0], _tables(task[index][1]), task[index][4], task[index][3]) for index in indices]
+        for index, result in zip(indices, ring.oscillations(cases, SUPPLY, stages)):
+            found[index] = result
     return found
 
 
-def ring_frequencies(cases, tables, jobs=1):
-    """Hz or ColdstartError of every (sizing, point, stages, load Branch or None, wiring) ring, jobs processes at a
-    time."""
+def ring_oscillations(cases, tables, jobs=1):
+    """ring.Oscillation or ColdstartError of every (sizing, point, stages, load Branch or None, wiring) ring, jobs
+    processes at a time."""
     cases = list(cases)
     size = max(1, -(-len(cases) // (4 * max(jobs, 1))))
     chunks = [cases[start:start + size] for start in range(0, len(cases), size)]
-    return [hz for chunk in run_all(_ring_task, chunks, jobs, tables) for hz in chunk]
+    return [result for chunk in run_all(_ring_task, chunks, jobs, tables) for result in chunk]
+
+
+def ring_frequencies(cases, tables, jobs=1):
+    """Hz or ColdstartError of every ring, as ring_oscillations takes them."""
+    return [result.frequency if isinstance(result, ring.Oscillation) else result
+            for result in ring_oscillations(cases, tables, jobs)]
 
 
 def predict_frequency(table_folder, sizing_folder, jobs=1):
@@ -421,11 +431,13 @@ def _estimate(candidate, coefficients):
 
 def candidate_speeds(pairs, coefficients, tables, jobs):
     """Hz at the least stage count with no load of every (candidate, corner), on the wiring estimate. A ring that
-    the model finds dying away or unsettled gets no speed, so its candidate does not count there."""
+    the model finds dying away or unsettled, or whose stage nodes swing less than LEAST_RING_SWING of the supply,
+    gets no speed, so its candidate does not count there."""
     cases = [(candidate.sizing(CELL_PREFIX + "x"), corner, ring.LEAST_STAGES, None, _estimate(candidate, coefficients))
              for candidate, corner in pairs]
-    found = ring_frequencies(cases, tables, jobs)
-    return {pair: hz for pair, hz in zip(pairs, found) if not isinstance(hz, ColdstartError)}
+    found = ring_oscillations(cases, tables, jobs)
+    return {pair: result.frequency for pair, result in zip(pairs, found)
+            if isinstance(result, ring.Oscillation) and result.swing >= LEAST_RING_SWING * SUPPLY}
 
 
 def speed_pairs(pool, spares, devices, limit, admits):

@@ -220,3 +220,15 @@ def test_a_candidate_counts_only_within_its_share_and_its_admission():
     assert (A, "fs") not in found and (A, "tt") in found
     spares[B, "ss"] = -0.001
     assert (B, "ss") not in trim.speed_pairs(pool, spares, devices, 476, lambda candidate, point: True)
+
+
+@pytest.mark.parametrize("swing, counts", [(0.0699, False), (0.07, True)])
+def test_a_candidate_counts_only_where_its_ring_swings_enough(monkeypatch, swing, counts):
+    from coldstart import ring, trim
+    assert trim.LEAST_RING_SWING * trim.SUPPLY == pytest.approx(0.07)
+    results = {"tt": ring.Oscillation(400.0, 5, 1000, swing), "ss": ring.Oscillation(300.0, 5, 1000, 0.09),
+               "fs": ColdstartError("a ring of 5 stages dies away")}
+    monkeypatch.setattr(trim, "_estimate", lambda candidate, coefficients: None)
+    monkeypatch.setattr(trim, "ring_oscillations", lambda cases, tables, jobs: [results[case[1]] for case in cases])
+    found = trim.candidate_speeds([(A, "tt"), (A, "ss"), (A, "fs")], None, {}, 1)
+    assert found == ({(A, "tt"): 400.0, (A, "ss"): 300.0} if counts else {(A, "ss"): 300.0})

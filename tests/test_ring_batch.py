@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,14 +7,16 @@ import pytest
 from coldstart import ColdstartError, ring, trim
 from coldstart.cell import CellModel
 from coldstart.sizing import Branch, CellSizing, load_branch
-from conftest import SIZING, TABLES
+from conftest import TABLES
 from test_ring import tanh_table
 
 SUPPLY = 0.1
+CASES = Path(__file__).resolve().parent / "cases" / "recorded_rings"
 
 # The members' rings at the points where the trim table predicts them, 5 stages with the buffer and the wiring of
 # wiring.json, as trim.predict_frequency sets them up. Recorded with ring.oscillate of commit dab9958, before
-# oscillate_many, on its 2.5 mV grid and that commit's build/sizing and build/tables.
+# oscillate_many, on its 2.5 mV grid and that commit's build/sizing and build/tables. Their wiring is kept in
+# tests/cases/recorded_rings/wiring.json, since the members have changed since.
 RECORDED_GRID = 0.0025
 RECORDED = {
     "tt": ("delay_cell_m1", 321.1710229352848),
@@ -37,11 +40,7 @@ FEW_STEPS = 3000                       # enough for the members' rings, which se
 
 @pytest.fixture(scope="module")
 def members():
-    found = {sizing.name: sizing for sizing, _ in trim.read_sizing(SIZING)}
-    for name, (up, down) in RECORDED_SIZES.items():
-        if name not in found or (found[name].pull_up, found[name].pull_down) != (up, down):
-            pytest.fail(f"{name} of {SIZING} is not the member the ring figures were recorded for")
-    return found
+    return {name: CellSizing(name, up, down) for name, (up, down) in RECORDED_SIZES.items()}
 
 
 def member_table(members, name, point, wiring=None, load=None):
@@ -56,16 +55,24 @@ def same(found, expected):
 
 # RECORDED FIGURES
 
-def test_member_rings_as_recorded(members, monkeypatch):
-    monkeypatch.setattr(ring, "GRID_STEP", RECORDED_GRID)
-    tables = [member_table(members, cell, point, ring.stage_wiring(SIZING, cell))
+@pytest.mark.parametrize("settings, tolerance", [
+    ({"GRID_STEP": RECORDED_GRID, "INNER_STEP": 0.005, "INNER_SETTLED": 1e-9, "COARSE": 1}, 1e-5),
+    ({}, 2e-3),
+], ids=["recorded settings", "present settings"])
+def test_member_rings_as_recorded(members, monkeypatch, settings, tolerance):
+    """With the recorded grid and Newton settings the batch gives the recorded figures. A ring whose period settles
+    to 1e-4 one turn earlier moves by up to 1e-5 (m1 at ff_0.5, now read at turn 4 where it was read at turn 5).
+    The present 4 mV grid and its Newton tolerance move them by 0.07% at most."""
+    for name, value in settings.items():
+        monkeypatch.setattr(ring, name, value)
+    tables = [member_table(members, cell, point, ring.stage_wiring(CASES, cell))
               for point, (cell, _) in RECORDED.items()]
     found = ring.oscillate_many(tables, 5, SUPPLY, buffered=True)
     for (point, (cell, expected)), result in zip(RECORDED.items(), found):
         assert isinstance(result, ring.Oscillation), f"{cell} at {point}: {result}"
         print(f"{cell} at {point}: {result.frequency!r} Hz against {expected!r} Hz recorded, "
               f"{result.turns} turns, {result.steps} steps")
-        assert result.frequency == pytest.approx(expected, rel=1e-9)
+        assert result.frequency == pytest.approx(expected, rel=tolerance)
 
 
 # BATCH AGAINST ONE RING
@@ -155,7 +162,7 @@ def test_garbled_batch_fails(tables, stages, supply, message):
 def test_frequencies_of_many_cases(members, order):
     """Each case against frequency() alone, with a garbled case among them that fails on its own."""
     tables = trim.load_corner(TABLES, "tt")
-    wiring = ring.stage_wiring(SIZING, "delay_cell_m1")
+    wiring = ring.stage_wiring(CASES, "delay_cell_m1")
     cases = [(members["delay_cell_m1"], tables, wiring, None),
              (members["delay_cell_m1"], tables, None, load_branch(2)),
              (members["delay_cell_m1"], tables, None, Branch(0.42, 0, 8.0))]
