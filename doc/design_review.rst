@@ -204,6 +204,64 @@ from the specification and the plan alone, with short ngspice 45 runs on the kit
      - ``tests/test_members.py`` (the span just inside and just past its limit, in both directions) and the
        trimmed spread on the extracted member rings in ``signoff run``.
 
+Fourth round: the stage load and the speed choice as built
+----------------------------------------------------------
+
+The stage load (pfet gates on every stage node, with source, drain and body on the member's supply), the 5 um
+pull-down finger and the rules of the speed choice were reviewed once more before the members were drawn, from the
+specification and the changed plan with a trial sizing (four members, f0 about 505 Hz). The reviewer ran ngspice 45
+on schematic rings with no wiring, at 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covering test or run
+   * - G1
+     - One member served ff and fs and sat at the strong pull-up edge of its window at fs. Its 100 mV threshold
+       there was 80.8 mV, n1 swung 0.60 of the supply and the clock 0.80. With a pull-up 1.5 times stronger the
+       clock swung 0.47, under the oscillation row, and eight fs mismatch samples took n1 to 0.57.
+     - medium
+     - A candidate counts at a corner only where the model's ring swings its stage node by at least 0.7 of the
+       supply. The model gave 0.61 for that member at fs, against 0.60 in ngspice.
+     - ``tests/test_members.py`` (the swing just under and at its floor) and the oscillation row at the five
+       corners in ``signoff run``.
+   * - G2
+     - The tt member of the trial was a small cell, so the wiring alone set its extraction row. A 10 fF probe on
+       each node moved its ring from 624 to 543 Hz, and about 16.5 fF of wiring per node would take the
+       extracted ring under 0.8 of the schematic.
+     - medium
+     - Not taken into the choice. The extraction row on the extracted member rings judges it, and the wiring
+       estimate of every candidate is in its predicted frequency.
+     - The extraction row at the five corners in ``signoff run``. Open as a risk where that row is thin.
+   * - G3
+     - The trial's sf ring with its load ran 457.7 Hz in ngspice without wiring, against 475 Hz predicted with
+       wiring, so the model looked 3.8% fast on a loaded ring.
+     - medium
+     - The reviewer's deck carried six 8 um load fingers where the sizing run had placed eight 4 um fingers, so
+       the case compares two loads. The model reads the load from each corner's own table, and the reviewer
+       found the load behaves as a linear 44.3 fF within 0.2%.
+     - ``tests/test_ring_load.py`` (a loaded ring against ngspice at tt, 1.002, and the load capacitance against
+       ngspice), and the prediction row with the trim report's tool-over-bench column at the five corners.
+   * - G4
+     - A ring at the floor of the band needs 58.6 ms for 20 periods and the three measured, more than a run
+       set from f0 would give.
+     - low
+     - The clock bench sets each run from the predicted frequency of the ring, with room for a ring 1.5 times
+       slower, and repeats a run that falls short once.
+     - The clock bench at the five corners in ``signoff run``.
+   * - G5
+     - The plan does not say whether the n-well row under the loads is shared by members. A shared row would
+       tie the selected member's supply to the unselected ones through the well taps.
+     - low
+     - Each member's loads are drawn inside its own ring, in the n-well of that ring's supply rail. The bank
+       must keep the members' wells apart.
+     - The bank layout and its LVS (block, not built yet).
+
 Notes on C1
 -----------
 
