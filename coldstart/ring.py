@@ -30,6 +30,7 @@ LOAD_POINTS = 201      # over the swing, for the mean capacitance
 # RING TRANSIENT
 EDGE_STEPS = 50        # time steps per rail-to-rail swing at the fastest node's slope
 MOST_STEPS = 40_000
+STALL_STEPS = 8_000    # a ring that has not turned twice by then sits near DC; the members turn every 400 steps or less
 MOST_TURNS = 40
 SETTLED = 1e-4         # relative change of the period and the swing from one turn to the next
 FIRST_TURNS = 2        # turns of the start-up that are not read
@@ -563,6 +564,10 @@ def oscillate_many(tables, stages, supply, buffered=False):
     while True:
         for ring in np.flatnonzero(running & (steps >= MOST_STEPS)):
             finish(ring, _unsettled(stages))
+        for ring in np.flatnonzero(running & (steps >= STALL_STEPS)):
+            if len(crossings[ring]) < 2:
+                finish(ring, ColdstartError(f"a ring of {stages} stages stalls: node 1 crossed the middle of the "
+                                            f"supply {len(crossings[ring])} times in {STALL_STEPS} steps"))
         rings = np.flatnonzero(running)
         if not rings.size:
             return results

@@ -191,3 +191,23 @@ def test_garbled_case_fails_alone(case, message):
 def test_frequencies_garbled_inputs_fail(stages, supply, message):
     with pytest.raises(ColdstartError, match=message):
         ring.frequencies([], supply, stages)
+
+
+def low_table(conductance=1e-10, capacitance=50e-15):
+    """A stage whose output stays between 0.1 and 0.3 of the supply, so node 1 never crosses the middle."""
+    levels = np.linspace(-0.01, SUPPLY + 0.01, 49)
+    vin, vout = np.meshgrid(levels, levels, indexing="ij")
+    target = 0.2 * SUPPLY - 0.1 * SUPPLY * np.tanh(3.0 * (vin - SUPPLY / 2) / (SUPPLY / 2))
+    figures = np.stack([conductance * (target - vout), np.full(vin.shape, capacitance), np.zeros(vin.shape),
+                        np.full(vin.shape, capacitance), np.zeros(vin.shape)])
+    return ring.StageTable(levels, figures)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_ring_that_never_turns_stalls_without_holding_the_batch(order):
+    tables = [tanh_table(3.0), low_table()]
+    found = dict(zip(order, ring.oscillate_many([tables[index] for index in order], 5, SUPPLY)))
+    assert isinstance(found[0], ring.Oscillation)
+    assert found[0].frequency == ring.oscillate(tables[0], 5, SUPPLY).frequency
+    assert isinstance(found[1], ColdstartError) and "stalls" in str(found[1])
+    assert f"in {ring.STALL_STEPS} steps" in str(found[1])
