@@ -162,6 +162,22 @@ class Sample:
 class Coefficients:
     per_um: dict    # (net, other net) -> F per um of semi-perimeter, both orders
     cells: tuple    # the delay cells of the fit
+    samples: dict = None  # {cell: Sample} of the drawn delay cells, for the nearest-cell estimate
+
+    def nearest(self, width, height):
+        """The drawn delay cell whose outline is nearest in ln width and ln height, and its Sample."""
+        if not self.samples:
+            raise ColdstartError("wiring estimate: no drawn delay cell to scale from")
+        return min(self.samples.items(), key=lambda item: (abs(math.log(width / item[1].width))
+                                                           + abs(math.log(height / item[1].height)), item[0]))
+
+    def scaled(self, width, height):
+        """The Wiring of the nearest drawn cell, every capacitor scaled by the ratio of the semi-perimeters."""
+        _, sample = self.nearest(width, height)
+        factor = semi_perimeter(width, height) / sample.size
+        return Wiring({net: {other: value * factor for (first, other), value in sample.wiring.couplings.items()
+                             if first == net}
+                       for net in {first for first, _ in sample.wiring.couplings}})
 
     def wiring(self, size):
         """The Wiring of a delay cell of the given semi-perimeter (um)."""
@@ -181,7 +197,7 @@ def fit(samples):
     for net, other in pairs:
         value = sum(sample.size * sample.wiring.between(net, other) for sample in samples.values()) / squares
         per_um[net, other] = per_um[other, net] = value
-    return Coefficients(per_um, tuple(sorted(samples)))
+    return Coefficients(per_um, tuple(sorted(samples)), dict(samples))
 
 
 def _farad_wiring(nets, cell):
@@ -231,18 +247,22 @@ def coefficients(path):
 
 
 def estimate(sizing, coefficients):
-    """The estimated Wiring of a delay cell that need not be drawn yet, from the outline that the layout
-    generator gives it."""
+    """The estimated Wiring of a delay cell that need not be drawn yet: the extracted wiring of the drawn delay cell
+    whose outline is nearest, scaled by the ratio of their semi-perimeters. A drawn cell gets its own wiring.
+
+    One coefficient per um over all drawn cells missed the small cells by a factor of two or more on the in net,
+    whose wiring follows the gate fingers it joins more than the outline, so the nearest cell is scaled instead."""
     if not isinstance(coefficients, Coefficients):
         raise ColdstartError(f"wiring estimate: {coefficients!r} is not a wiring.Coefficients")
-    return coefficients.wiring(semi_perimeter(*drawn_size(sizing)))
+    return coefficients.scaled(*drawn_size(sizing))
 
 
 def leave_one_out(samples):
-    """{cell: Wiring estimated with the coefficients fitted on the other delay cells}."""
+    """{cell: Wiring estimated from the other delay cells, as estimate() scales the nearest of them}."""
     if len(samples) < 2:
         raise ColdstartError("wiring: leaving one out needs two or more drawn delay cells")
-    return {cell: fit({other: sample for other, sample in samples.items() if other != cell}).wiring(sample.size)
+    return {cell: fit({other: sample for other, sample in samples.items() if other != cell}).scaled(sample.width,
+                                                                                                    sample.height)
             for cell, sample in samples.items()}
 
 
@@ -253,9 +273,11 @@ def _estimate_lines(samples):
     found = fit(samples)
     lines = ["## Wiring estimate of a cell not drawn yet", "",
              "The sizing run estimates the wiring of a candidate delay cell from the outline that the layout "
-             "generator draws for it in memory, as a coefficient times the semi-perimeter (width plus height) "
-             "for every net pair. The coefficients are a least-squares fit through zero, per net pair, over "
-             "the drawn delay cells below, which the sizing run reads from cells/wiring.json.", "",
+             "generator draws for it in memory. It takes the extracted wiring of the drawn delay cell below "
+             "whose outline is nearest in ln width and ln height, and scales every capacitor by the ratio of "
+             "the semi-perimeters (width plus height). A drawn cell gets its own wiring. The sizing run reads "
+             "these cells from cells/wiring.json. A least-squares fit through zero per net pair is given for "
+             "comparison only.", "",
              "| cell | width (um) | height (um) | semi-perimeter (um) |", "| --- | --- | --- | --- |"]
     for cell, sample in sorted(samples.items()):
         lines.append(f"| {cell} | {sample.width:.2f} | {sample.height:.2f} | {sample.size:.2f} |")
@@ -265,9 +287,9 @@ def _estimate_lines(samples):
         cells = ["" if column <= row else f"{found.per_um.get((net, other), 0.0) * 1e18:.1f}"
                  for column, other in enumerate(NETS[1:], 1)]
         lines.append(f"| {net} | " + " | ".join(cells) + " |")
-    lines += ["", "Each net's total in fF per um, and the leave-one-out check: every delay cell estimated with "
-              "the coefficients fitted on the others, as the ratio of the estimate to the extracted total of "
-              "each net.", "",
+    lines += ["", "Each net's total in fF per um of the fit, and the leave-one-out check of the estimate: every "
+              "delay cell scaled from the nearest of the others, as the ratio of the estimate to the extracted "
+              "total of each net.", "",
               "| | " + " | ".join(NETS) + " |", "| --- |" + " --- |" * len(NETS),
               "| fF per um | " + " | ".join(f"{found.wiring(1.0).total(net) * 1e15:.3f}" for net in NETS) + " |"]
     if len(samples) >= 2:

@@ -48,6 +48,20 @@ Windows of k with 2 um pull-down fingers (the kit bins the lvt nfet by finger wi
 | fs_0.5 | 1.93e+03 to over 3e+03 | 109 to over 3e+03 | 12.5 to over 3e+03 | 4.81 to 1.3e+03 | 1.87 to 512 | 1.06 to 287 | 0.332 to 92.4 |
 | fs | none | 2.08e+03 to over 3e+03 | 236 to over 3e+03 | 79.7 to over 3e+03 | 29.2 to over 3e+03 | 16.1 to over 3e+03 | 5.05 to 1.02e+03 |
 
+Windows of k with 5 um pull-down fingers (the kit bins the lvt nfet by finger width, so these differ):
+
+| point | L 0.35 um | L 0.5 um | L 1 um | L 2 um | L 4 um | L 8 um | L 20 um |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sf | 0.087 to 27.5 | under 0.01 to 1.96 | under 0.01 to 0.458 | under 0.01 to 0.282 | under 0.01 to 0.125 | under 0.01 to 0.0727 | under 0.01 to 0.0132 |
+| sf_0.5 | 2.81 to 779 | 0.151 to 50 | 0.0267 to 9.33 | 0.0141 to 4.96 | under 0.01 to 2.17 | under 0.01 to 1.3 | under 0.01 to 0.402 |
+| ss | 5.21 to 1.51e+03 | 0.284 to 95.4 | 0.0412 to 14.5 | 0.0208 to 7.43 | under 0.01 to 3.44 | under 0.01 to 2.55 | under 0.01 to 0.661 |
+| ss_0.5 | 20.9 to over 3e+03 | 1.04 to 336 | 0.15 to 52.1 | 0.0714 to 25.1 | 0.0316 to 11 | 0.0206 to 7.17 | under 0.01 to 2.13 |
+| tt | 79.4 to over 3e+03 | 3.83 to 1.12e+03 | 0.529 to 175 | 0.237 to 79.4 | 0.0977 to 32.9 | 0.0571 to 19.1 | 0.0181 to 6.1 |
+| ff_0.5 | 268 to over 3e+03 | 13.5 to over 3e+03 | 1.8 to 542 | 0.76 to 230 | 0.295 to 90.8 | 0.156 to 48.1 | 0.0517 to 16.1 |
+| ff | 779 to over 3e+03 | 44.9 to over 3e+03 | 5.88 to 1.48e+03 | 2.32 to 590 | 0.862 to 227 | 0.417 to 111 | 0.143 to 38.9 |
+| fs_0.5 | 1.7e+03 to over 3e+03 | 96.2 to over 3e+03 | 11.1 to over 3e+03 | 4.24 to 1.19e+03 | 1.64 to 468 | 0.93 to 262 | 0.291 to 84.9 |
+| fs | none | 1.77e+03 to over 3e+03 | 202 to over 3e+03 | 67.9 to over 3e+03 | 24.9 to over 3e+03 | 13.7 to 2.74e+03 | 4.3 to 907 |
+
 ![Gain at the threshold against k](balance.png)
 
 At 50 mV the cell's gain peaks near 1 or a little above, so the 50 mV curves of the plot show where the gain row is judged. Peak gain at 50 mV with 0.42 um pull-down fingers:
@@ -80,5 +94,12 @@ No family and k of the scan lies inside the windows of all five corners. The mos
 | L 4 um, 2 um fingers | tt, ss, ff | 0.981 |
 | L 8 um, 2 um fingers | tt, ss, ff | 0.553 |
 | L 20 um, 2 um fingers | tt, ss, ff | 0.176 |
+| L 0.35 um, 5 um fingers | tt, ss, ff | 953 |
+| L 0.5 um, 5 um fingers | tt, ss, ff | 54.3 |
+| L 1 um, 5 um fingers | tt, ss, ff | 9.72 |
+| L 2 um, 5 um fingers | tt, ss, ff | 3.09 |
+| L 4 um, 5 um fingers | tt, ss, sf | 0.099 |
+| L 8 um, 5 um fingers | tt, ss, ff | 0.553 |
+| L 20 um, 5 um fingers | tt, ss, ff | 0.176 |
 
-The windows at sf and fs lie far apart: the unit ratio runs from 1.25 at sf to 2.67e+05 at fs, while one window spans two to three decades of k. A long pull-up moves every window to smaller k, by a similar factor at every corner, so the spread stays. The bank therefore holds 3 members, each a cell of its own balance (doc/sizing.md). The members take pull-ups of 8 um at most, so the 20 um columns stand here for the study only.
+The windows at sf and fs lie far apart: the unit ratio runs from 1.25 at sf to 2.67e+05 at fs, while one window spans two to three decades of k. A long pull-up moves every window to smaller k, by a similar factor at every corner, so the spread stays. The bank needs 3 members for balance alone, each a cell of its own balance. The bank holds more, because the members are chosen for speed as well (doc/sizing.md, doc/trim.md). The members take pull-ups of 8 um at most, so the 20 um columns stand here for the study only.

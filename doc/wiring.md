@@ -6,87 +6,115 @@ Each capacitor is counted on both of its nets. A stage output of a ring carries 
 
 ## delay_cell_m0
 
-Drawn outline 15.55 um by 7.75 um.
+Drawn outline 8.65 um by 7.75 um.
 
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
-| vss | 14.77 | b 5.33, vdd 4.41, in 3.81 |
-| b | 8.09 | vss 5.33, in 1.58, out 0.83 |
-| in | 7.73 | vss 3.81, b 1.58, vdd 1.19 |
-| vdd | 6.80 | vss 4.41, in 1.19, a 0.90 |
-| a | 3.09 | vss 1.08, vdd 0.90, in 0.73 |
-| out | 1.72 | b 0.83, in 0.42, a 0.27 |
+| vss | 5.31 | vdd 2.53, b 1.28, in 1.01 |
+| vdd | 3.75 | vss 2.53, in 0.56, a 0.51 |
+| in | 2.08 | vss 1.01, vdd 0.56, b 0.24 |
+| b | 1.75 | vss 1.28, in 0.24, out 0.11 |
+| a | 1.44 | vdd 0.51, out 0.48, vss 0.25 |
+| out | 0.98 | a 0.48, vss 0.25, b 0.11 |
 
-Wiring on one stage output: 9.45 fF.
+Wiring on one stage output: 3.06 fF.
 
 ## plain_inverter_m0
 
-Drawn outline 4.04 um by 7.36 um.
+Drawn outline 2.66 um by 5.38 um.
 
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
-| vss | 3.32 | vdd 1.24, in 1.09, out 0.99 |
-| in | 1.82 | vss 1.09, out 0.43, vdd 0.31 |
-| vdd | 1.71 | vss 1.24, in 0.31, out 0.16 |
-| out | 1.58 | vss 0.99, in 0.43, vdd 0.16 |
+| vss | 1.62 | vdd 0.85, in 0.46, out 0.30 |
+| vdd | 1.13 | vss 0.85, in 0.18, out 0.10 |
+| in | 0.74 | vss 0.46, vdd 0.18, out 0.10 |
+| out | 0.51 | vss 0.30, vdd 0.10, in 0.10 |
 
-Wiring on one stage output: 3.40 fF.
+Wiring on one stage output: 1.25 fF.
 
 ## delay_cell_m1
 
-Drawn outline 15.55 um by 6.20 um.
+Drawn outline 8.65 um by 13.71 um.
 
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
-| vss | 13.93 | vdd 7.13, b 3.19, in 2.89 |
-| vdd | 10.72 | vss 7.13, in 2.66, a 0.65 |
-| in | 7.51 | vss 2.89, vdd 2.66, a 0.88 |
-| b | 4.58 | vss 3.19, in 0.81, out 0.24 |
-| a | 2.43 | in 0.88, vdd 0.65, vss 0.59 |
-| out | 0.88 | in 0.27, b 0.24, a 0.18 |
+| vss | 11.83 | b 5.08, in 3.08, vdd 2.52 |
+| b | 7.92 | vss 5.08, in 1.76, out 0.93 |
+| in | 6.52 | vss 3.08, b 1.76, vdd 0.65 |
+| vdd | 3.78 | vss 2.52, in 0.65, a 0.51 |
+| a | 2.39 | vss 1.08, in 0.60, vdd 0.51 |
+| out | 1.59 | b 0.93, in 0.43, a 0.13 |
 
-Wiring on one stage output: 8.39 fF.
+Wiring on one stage output: 8.10 fF.
 
 ## plain_inverter_m1
 
-Drawn outline 4.04 um by 5.81 um.
+Drawn outline 2.66 um by 13.32 um.
 
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
-| vss | 3.31 | vdd 1.97, in 0.95, out 0.39 |
-| vdd | 2.74 | vss 1.97, in 0.68, out 0.09 |
-| in | 1.90 | vss 0.95, vdd 0.68, out 0.27 |
-| out | 0.75 | vss 0.39, in 0.27, vdd 0.09 |
+| vss | 2.82 | out 1.03, in 0.95, vdd 0.85 |
+| in | 1.57 | vss 0.95, out 0.44, vdd 0.19 |
+| out | 1.54 | vss 1.03, in 0.44, vdd 0.08 |
+| vdd | 1.12 | vss 0.85, in 0.19, out 0.08 |
 
-Wiring on one stage output: 2.66 fF.
+Wiring on one stage output: 3.11 fF.
 
 ## delay_cell_m2
 
-Drawn outline 14.30 um by 15.39 um.
+Drawn outline 8.65 um by 14.36 um.
 
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
-| vss | 28.04 | vdd 17.33, b 5.25, in 4.08 |
-| vdd | 20.46 | vss 17.33, in 2.48, a 0.41 |
-| in | 9.67 | vss 4.08, vdd 2.48, b 1.77 |
-| b | 8.24 | vss 5.25, in 1.77, out 0.83 |
-| a | 2.94 | vss 1.28, in 0.92, vdd 0.41 |
-| out | 1.51 | b 0.83, in 0.42, a 0.14 |
+| vss | 7.28 | vdd 3.11, b 2.23, in 1.24 |
+| vdd | 4.54 | vss 3.11, in 0.90, a 0.43 |
+| in | 3.12 | vss 1.24, vdd 0.90, b 0.47 |
+| b | 3.01 | vss 2.23, in 0.47, out 0.24 |
+| a | 1.78 | out 0.55, vdd 0.43, vss 0.42 |
+| out | 1.28 | a 0.55, vss 0.28, b 0.24 |
 
-Wiring on one stage output: 11.18 fF.
+Wiring on one stage output: 4.40 fF.
 
 ## plain_inverter_m2
 
-Drawn outline 3.67 um by 15.01 um.
+Drawn outline 2.66 um by 8.98 um.
 
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
-| vss | 6.80 | vdd 4.49, in 1.36, out 0.94 |
-| vdd | 5.59 | vss 4.49, in 1.04, out 0.06 |
-| in | 2.84 | vss 1.36, vdd 1.04, out 0.44 |
-| out | 1.44 | vss 0.94, in 0.44, vdd 0.06 |
+| vss | 2.12 | vdd 1.03, in 0.55, out 0.54 |
+| vdd | 1.37 | vss 1.03, in 0.27, out 0.08 |
+| in | 0.99 | vss 0.55, vdd 0.27, out 0.17 |
+| out | 0.79 | vss 0.54, in 0.17, vdd 0.08 |
 
-Wiring on one stage output: 4.28 fF.
+Wiring on one stage output: 1.78 fF.
+
+## delay_cell_m3
+
+Drawn outline 25.91 um by 15.36 um.
+
+| net | wiring (fF) | largest parts (fF) |
+| --- | --- | --- |
+| vss | 42.41 | b 16.05, vdd 12.88, in 9.82 |
+| b | 25.77 | vss 16.05, in 6.01, out 3.36 |
+| in | 20.54 | vss 9.82, b 6.01, a 1.84 |
+| vdd | 15.03 | vss 12.88, in 1.34, a 0.57 |
+| a | 6.38 | vss 3.53, in 1.84, vdd 0.57 |
+| out | 5.34 | b 3.36, in 1.53, a 0.28 |
+
+Wiring on one stage output: 25.88 fF.
+
+## plain_inverter_m3
+
+Drawn outline 6.18 um by 14.97 um.
+
+| net | wiring (fF) | largest parts (fF) |
+| --- | --- | --- |
+| vss | 9.14 | out 3.41, vdd 3.11, in 2.62 |
+| out | 5.10 | vss 3.41, in 1.53, vdd 0.16 |
+| in | 4.60 | vss 2.62, out 1.53, vdd 0.45 |
+| vdd | 3.72 | vss 3.11, in 0.45, out 0.16 |
+
+Wiring on one stage output: 9.70 fF.
 
 ## Wiring estimate of a cell not drawn yet
 
@@ -94,25 +122,27 @@ The sizing run estimates the wiring of a candidate delay cell from the outline t
 
 | cell | width (um) | height (um) | semi-perimeter (um) |
 | --- | --- | --- | --- |
-| delay_cell_m0 | 15.55 | 7.75 | 23.30 |
-| delay_cell_m1 | 15.55 | 6.20 | 21.75 |
-| delay_cell_m2 | 14.30 | 15.39 | 29.70 |
+| delay_cell_m0 | 8.65 | 7.75 | 16.39 |
+| delay_cell_m1 | 8.65 | 13.71 | 22.36 |
+| delay_cell_m2 | 8.65 | 14.36 | 23.01 |
+| delay_cell_m3 | 25.91 | 15.36 | 41.27 |
 
 Coefficients in aF per um of semi-perimeter:
 
 | net | out | a | b | vdd | vss |
 | --- | --- | --- | --- | --- | --- |
-| in | 14.9 | 33.4 | 56.3 | 83.9 | 143.7 |
-| out |  | 7.6 | 26.0 | 1.8 | 4.7 |
-| a |  |  | 5.7 | 25.0 | 40.1 |
-| b |  |  |  | 8.7 | 184.2 |
-| vdd |  |  |  |  | 407.1 |
+| in | 26.0 | 33.6 | 100.7 | 33.1 | 173.0 |
+| out |  | 11.7 | 55.5 | 1.5 | 5.8 |
+| a |  |  | 3.0 | 17.6 | 61.2 |
+| b |  |  |  | 4.2 | 282.6 |
+| vdd |  |  |  |  | 233.6 |
 
 Each net's total in fF per um, and the leave-one-out check: every delay cell estimated with the coefficients fitted on the others, as the ratio of the estimate to the extracted total of each net.
 
 | | in | out | a | b | vdd | vss |
 | --- | --- | --- | --- | --- | --- | --- |
-| fF per um | 0.332 | 0.055 | 0.112 | 0.281 | 0.527 | 0.780 |
-| delay_cell_m0 | 1.00 | 0.64 | 0.78 | 0.73 | 2.12 | 1.32 |
-| delay_cell_m1 | 0.95 | 1.47 | 1.00 | 1.44 | 1.09 | 1.29 |
-| delay_cell_m2 | 1.04 | 1.15 | 1.24 | 1.02 | 0.56 | 0.67 |
+| fF per um | 0.366 | 0.100 | 0.127 | 0.446 | 0.290 | 0.756 |
+| delay_cell_m0 | 3.08 | 1.74 | 1.50 | 4.50 | 1.30 | 2.47 |
+| delay_cell_m1 | 1.31 | 1.50 | 1.23 | 1.31 | 1.86 | 1.51 |
+| delay_cell_m2 | 3.06 | 1.98 | 1.78 | 3.93 | 1.57 | 2.69 |
+| delay_cell_m3 | 0.39 | 0.48 | 0.59 | 0.34 | 0.53 | 0.39 |
