@@ -23,7 +23,7 @@ build/tables/ready: $(VENV)/ready coldstart/tables.py coldstart/mismatch.py cold
 
 # SIZING AND VIEWS
 sizing: build/sizing/cells.json
-build/sizing/cells.json: build/tables/ready cells/wiring.json coldstart/trim.py coldstart/members.py coldstart/balance.py coldstart/reports.py coldstart/cell.py coldstart/ring.py coldstart/sizing.py coldstart/wiring.py $(wildcard coldstart/layout/*.py)
+build/sizing/cells.json: build/tables/ready cells/wiring_references.json coldstart/trim.py coldstart/members.py coldstart/balance.py coldstart/reports.py coldstart/cell.py coldstart/ring.py coldstart/sizing.py coldstart/wiring.py $(wildcard coldstart/layout/*.py)
 	$(PY) -m coldstart size --tables build/tables --out build/sizing --reports build/doc --jobs $(JOBS)
 
 # Balance plot of the sizing run
@@ -54,11 +54,12 @@ build/sizing/frequency.json: build/doc/wiring.md coldstart/ring.py coldstart/tri
 	$(PY) -m coldstart predict --tables build/tables --sizing build/sizing --jobs $(JOBS)
 
 # Copy the generated schematics, wiring data, reports and plot over the committed ones. The sizing run
-# estimates the wiring of its candidates from cells/wiring.json.
+# estimates the wiring of its candidates from cells/wiring_references.json, which keeps every extracted member.
 update-cells: schematics wiring plot
 	rm -f cells/*.spice
 	cp build/cells/*.spice cells/
 	cp build/sizing/wiring.json cells/wiring.json
+	$(PY) -m coldstart wiring-references --data build/sizing/wiring.json --references cells/wiring_references.json
 	cp build/doc/sizing.md build/doc/balance.md build/doc/balance.png build/doc/wiring.md doc/
 
 # Trim report of the last sizing and signoff runs, committed in doc/trim.md as the record of those runs

@@ -38,6 +38,11 @@ def main(argv=None):
     predict.add_argument("--sizing", default="build/sizing")
     predict.add_argument("--jobs", type=int, default=2)
 
+    references = commands.add_parser("wiring-references", help="add the extracted member cells to the references of "
+                                                               "the wiring estimate")
+    references.add_argument("--data", default="build/sizing/wiring.json")
+    references.add_argument("--references", default="cells/wiring_references.json")
+
     report = commands.add_parser("trim-report", help="the trim report of a sizing run and a signoff run (doc/trim.md)")
     report.add_argument("--sizing", default="build/sizing")
     report.add_argument("--signoff", default="build/signoff/startup_clock")
@@ -66,6 +71,9 @@ def main(argv=None):
         elif arguments.command == "predict":
             from . import trim
             trim.predict_frequency(arguments.tables, arguments.sizing, arguments.jobs)
+        elif arguments.command == "wiring-references":
+            from . import wiring as module
+            module.merge_references(arguments.data, arguments.references)
         elif arguments.command == "trim-report":
             from . import trim
             from .netlist import write

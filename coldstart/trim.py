@@ -26,7 +26,7 @@ SIZING_FILE = "cells.json"
 TRIM_FILE = "trim.json"
 RINGS_FILE = "rings.json"
 FREQUENCY_FILE = "frequency.json"
-WIRING_ESTIMATE = Path("cells/wiring.json")  # committed wiring of the drawn cells, for the estimate
+WIRING_ESTIMATE = Path("cells/wiring_references.json")  # committed wiring of the drawn cells, for the estimate
 
 STAGES = 5                # the shortest ring of the bank sets the gain each window must meet
 RATIO_FLOOR = 1.05        # the cell over its plain inverter at 50 mV at a corner, with room for the model's 2%

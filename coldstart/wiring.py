@@ -343,3 +343,33 @@ def write_report(sizings, extracted, gds_folder, markdown, data):
     text, found = report(list(drawn), extracted, drawn)
     write(markdown, text)
     write(data, json.dumps(found, indent=2) + "\n")
+
+
+# REFERENCES OF THE ESTIMATE
+# Every delay cell that a sizing run has chosen and that has been drawn and extracted stays a reference of the
+# estimate, keyed by its outline. A candidate drawn before then gets its own extracted wiring, so the choice settles
+# once the members it picks have all been drawn.
+
+def merge_references(data_path, references_path):
+    """Add the delay cells of a wiring data file to the references file, each keyed by its outline in um."""
+    data_path, references_path = Path(data_path), Path(references_path)
+    read_samples(data_path)
+    data = json.loads(data_path.read_text())
+    if references_path.is_file():
+        read_samples(references_path)
+        merged = json.loads(references_path.read_text())
+    else:
+        merged = {OUTLINES: {}}
+    merged[GENERATED_BY] = (f"{GENERATOR}: python -m coldstart wiring-references, from the wiring data of every sizing "
+                            f"run whose members were extracted; make update-cells adds the present ones")
+    for cell, outline in data[OUTLINES].items():
+        if outline["kind"] != DELAY_CELL:
+            continue
+        key = f"cell_{outline['width']:g}x{outline['height']:g}"
+        merged[OUTLINES][key] = dict(outline)
+        merged[key] = data[cell]
+    order = sorted(merged[OUTLINES])
+    text = {GENERATED_BY: merged[GENERATED_BY], OUTLINES: {key: merged[OUTLINES][key] for key in order},
+            **{key: merged[key] for key in order}}
+    write(references_path, json.dumps(text, indent=2) + "\n")
+    return read_samples(references_path)
