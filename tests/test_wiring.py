@@ -272,3 +272,32 @@ def test_outline_of_a_layout_drawn_otherwise_fails(tmp_path):
     write_cell(tmp_path / "delay_cell_t.gds", sizing.name, sizing.delay_devices())
     with pytest.raises(ColdstartError, match="plain_inverter_t.gds is missing"):
         wiring.outlines([(sizing, "plain_inverter_t")], tmp_path)
+
+
+def test_references_keep_every_extracted_member_by_outline(tmp_path):
+    first = write_data(tmp_path / "first.json", {
+        "outlines": {"delay_cell_m0": outline(wiring.DELAY_CELL, 6.0, 4.0),
+                     "plain_inverter_m0": outline(wiring.INVERTER, 1.0, 1.0)},
+        "delay_cell_m0": {"in": {"vss": 1.0}, "vss": {"in": 1.0}},
+        "plain_inverter_m0": {"in": {"vss": 0.5}, "vss": {"in": 0.5}}})
+    second = write_data(tmp_path / "second.json", {
+        "outlines": {"delay_cell_m0": outline(wiring.DELAY_CELL, 12.0, 8.0)},
+        "delay_cell_m0": {"in": {"vss": 3.0}, "vss": {"in": 3.0}}})
+    references = tmp_path / "references.json"
+    assert set(wiring.merge_references(first, references)) == {"cell_6x4"}
+    found = wiring.merge_references(second, references)
+    assert set(found) == {"cell_6x4", "cell_12x8"}
+    assert found["cell_6x4"].wiring.total("in") == pytest.approx(1e-15, rel=1e-12, abs=0)
+    # the same outline again replaces its entry and adds none
+    assert set(wiring.merge_references(second, references)) == {"cell_6x4", "cell_12x8"}
+    estimate = wiring.fit(found).scaled(12.0, 8.0)
+    assert estimate.total("in") == pytest.approx(3e-15, rel=1e-12, abs=0)
+
+
+def test_references_refuse_a_garbled_input(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{not json")
+    with pytest.raises(ColdstartError, match="garbled"):
+        wiring.merge_references(garbled, tmp_path / "references.json")
+    with pytest.raises(ColdstartError, match="missing"):
+        wiring.merge_references(tmp_path / "none.json", tmp_path / "references.json")
