@@ -5,8 +5,10 @@ ring oscillator of stacked-inverter delay cells ("Integrated Cold Start of a Boo
 Cross-Coupled Complementary Charge Pumps and Ultra-Low-Voltage Ring Oscillator", Section III-B) that runs
 from 100 mV on sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt. The tool builds device tables
 from batch ngspice sweeps over the kit corners and the process points between them, chooses the members of the
-ring bank (one delay cell of its own p/n balance each) and the trim table from them, sets the stage count of each
-member's ring by equation 1 and predicts its frequency, writes the schematics and draws the layouts with gdstk.
+ring bank for balance and speed together (one delay cell of its own p/n balance each, serving neighbouring corners),
+sets the trim target f0 from the corners' ceilings, brings each member's ring into the trim window by its stage
+count and a fixed load on every stage node, predicts its frequency, writes the schematics and draws the layouts with
+gdstk.
 
 ## Commands
 
@@ -19,7 +21,10 @@ On a fresh machine, two commands do everything:
 
 `make update-cells` copies the generated schematics, reports and plot over the committed ones in cells/ and
 doc/ (balance.md, balance.png, sizing.md and wiring.md). The committed files must equal the built ones, which
-signoff checks. doc/balance_plot.py draws the plot from build/sizing/balance.json.
+signoff checks. It also adds the extracted member cells to cells/wiring_references.json, from which the sizing run
+estimates the wiring of cells that are not drawn yet. doc/balance_plot.py draws the plot from
+build/sizing/balance.json. `make trim-report`, after `make test`, writes doc/trim.md from the sizing run and the
+clock bench's figures of the signoff run.
 
 ## What the machine must provide
 
@@ -35,13 +40,13 @@ signoff checks. doc/balance_plot.py draws the plot from build/sizing/balance.jso
 
 | path | contents |
 | --- | --- |
-| coldstart/ | the sizing tool (`python -m coldstart tables`, `size`, `cells`, `layout`, `wiring`, `predict`); coldstart/ring.py holds the stage count and the frequency model (doc/ring.md) |
+| coldstart/ | the sizing tool (`python -m coldstart tables`, `size`, `cells`, `layout`, `wiring`, `wiring-references`, `predict`, `trim-report`); coldstart/members.py chooses the members and places their rings (doc/trim.md), coldstart/ring.py holds the stage count and the frequency model (doc/ring.md) |
 | benches/gain.py | the gain bench that signoff runs at every corner, on the member that the trim table (build/sizing/trim.json) predicts there |
 | benches/clock.py | the clock bench: start, frequency, swing and supply current of the member ring that the trim table predicts at each point, from a supply ramp (doc/clock.md) |
 | cells/ | the generated schematics (committed) |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | studies/ | short studies behind design decisions: the member supply switch, the extracted ring against its schematic, and cells of other sizes from the layout generator |
-| doc/ | the design review, the cell report, the ring model and clock bench notes, the generated balance study with its plot, and the generated sizing and wiring reports |
+| doc/ | the design review, the cell report, the ring model, load time and clock bench notes, the generated balance study with its plot, the generated sizing and wiring reports, and the trim report of the last signoff run |
 | tests/ | our tests; tests/cases holds inputs written here, tests/faults the deliberate test bugs of the signoff fault entries, and files taken from elsewhere go in tests/fixtures (there are none yet) |
 
 ## Simulator options

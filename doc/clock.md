@@ -74,7 +74,7 @@ these:
 | --seed | 1 |
 
 Each session prints a line that starts with `clock:` and gives its wall time, the ngspice load time (netlist
-loading, subcircuit expansion and parsing), the transient time and its time points. A transient over the 25 s
+loading and subcircuit expansion, which holds the parsing time that ngspice also prints), the transient time and its time points. A transient over the 25 s
 budget is flagged with the excess, and one more line gives the time of the whole bench.
 
 ## Figures on the member rings
