@@ -123,7 +123,8 @@ def outlines(sizings, gds_folder):
             raise ColdstartError(f"wiring: layout {path} spans {stored}, while the generator draws {cell} over "
                                  f"{drawn}: run make layout and extract again")
         width, height = layout.size
-        found[cell] = {"kind": kind, "width": round(width, 4), "height": round(height, 4)}
+        found[cell] = {"kind": kind, "width": round(width, 4), "height": round(height, 4),
+                       "fingers": sum(device.fingers for device in devices)}
     return found
 
 
@@ -152,6 +153,7 @@ class Sample:
     width: float    # um
     height: float   # um
     wiring: Wiring
+    fingers: int = 0  # of the whole cell
 
     @property
     def size(self):
@@ -164,16 +166,18 @@ class Coefficients:
     cells: tuple    # the delay cells of the fit
     samples: dict = None  # {cell: Sample} of the drawn delay cells, for the nearest-cell estimate
 
-    def nearest(self, width, height):
-        """The drawn delay cell whose outline is nearest in ln width and ln height, and its Sample."""
+    def nearest(self, width, height, fingers):
+        """The drawn delay cell nearest in ln width, ln height and ln fingers, and its Sample. Cells of one outline
+        can differ in fingers, and the gate net's wiring follows the fingers it joins."""
         if not self.samples:
             raise ColdstartError("wiring estimate: no drawn delay cell to scale from")
         return min(self.samples.items(), key=lambda item: (abs(math.log(width / item[1].width))
-                                                           + abs(math.log(height / item[1].height)), item[0]))
+                                                           + abs(math.log(height / item[1].height))
+                                                           + abs(math.log(fingers / item[1].fingers)), item[0]))
 
-    def scaled(self, width, height):
+    def scaled(self, width, height, fingers):
         """The Wiring of the nearest drawn cell, every capacitor scaled by the ratio of the semi-perimeters."""
-        _, sample = self.nearest(width, height)
+        _, sample = self.nearest(width, height, fingers)
         factor = semi_perimeter(width, height) / sample.size
         return Wiring({net: {other: value * factor for (first, other), value in sample.wiring.couplings.items()
                              if first == net}
@@ -232,8 +236,11 @@ def read_samples(path):
                 raise ColdstartError(f"{cell} is of kind {outline['kind']!r}, not a {DELAY_CELL} or {INVERTER}")
             width = _positive(outline["width"], f"{cell} width")
             height = _positive(outline["height"], f"{cell} height")
+            fingers = outline["fingers"]
+            if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+                raise ColdstartError(f"{cell} has {fingers!r} fingers")
             if outline["kind"] == DELAY_CELL:
-                samples[cell] = Sample(width, height, _farad_wiring(data[cell], cell))
+                samples[cell] = Sample(width, height, _farad_wiring(data[cell], cell), fingers)
     except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError, AttributeError, ColdstartError) as error:
         raise ColdstartError(f"wiring coefficients file {path} is garbled: {error}") from None
     if not samples:
@@ -254,15 +261,15 @@ def estimate(sizing, coefficients):
     whose wiring follows the gate fingers it joins more than the outline, so the nearest cell is scaled instead."""
     if not isinstance(coefficients, Coefficients):
         raise ColdstartError(f"wiring estimate: {coefficients!r} is not a wiring.Coefficients")
-    return coefficients.scaled(*drawn_size(sizing))
+    return coefficients.scaled(*drawn_size(sizing), sum(device.fingers for device in sizing.delay_devices()))
 
 
 def leave_one_out(samples):
     """{cell: Wiring estimated from the other delay cells, as estimate() scales the nearest of them}."""
     if len(samples) < 2:
         raise ColdstartError("wiring: leaving one out needs two or more drawn delay cells")
-    return {cell: fit({other: sample for other, sample in samples.items() if other != cell}).scaled(sample.width,
-                                                                                                    sample.height)
+    return {cell: fit({other: sample for other, sample in samples.items() if other != cell}).scaled(
+                sample.width, sample.height, sample.fingers)
             for cell, sample in samples.items()}
 
 
@@ -274,7 +281,7 @@ def _estimate_lines(samples):
     lines = ["## Wiring estimate of a cell not drawn yet", "",
              "The sizing run estimates the wiring of a candidate delay cell from the outline that the layout "
              "generator draws for it in memory. It takes the extracted wiring of the drawn delay cell below "
-             "whose outline is nearest in ln width and ln height, and scales every capacitor by the ratio of "
+             "nearest in ln width, ln height and ln fingers, and scales every capacitor by the ratio of "
              "the semi-perimeters (width plus height). A drawn cell gets its own wiring. The sizing run reads "
              "these cells from cells/wiring.json. A least-squares fit through zero per net pair is given for "
              "comparison only.", "",
@@ -326,7 +333,7 @@ def report(cells, folder, drawn=None):
             width, height = drawn[cell]["width"], drawn[cell]["height"]
             lines += [f"Drawn outline {width:.2f} um by {height:.2f} um.", ""]
             if drawn[cell]["kind"] == DELAY_CELL:
-                samples[cell] = Sample(width, height, _farad_wiring(data[cell], cell))
+                samples[cell] = Sample(width, height, _farad_wiring(data[cell], cell), drawn[cell]["fingers"])
         lines += ["| net | wiring (fF) | largest parts (fF) |", "| --- | --- | --- |"]
         for net in sorted(pairs, key=lambda name: -total(pairs, name)):
             parts = sorted(pairs[net].items(), key=lambda item: -item[1])[:3]
@@ -365,7 +372,7 @@ def merge_references(data_path, references_path):
     for cell, outline in data[OUTLINES].items():
         if outline["kind"] != DELAY_CELL:
             continue
-        key = f"cell_{outline['width']:g}x{outline['height']:g}"
+        key = f"cell_{outline['width']:g}x{outline['height']:g}_{outline['fingers']}f"
         merged[OUTLINES][key] = dict(outline)
         merged[key] = data[cell]
     order = sorted(merged[OUTLINES])

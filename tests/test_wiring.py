@@ -106,8 +106,8 @@ COMMITTED = ROOT / "cells" / "wiring.json"
 SIZING = ROOT / "build" / "sizing"
 
 
-def outline(kind, width, height):
-    return {"kind": kind, "width": width, "height": height}
+def outline(kind, width, height, fingers=10):
+    return {"kind": kind, "width": width, "height": height, "fingers": fingers}
 
 
 def write_data(path, data):
@@ -131,7 +131,7 @@ def test_fit_is_least_squares_through_zero_over_the_delay_cells(tmp_path):
     assert found.wiring(50.0).total("in") == pytest.approx(7e-15, rel=1e-12, abs=0)
 
 
-GOOD = {"outlines": {"cell_p": {"kind": "delay cell", "width": 6.0, "height": 4.0}},
+GOOD = {"outlines": {"cell_p": {"kind": "delay cell", "width": 6.0, "height": 4.0, "fingers": 10}},
         "cell_p": {"in": {"vss": 1.0}, "vss": {"in": 1.0}}}
 
 
@@ -141,19 +141,23 @@ GOOD = {"outlines": {"cell_p": {"kind": "delay cell", "width": 6.0, "height": 4.
     ("[]", "garbled"),
     (json.dumps({"cell_p": GOOD["cell_p"]}), "garbled: 'outlines'"),
     (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": 6.0}}}), "garbled: 'height'"),
-    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": 0.0, "height": 4.0}}}),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": 6.0, "height": 4.0}}}),
+     "garbled: 'fingers'"),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": 6.0, "height": 4.0, "fingers": 0}}}),
+     "has 0 fingers"),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": 0.0, "height": 4.0, "fingers": 10}}}),
      "width 0.0 is not a length above zero"),
-    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": "6", "height": 4.0}}}),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": "6", "height": 4.0, "fingers": 10}}}),
      "width '6' is not a length"),
-    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": 6.0, "height": True}}}),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "delay cell", "width": 6.0, "height": True, "fingers": 10}}}),
      "height True is not a length"),
-    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "nokind", "width": 6.0, "height": 4.0}}}), "'nokind'"),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "nokind", "width": 6.0, "height": 4.0, "fingers": 10}}}), "'nokind'"),
     (json.dumps({"outlines": GOOD["outlines"]}), "garbled: 'cell_p'"),
     (json.dumps({**GOOD, "cell_p": {"in": {"vss": 1.0}, "vss": {"in": 2.0}}}), "not the same from vss to in"),
     (json.dumps({**GOOD, "cell_p": {"in": {"vss": -1.0}, "vss": {"in": -1.0}}}), "negative"),
     (json.dumps({**GOOD, "cell_p": {"in": {"vss": "1"}, "vss": {"in": "1"}}}), "'1' is not a number"),
     (json.dumps({**GOOD, "cell_p": {"in": {"vss": True}, "vss": {"in": True}}}), "True is not a number"),
-    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "plain inverter", "width": 6.0, "height": 4.0}}}),
+    (json.dumps({**GOOD, "outlines": {"cell_p": {"kind": "plain inverter", "width": 6.0, "height": 4.0, "fingers": 10}}}),
      "outlines no delay cell"),
 ])
 def test_missing_or_garbled_coefficients_file_fails(tmp_path, text, message):
@@ -203,13 +207,18 @@ def test_the_estimate_scales_the_nearest_drawn_cell(order):
     and an outline between them scales the nearer one."""
     couplings = [ring.Wiring({"in": {"vss": 2e-15}, "vss": {"in": 2e-15}}),
                  ring.Wiring({"in": {"vss": 9e-15}, "vss": {"in": 9e-15}})]
-    samples = [wiring.Sample(10.0, 10.0, couplings[0]), wiring.Sample(30.0, 20.0, couplings[1])]
+    samples = [wiring.Sample(10.0, 10.0, couplings[0], 10), wiring.Sample(30.0, 20.0, couplings[1], 40)]
     found = wiring.fit({f"delay_cell_{index}": samples[index] for index in order})
-    assert found.scaled(10.0, 10.0).total("in") == pytest.approx(2e-15, rel=1e-12, abs=0)
-    assert found.scaled(30.0, 20.0).total("in") == pytest.approx(9e-15, rel=1e-12, abs=0)
+    assert found.scaled(10.0, 10.0, 10).total("in") == pytest.approx(2e-15, rel=1e-12, abs=0)
+    assert found.scaled(30.0, 20.0, 40).total("in") == pytest.approx(9e-15, rel=1e-12, abs=0)
     # 12 x 11 um is nearer the first in ln width and ln height, and 23 / 20 its semi-perimeter
-    assert found.scaled(12.0, 11.0).total("in") == pytest.approx(2e-15 * 23 / 20, rel=1e-12, abs=0)
-    assert found.scaled(25.0, 19.0).total("in") == pytest.approx(9e-15 * 44 / 50, rel=1e-12, abs=0)
+    assert found.scaled(12.0, 11.0, 10).total("in") == pytest.approx(2e-15 * 23 / 20, rel=1e-12, abs=0)
+    assert found.scaled(25.0, 19.0, 40).total("in") == pytest.approx(9e-15 * 44 / 50, rel=1e-12, abs=0)
+    # one outline, two finger counts: the fingers pick the cell
+    same = [wiring.Sample(10.0, 10.0, couplings[0], 10), wiring.Sample(10.0, 10.0, couplings[1], 40)]
+    found = wiring.fit({f"delay_cell_{index}": same[index] for index in order})
+    assert found.scaled(10.0, 10.0, 12).total("in") == pytest.approx(2e-15, rel=1e-12, abs=0)
+    assert found.scaled(10.0, 10.0, 35).total("in") == pytest.approx(9e-15, rel=1e-12, abs=0)
 
 
 def committed_estimates():
@@ -257,7 +266,7 @@ def test_outlines_are_taken_from_the_generator(tmp_path):
     write_cell(tmp_path / "plain_inverter_t.gds", "plain_inverter_t", sizing.inverter_devices())
     found = wiring.outlines([(sizing, "plain_inverter_t")], tmp_path)
     width, height = draw_cell(sizing.name, sizing.delay_devices()).size
-    assert found["delay_cell_t"] == {"kind": wiring.DELAY_CELL, "width": width, "height": height}
+    assert found["delay_cell_t"] == {"kind": wiring.DELAY_CELL, "width": width, "height": height, "fingers": 15}
     assert found["plain_inverter_t"]["kind"] == wiring.INVERTER
 
 
@@ -284,13 +293,13 @@ def test_references_keep_every_extracted_member_by_outline(tmp_path):
         "outlines": {"delay_cell_m0": outline(wiring.DELAY_CELL, 12.0, 8.0)},
         "delay_cell_m0": {"in": {"vss": 3.0}, "vss": {"in": 3.0}}})
     references = tmp_path / "references.json"
-    assert set(wiring.merge_references(first, references)) == {"cell_6x4"}
+    assert set(wiring.merge_references(first, references)) == {"cell_6x4_10f"}
     found = wiring.merge_references(second, references)
-    assert set(found) == {"cell_6x4", "cell_12x8"}
-    assert found["cell_6x4"].wiring.total("in") == pytest.approx(1e-15, rel=1e-12, abs=0)
-    # the same outline again replaces its entry and adds none
-    assert set(wiring.merge_references(second, references)) == {"cell_6x4", "cell_12x8"}
-    estimate = wiring.fit(found).scaled(12.0, 8.0)
+    assert set(found) == {"cell_6x4_10f", "cell_12x8_10f"}
+    assert found["cell_6x4_10f"].wiring.total("in") == pytest.approx(1e-15, rel=1e-12, abs=0)
+    # the same outline and fingers again replace their entry and add none
+    assert set(wiring.merge_references(second, references)) == {"cell_6x4_10f", "cell_12x8_10f"}
+    estimate = wiring.fit(found).scaled(12.0, 8.0, 10)
     assert estimate.total("in") == pytest.approx(3e-15, rel=1e-12, abs=0)
 
 

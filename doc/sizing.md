@@ -8,8 +8,8 @@ The tool chooses members for balance and speed together. Each member serves a ru
 
 | member | pull-up (W/L, fingers) | pull-down (W/L, fingers) | k | mismatch margin (ln k) |
 | --- | --- | --- | --- | --- |
-| delay_cell_m0 | 0.42/0.35 um x 2 | 2/0.35 um x 1 | 2.38 | 1.42 |
-| delay_cell_m1 | 0.42/0.35 um x 2 | 5/0.35 um x 4 | 23.8 | 1.32 |
+| delay_cell_m0 | 0.42/0.35 um x 2 | 5/0.35 um x 1 | 5.95 | 1.35 |
+| delay_cell_m1 | 0.42/0.35 um x 1 | 5/0.35 um x 3 | 35.7 | 1.86 |
 | delay_cell_m2 | 0.42/1 um x 2 | 5/0.35 um x 1 | 5.95 | 0.93 |
 | delay_cell_m3 | 0.42/2 um x 1 | 5/0.35 um x 14 | 167 | 0.87 |
 
@@ -19,14 +19,14 @@ For each process point the tool predicts the member that serves it, and orders t
 
 | point | p/n unit ratio | predicted member | spare (ln k) | then |
 | --- | --- | --- | --- | --- |
-| sf | 1.25 | delay_cell_m0 | 1.03 | delay_cell_m1 (-1.18), delay_cell_m2 (-3.48), delay_cell_m3 (-7.46) |
-| sf_0.5 | 50 | delay_cell_m1 | 0.82 | delay_cell_m2 (-0.48), delay_cell_m0 (-1.65), delay_cell_m3 (-4.40) |
-| ss | 244 | delay_cell_m1 | 0.20 | delay_cell_m2 (-0.04), delay_cell_m0 (-2.35), delay_cell_m3 (-4.03) |
-| ss_0.5 | 621 | delay_cell_m2 | 1.24 | delay_cell_m1 (-1.19), delay_cell_m3 (-2.77), delay_cell_m0 (-3.71) |
-| tt | 1.37e+03 | delay_cell_m2 | 1.49 | delay_cell_m3 (-1.61), delay_cell_m1 (-2.52), delay_cell_m0 (-5.02) |
-| ff_0.5 | 2.59e+03 | delay_cell_m2 | 0.26 | delay_cell_m3 (-0.55), delay_cell_m1 (-3.74), delay_cell_m0 (-6.22) |
-| ff | 4.22e+03 | delay_cell_m3 | 0.39 | delay_cell_m2 (-0.92), delay_cell_m1 (-4.81), delay_cell_m0 (-7.26) |
-| fs_0.5 | 2.48e+04 | delay_cell_m3 | 1.09 | delay_cell_m2 (-1.55), delay_cell_m1 (-5.59), delay_cell_m0 (-8.12) |
+| sf | 1.25 | delay_cell_m0 | 0.18 | delay_cell_m1 (-2.12), delay_cell_m2 (-3.48), delay_cell_m3 (-7.46) |
+| sf_0.5 | 50 | delay_cell_m1 | 0.68 | delay_cell_m2 (-0.48), delay_cell_m0 (-0.60), delay_cell_m3 (-4.40) |
+| ss | 244 | delay_cell_m1 | 0.07 | delay_cell_m2 (-0.04), delay_cell_m0 (-1.22), delay_cell_m3 (-4.03) |
+| ss_0.5 | 621 | delay_cell_m2 | 1.24 | delay_cell_m1 (-1.32), delay_cell_m0 (-2.61), delay_cell_m3 (-2.77) |
+| tt | 1.37e+03 | delay_cell_m2 | 1.49 | delay_cell_m3 (-1.61), delay_cell_m1 (-2.66), delay_cell_m0 (-3.94) |
+| ff_0.5 | 2.59e+03 | delay_cell_m2 | 0.26 | delay_cell_m3 (-0.55), delay_cell_m1 (-3.88), delay_cell_m0 (-5.16) |
+| ff | 4.22e+03 | delay_cell_m3 | 0.39 | delay_cell_m2 (-0.92), delay_cell_m1 (-4.94), delay_cell_m0 (-6.23) |
+| fs_0.5 | 2.48e+04 | delay_cell_m3 | 1.09 | delay_cell_m2 (-1.55), delay_cell_m1 (-5.72), delay_cell_m0 (-7.01) |
 | fs | 2.67e+05 | delay_cell_m3 | 0.03 | delay_cell_m2 (-4.45), delay_cell_m0 (-inf), delay_cell_m1 (-inf) |
 
 ## Stage count of each ring
@@ -35,8 +35,8 @@ Each member's ring takes at least the least odd stage count n, 5 or more, with A
 
 | member | points | least gain at 100 mV | gain margin m | least stages |
 | --- | --- | --- | --- | --- |
-| delay_cell_m0 | sf | 3.88 (sf) | 0.63 | 5 |
-| delay_cell_m1 | ss, sf_0.5 | 3.14 (ss) | 1.12 | 5 |
+| delay_cell_m0 | sf | 3.01 (sf) | 1.11 | 5 |
+| delay_cell_m1 | ss, sf_0.5 | 3.58 (ss) | 1.71 | 5 |
 | delay_cell_m2 | tt, ss_0.5, ff_0.5 | 2.80 (ff_0.5) | 0.83 | 5 |
 | delay_cell_m3 | ff, fs, fs_0.5 | 2.31 (fs) | 0.83 | 5 |
 
@@ -47,9 +47,9 @@ At 100 mV the gain must be at least 1.236 for a ring of 5 stages. The gain row o
 | corner | member | threshold at 100 mV (mV) | gain at 100 mV | cell gain at 50 mV | inverter gain at 50 mV | cell over inverter |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | delay_cell_m2 | 57.5 | 4.54 | 1.307 | 0.996 | 1.312 |
-| ss | delay_cell_m1 | 69.4 | 3.14 | 0.949 | 0.722 | 1.314 |
+| ss | delay_cell_m1 | 63.7 | 3.58 | 1.121 | 0.827 | 1.356 |
 | ff | delay_cell_m3 | 27.7 | 2.90 | 0.843 | 0.661 | 1.275 |
-| sf | delay_cell_m0 | 44.2 | 3.88 | 1.200 | 0.888 | 1.352 |
+| sf | delay_cell_m0 | 31.1 | 3.01 | 0.820 | 0.662 | 1.239 |
 | fs | delay_cell_m3 | 77.3 | 2.31 | 0.541 | 0.479 | 1.128 |
 
 ## Output impedance and stage pole
@@ -59,9 +59,9 @@ At the 100 mV threshold of the predicted member, the output impedance R_o into `
 | corner | member | R_o nodal (GOhm) | equation 3 (GOhm) | INV2 alone (GOhm) | node capacitance (fF) | of it Miller (fF) | stage pole (Hz) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | delay_cell_m2 | 7.46 | 7.2 | 5.49 | 57.8 | 13.3 | 369 |
-| ss | delay_cell_m1 | 2.09 | 2.05 | 1.23 | 183 | 45.8 | 415 |
+| ss | delay_cell_m1 | 3.73 | 3.63 | 2.19 | 138 | 35.3 | 309 |
 | ff | delay_cell_m3 | 0.491 | 0.479 | 0.386 | 657 | 159 | 494 |
-| sf | delay_cell_m0 | 8.45 | 8.21 | 5.41 | 23.4 | 5.56 | 805 |
+| sf | delay_cell_m0 | 4.18 | 4.09 | 2.83 | 51.7 | 12.5 | 737 |
 | fs | delay_cell_m3 | 0.489 | 0.48 | 0.387 | 616 | 132 | 528 |
 
 ## Mismatch
@@ -70,7 +70,6 @@ Standard deviation of ln(id) of one finger at |VGS| = |VDS| = 50 mV, from the ki
 
 | device | W/L (um) | sigma of ln id |
 | --- | --- | --- |
-| nfet | 2/0.35 | 0.184 |
 | nfet | 5/0.35 | 0.117 |
 | pfet | 0.42/0.35 | 0.616 |
 | pfet | 0.42/1 | 0.406 |

@@ -6,59 +6,59 @@ Each capacitor is counted on both of its nets. A stage output of a ring carries 
 
 ## delay_cell_m0
 
-Drawn outline 8.65 um by 7.75 um.
-
-| net | wiring (fF) | largest parts (fF) |
-| --- | --- | --- |
-| vss | 5.31 | vdd 2.53, b 1.28, in 1.01 |
-| vdd | 3.75 | vss 2.53, in 0.56, a 0.51 |
-| in | 2.08 | vss 1.01, vdd 0.56, b 0.24 |
-| b | 1.75 | vss 1.28, in 0.24, out 0.11 |
-| a | 1.44 | vdd 0.51, out 0.48, vss 0.25 |
-| out | 0.98 | a 0.48, vss 0.25, b 0.11 |
-
-Wiring on one stage output: 3.06 fF.
-
-## plain_inverter_m0
-
-Drawn outline 2.66 um by 5.38 um.
-
-| net | wiring (fF) | largest parts (fF) |
-| --- | --- | --- |
-| vss | 1.62 | vdd 0.85, in 0.46, out 0.30 |
-| vdd | 1.13 | vss 0.85, in 0.18, out 0.10 |
-| in | 0.74 | vss 0.46, vdd 0.18, out 0.10 |
-| out | 0.51 | vss 0.30, vdd 0.10, in 0.10 |
-
-Wiring on one stage output: 1.25 fF.
-
-## delay_cell_m1
-
 Drawn outline 8.65 um by 13.71 um.
 
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
-| vss | 11.83 | b 5.08, in 3.08, vdd 2.52 |
-| b | 7.92 | vss 5.08, in 1.76, out 0.93 |
-| in | 6.52 | vss 3.08, b 1.76, vdd 0.65 |
-| vdd | 3.78 | vss 2.52, in 0.65, a 0.51 |
-| a | 2.39 | vss 1.08, in 0.60, vdd 0.51 |
-| out | 1.59 | b 0.93, in 0.43, a 0.13 |
+| vss | 6.66 | vdd 2.54, b 2.23, in 1.22 |
+| vdd | 3.74 | vss 2.54, in 0.56, a 0.51 |
+| b | 3.01 | vss 2.23, in 0.45, out 0.24 |
+| in | 2.60 | vss 1.22, vdd 0.56, b 0.45 |
+| a | 1.73 | out 0.57, vdd 0.51, vss 0.39 |
+| out | 1.29 | a 0.57, vss 0.28, b 0.24 |
 
-Wiring on one stage output: 8.10 fF.
+Wiring on one stage output: 3.89 fF.
 
-## plain_inverter_m1
+## plain_inverter_m0
 
-Drawn outline 2.66 um by 13.32 um.
+Drawn outline 2.66 um by 8.34 um.
 
 | net | wiring (fF) | largest parts (fF) |
 | --- | --- | --- |
-| vss | 2.82 | out 1.03, in 0.95, vdd 0.85 |
-| in | 1.57 | vss 0.95, out 0.44, vdd 0.19 |
-| out | 1.54 | vss 1.03, in 0.44, vdd 0.08 |
-| vdd | 1.12 | vss 0.85, in 0.19, out 0.08 |
+| vss | 1.90 | vdd 0.85, out 0.54, in 0.51 |
+| vdd | 1.12 | vss 0.85, in 0.17, out 0.10 |
+| in | 0.84 | vss 0.51, vdd 0.17, out 0.15 |
+| out | 0.79 | vss 0.54, in 0.15, vdd 0.10 |
 
-Wiring on one stage output: 3.11 fF.
+Wiring on one stage output: 1.63 fF.
+
+## delay_cell_m1
+
+Drawn outline 8.00 um by 13.71 um.
+
+| net | wiring (fF) | largest parts (fF) |
+| --- | --- | --- |
+| vss | 11.48 | b 5.32, in 2.56, vdd 2.44 |
+| b | 7.65 | vss 5.32, in 1.29, out 0.92 |
+| in | 5.06 | vss 2.56, b 1.29, vdd 0.48 |
+| vdd | 3.33 | vss 2.44, in 0.48, a 0.33 |
+| a | 1.94 | vss 1.06, in 0.42, vdd 0.33 |
+| out | 1.44 | b 0.92, in 0.32, vss 0.10 |
+
+Wiring on one stage output: 6.50 fF.
+
+## plain_inverter_m1
+
+Drawn outline 2.40 um by 13.32 um.
+
+| net | wiring (fF) | largest parts (fF) |
+| --- | --- | --- |
+| vss | 2.62 | out 1.04, in 0.79, vdd 0.79 |
+| out | 1.40 | vss 1.04, in 0.32, vdd 0.04 |
+| in | 1.27 | vss 0.79, out 0.32, vdd 0.16 |
+| vdd | 0.99 | vss 0.79, in 0.16, out 0.04 |
+
+Wiring on one stage output: 2.68 fF.
 
 ## delay_cell_m2
 
@@ -118,12 +118,12 @@ Wiring on one stage output: 9.70 fF.
 
 ## Wiring estimate of a cell not drawn yet
 
-The sizing run estimates the wiring of a candidate delay cell from the outline that the layout generator draws for it in memory, as a coefficient times the semi-perimeter (width plus height) for every net pair. The coefficients are a least-squares fit through zero, per net pair, over the drawn delay cells below, which the sizing run reads from cells/wiring.json.
+The sizing run estimates the wiring of a candidate delay cell from the outline that the layout generator draws for it in memory. It takes the extracted wiring of the drawn delay cell below whose outline is nearest in ln width and ln height, and scales every capacitor by the ratio of the semi-perimeters (width plus height). A drawn cell gets its own wiring. The sizing run reads these cells from cells/wiring.json. A least-squares fit through zero per net pair is given for comparison only.
 
 | cell | width (um) | height (um) | semi-perimeter (um) |
 | --- | --- | --- | --- |
-| delay_cell_m0 | 8.65 | 7.75 | 16.39 |
-| delay_cell_m1 | 8.65 | 13.71 | 22.36 |
+| delay_cell_m0 | 8.65 | 13.71 | 22.36 |
+| delay_cell_m1 | 8.00 | 13.71 | 21.70 |
 | delay_cell_m2 | 8.65 | 14.36 | 23.01 |
 | delay_cell_m3 | 25.91 | 15.36 | 41.27 |
 
@@ -131,18 +131,18 @@ Coefficients in aF per um of semi-perimeter:
 
 | net | out | a | b | vdd | vss |
 | --- | --- | --- | --- | --- | --- |
-| in | 26.0 | 33.6 | 100.7 | 33.1 | 173.0 |
-| out |  | 11.7 | 55.5 | 1.5 | 5.8 |
-| a |  |  | 3.0 | 17.6 | 61.2 |
-| b |  |  |  | 4.2 | 282.6 |
-| vdd |  |  |  |  | 233.6 |
+| in | 24.0 | 30.8 | 92.6 | 30.8 | 161.2 |
+| out |  | 12.1 | 52.8 | 1.5 | 6.3 |
+| a |  |  | 2.8 | 16.2 | 58.5 |
+| b |  |  |  | 3.9 | 274.4 |
+| vdd |  |  |  |  | 222.6 |
 
-Each net's total in fF per um, and the leave-one-out check: every delay cell estimated with the coefficients fitted on the others, as the ratio of the estimate to the extracted total of each net.
+Each net's total in fF per um of the fit, and the leave-one-out check of the estimate: every delay cell scaled from the nearest of the others, as the ratio of the estimate to the extracted total of each net.
 
 | | in | out | a | b | vdd | vss |
 | --- | --- | --- | --- | --- | --- | --- |
-| fF per um | 0.366 | 0.100 | 0.127 | 0.446 | 0.290 | 0.756 |
-| delay_cell_m0 | 3.08 | 1.74 | 1.50 | 4.50 | 1.30 | 2.47 |
-| delay_cell_m1 | 1.31 | 1.50 | 1.23 | 1.31 | 1.86 | 1.51 |
-| delay_cell_m2 | 3.06 | 1.98 | 1.78 | 3.93 | 1.57 | 2.69 |
-| delay_cell_m3 | 0.39 | 0.48 | 0.59 | 0.34 | 0.53 | 0.39 |
+| fF per um | 0.339 | 0.097 | 0.120 | 0.426 | 0.275 | 0.723 |
+| delay_cell_m0 | 1.17 | 0.97 | 1.00 | 0.97 | 1.18 | 1.06 |
+| delay_cell_m1 | 0.50 | 0.87 | 0.86 | 0.38 | 1.09 | 0.56 |
+| delay_cell_m2 | 0.86 | 1.04 | 1.00 | 1.03 | 0.85 | 0.94 |
+| delay_cell_m3 | 0.27 | 0.43 | 0.50 | 0.21 | 0.54 | 0.31 |
