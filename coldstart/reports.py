@@ -1,6 +1,8 @@
 import math
 
 from . import balance
+from .load_time import load_seconds
+from .members import BLOCK_DEVICES, SWITCH_DEVICES
 from .kit import CORNERS
 
 
@@ -339,5 +341,10 @@ def trim_report(target, plans, cells, extracted, measured, runs):
         devices = (plan.stages + 1) * fingers + plan.stages * load
         total += devices
         lines.append(f"| {cell.replace('delay_cell_', 'ring_')} | {fingers} | {plan.stages} | {load} | {devices} |")
-    lines += ["", f"The member rings hold {total} devices in all.", ""]
+    switches = len(cells) * SWITCH_DEVICES
+    lines += ["", f"The member rings hold {total} devices in all. With {SWITCH_DEVICES} devices per member for its "
+              f"supply switch and select path, which are not drawn yet, the bank comes to about {total + switches} "
+              f"devices against a budget of {BLOCK_DEVICES}. coldstart/load_time.py expects a session that loads it "
+              f"to spend {load_seconds(total + switches):.0f} s on the netlist on one core (doc/load_time.md "
+              "measured 0.92 of that law on 1,860 devices).", ""]
     return "\n".join(lines)

@@ -31,7 +31,7 @@ The frequency model integrates the ring in time on the stage outputs, C dv/dt = 
 output by the net table current over its loaded capacitance, and every edge runs on the input waveform that the
 stage before really gives it. Nothing in it is fitted to a ring.
 
-- The stage table holds, over a 2.5 mV grid of vin and vout, the net current into out with a and b at DC, and the
+- The stage table holds, over a 4 mV grid of vin and vout, the net current into out with a and b at DC, and the
   charge coefficients of in and out. These come from the table capacitances (cdd and the drawn drain junctions
   of M3 and M4 on out, cgg of the six gates of the next cell, each gate's cgd or cgs to a, b and out times that
   node's DC slope) and from the wiring capacitors of the extracted cell (build/sizing/wiring.json). The tables
@@ -60,70 +60,39 @@ one table, and the batch gives the same frequencies, turns and steps to the last
 integration of commit dab9958 on the members' rings (tests/test_ring_batch.py). On one core, 100 rings (the
 members at their nine points, with the buffer and wiring) took 72 s through `frequencies` against 179 s one at a
 time before. The stage table is now most of it, 0.56 s per ring against 64 ms per ring for the integration.
-A ring that never crosses the middle, such as a cell far outside its window, runs to the 40,000-step limit and
-holds up its batch until then (six such rings took 64 s together).
+A ring that never crossed the middle, such as a cell far outside its window, ran to the 40,000-step limit and
+held up its batch until then (six such rings took 64 s together). The model now stops a ring that has not crossed
+twice in 8,000 steps, as stalled.
 
-We kept the 2.5 mV grid. A 5 mV grid moved the members' rings at their points by 0.12% at most (0.06% with the
-buffer) and built the stage table about 2.4 times faster, but it failed the transfer-curve test of
+The sizing run builds the stage tables of a thousand candidate rings, so the grid is 4 mV and the inner nodes
+are first solved on every fourth level, whose solution is the Newton guess of the full grid, with a Newton
+tolerance of 0.1 uV. Against the 2.5 mV grid these move the recorded member rings by 0.07% at most
+(tests/test_ring_batch.py). A 5 mV grid moved them by 0.12% at most but failed the transfer-curve test of
 tests/test_ring.py, where the current on the curve at vin = 30 mV came to 1.4% of that 10 mV off it, over the 1%
-limit.
+limit. The 4 mV grid passes it.
 
 ## Wiring of a cell not drawn yet
 
 The sizing run predicts the ring frequency of every candidate before any of them is drawn or extracted. It takes
 the wiring from coldstart/wiring.py estimate(), which draws the candidate's delay cell in memory with the layout
-generator and gives every net pair a coefficient times the semi-perimeter (width plus height) of the outline.
-The coefficients are a least-squares fit through zero, per net pair, over the drawn delay cells of the committed
-wiring data (cells/wiring.json, which `make update-cells` copies from the wiring step). doc/wiring.md lists the
-coefficients and each net's leave-one-out ratio.
+generator and takes the extracted wiring of the drawn delay cell nearest to it in ln width, ln height and ln
+fingers, every capacitor scaled by the ratio of the two semi-perimeters (width plus height). The drawn cells are
+every member that a sizing run has chosen and that has been extracted, kept in cells/wiring_references.json,
+which `make update-cells` extends. A candidate that was drawn before gets its own wiring, so the choice settles
+once its members have all been drawn.
 
-The figures below come from one run of `build/venv/bin/python studies/wiring_estimate.py` on this build's three
-members, with the extracted netlists of the main build. Each row of the first table fits a single measure of the
-drawn cell through zero on two members and predicts the third, over the in, out, a and b totals (12 ratios).
-The study lists six more measures (height, diffusion perimeter, poly area, li area, met1 area and met1
-perimeter), whose largest errors on the in net are 18 to 72%.
+A first estimate gave every net pair one coefficient per um of semi-perimeter, fitted through zero over the drawn
+members. On the three members of the rings change it predicted each member's ring, left out of the fit, within
+0.7% (studies/wiring_estimate.py, one run). The members chosen for speed span smaller and larger cells, and there
+the in net came to 0.13 to 0.50 fF per um of semi-perimeter, because it follows the gate fingers it joins more than
+the outline. The sizing run's ring of the sf member then came out 26% under the same ring on its extracted wiring,
+which is why the nearest drawn cell is scaled instead. doc/wiring.md gives the leave-one-out ratio of every net
+of the present members.
 
-| measure | rms error | largest error | largest error of in |
-| --- | --- | --- | --- |
-| semi-perimeter | 25% | 47% | 5% |
-| square root of area | 25% | 37% | 12% |
-| poly perimeter | 23% | 45% | 45% |
-| li perimeter | 20% | 48% | 48% |
-| diffusion area | 29% | 49% | 42% |
-| width | 41% | 91% | 28% |
-| area | 50% | 91% | 58% |
-
-We keep the semi-perimeter. No other measure is clearly better on three cells, and the semi-perimeter predicts the
-in net within 5%, against 12% for the square root of the area and 45 and 48% for the poly and li perimeters. The in
-net carries most of the wiring on a stage output. The out and b nets are the weak part (0.64 to 1.47 of their
-extracted totals when left out).
-
-Each member's ring, left out of the fit, at the points where build/sizing/trim.json predicts it (5 stages with
-the buffer cell, as `python -m coldstart predict` runs them), as the estimate's frequency over that with the
-extracted wiring:
-
-| point | member | extracted wiring (Hz) | estimate, member left out | estimate, fit on all three | no wiring |
-| --- | --- | --- | --- | --- | --- |
-| tt | m1 | 321.2 | 0.995 | 0.996 | 1.175 |
-| ss | m1 | 33.3 | 0.996 | 0.997 | 1.174 |
-| ff | m2 | 334.0 | 0.996 | 0.998 | 1.080 |
-| sf | m0 | 624.6 | 1.006 | 1.004 | 1.091 |
-| fs | m2 | 268.3 | 0.997 | 0.998 | 1.081 |
-| ss_0.5 | m1 | 109.7 | 0.996 | 0.997 | 1.174 |
-| ff_0.5 | m1 | 841.5 | 0.993 | 0.994 | 1.172 |
-| sf_0.5 | m1 | 139.3 | 0.998 | 0.998 | 1.175 |
-| fs_0.5 | m2 | 150.2 | 0.997 | 0.998 | 1.083 |
-
-The wiring slows the rings by 7 to 15%, and the estimate of a member left out gives its frequency within 0.7%.
-The wiring on a stage output (in plus out) came out at 0.94, 1.01 and 1.05 of the extracted figure for m0, m1
-and m2.
-
-- The fit covers semi-perimeters of 21.7 to 29.7 um, while the candidates of the sizing run span 9.7 to 411.5 um.
-  Of the 282 timed candidates, 19 fall inside that span, 16 under it and 247 over it (median 128 um). For all
-  but a few candidates the estimate is a linear law that no extraction has checked.
-- One estimate draws the cell, which took a median of 53 ms and at most 256 ms over 282 candidates (every tenth
-  of the sizing run's 2,814), 19.1 s in all, on a machine shared with other workers. A candidate asked for again
-  comes from a cache.
+- Two drawn cells can share an outline and differ in fingers (a pull-down of one or of four 5 um fingers under
+  two 0.42 um pull-ups), so the fingers are part of the distance and of each reference's name.
+- One estimate draws the cell, which took a median of 53 ms and at most 256 ms over 282 candidates, on a machine
+  shared with other workers. A candidate asked for again comes from a cache.
 
 ## Agreement with ngspice
 

@@ -118,7 +118,7 @@ Wiring on one stage output: 9.70 fF.
 
 ## Wiring estimate of a cell not drawn yet
 
-The sizing run estimates the wiring of a candidate delay cell from the outline that the layout generator draws for it in memory. It takes the extracted wiring of the drawn delay cell below whose outline is nearest in ln width and ln height, and scales every capacitor by the ratio of the semi-perimeters (width plus height). A drawn cell gets its own wiring. The sizing run reads these cells from cells/wiring.json. A least-squares fit through zero per net pair is given for comparison only.
+The sizing run estimates the wiring of a candidate delay cell from the outline that the layout generator draws for it in memory. It takes the extracted wiring of the drawn delay cell below nearest in ln width, ln height and ln fingers, and scales every capacitor by the ratio of the semi-perimeters (width plus height). A drawn cell gets its own wiring. The sizing run reads these cells from cells/wiring.json. A least-squares fit through zero per net pair is given for comparison only.
 
 | cell | width (um) | height (um) | semi-perimeter (um) |
 | --- | --- | --- | --- |
@@ -145,4 +145,4 @@ Each net's total in fF per um of the fit, and the leave-one-out check of the est
 | delay_cell_m0 | 1.17 | 0.97 | 1.00 | 0.97 | 1.18 | 1.06 |
 | delay_cell_m1 | 0.50 | 0.87 | 0.86 | 0.38 | 1.09 | 0.56 |
 | delay_cell_m2 | 0.86 | 1.04 | 1.00 | 1.03 | 0.85 | 0.94 |
-| delay_cell_m3 | 0.27 | 0.43 | 0.50 | 0.21 | 0.54 | 0.31 |
+| delay_cell_m3 | 0.47 | 0.51 | 0.58 | 0.56 | 0.42 | 0.51 |
