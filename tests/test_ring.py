@@ -5,10 +5,11 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from coldstart import ColdstartError, balance, ring, trim
+from coldstart import ColdstartError, balance, kit, ring, trim
 from coldstart.cell import CellModel
+from coldstart.sizing import ring_name
 from conftest import JOBS, ROOT, SIZING, TABLES
-from ngspice_ring import ring_frequency
+from ngspice_ring import planned_ring_frequency, ring_frequency
 from test_balance import Curve
 
 MARGIN = 0.12
@@ -362,3 +363,20 @@ def test_turn_limit(monkeypatch, short):
             ring.oscillate(tanh_table(3.0), 5, SUPPLY)
     else:
         assert ring.oscillate(tanh_table(3.0), 5, SUPPLY).turns == needed
+
+
+def test_the_longest_placed_ring_against_ngspice(tmp_path):
+    """The member ring that the sizing run placed with the most stages, at the corner it serves, on its schematic
+    cell with its stage load and buffer, against an ngspice transient of the ring subcircuit that the writer gives."""
+    sizings = {sizing.name: sizing for sizing, _ in trim.read_sizing(SIZING)}
+    plans = trim.read_rings(SIZING)
+    table = trim.read_trim(SIZING)
+    corners = [(point, cell) for point, (cell, _) in table.items() if point in kit.CORNERS]
+    point, cell = max(corners, key=lambda item: (plans[item[1]].stages, item[0]))
+    plan = plans[cell]
+    tables = trim.load_corner(TABLES, point)
+    model = ring.frequency(sizings[cell], tables, SUPPLY, plan.stages, buffered=True, load=plan.load)
+    found = planned_ring_frequency(tmp_path, "placed", sizings[cell], plan, point, SUPPLY, model)
+    print(f"{ring_name(cell)} at {point}, {plan.stages} stages, load {plan.load}: model {model:.1f} Hz, ngspice "
+          f"{found:.1f} Hz, ratio {model / found:.3f}")
+    assert CHECK_BAND[0] <= model / found <= CHECK_BAND[1]
