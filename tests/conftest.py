@@ -29,7 +29,8 @@ def read_cases(path=CASES):
 
 
 def built_members():
-    """{corner: [the member predicted there, and the same cell with one pull-down finger less and more]}."""
+    """{corner: [the member predicted there, and the same cell with one pull-down finger less and more]}. A member
+    of one pull-down finger takes one pull-up finger more for its neighbour of less k."""
     for name in (trim.SIZING_FILE, trim.TRIM_FILE):
         if not (SIZING / name).is_file():
             pytest.fail(f"{name} is missing from {SIZING}: run make sizing first")
@@ -45,6 +46,10 @@ def built_members():
             if down.fingers + offset >= 1:
                 found[corner][label] = CellSizing(f"{chosen.name}_{label}", chosen.pull_up,
                                                   Branch(down.finger_width, down.fingers + offset, down.length))
+            else:
+                up = chosen.pull_up
+                found[corner][label] = CellSizing(f"{chosen.name}_{label}", Branch(up.finger_width, up.fingers + 1,
+                                                                                   up.length), down)
     return found
 
 

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from coldstart import ColdstartError, kit, trim, waveform
+from conftest import SIZING
 from test_waveform import synthetic, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,14 +28,15 @@ def write_inputs(folder, predicted=PREDICTED, stages=5):
     points = [{"point": point, "ratio": 1.0, "order": [cell], "inverters": [trim.inverter_of(cell)], "spares": {}}
               for point, (cell, _) in predicted.items()]
     (folder / trim.TRIM_FILE).write_text(json.dumps({"points": points}))
-    rings = [{"name": f"ring_m{index}", "cell": f"delay_cell_m{index}", "stages": stages} for index in range(3)]
+    indices = sorted(int(path.stem.removeprefix("ring_m")) for path in (ROOT / "cells").glob("ring_m*.spice"))
+    rings = [{"name": f"ring_m{index}", "cell": f"delay_cell_m{index}", "stages": stages} for index in indices]
     (folder / "rings.json").write_text(json.dumps({"supply": 0.1, "rings": rings}))
     frequency = {point: {"ring": cell.replace("delay_cell_", "ring_"), "stages": stages, "hz": hz}
                  for point, (cell, hz) in predicted.items()}
     (folder / "frequency.json").write_text(json.dumps({"supply": 0.1, "points": frequency}))
     schematics = folder / "schematic"
     schematics.mkdir(exist_ok=True)
-    for index in range(3):
+    for index in indices:
         for name in (f"ring_m{index}.spice", f"delay_cell_m{index}.spice"):
             (schematics / name).write_text((ROOT / "cells" / name).read_text())
     return folder
@@ -372,11 +374,17 @@ def test_a_transient_over_budget_says_by_how_much(capsys):
 
 # ONE SAMPLE IN NGSPICE
 
-def test_a_sample_at_fs_runs_end_to_end(inputs, tmp_path, monkeypatch, capsys):
+def test_a_sample_at_fs_runs_end_to_end(tmp_path, monkeypatch, capsys):
+    """The fs member of the build, with its committed ring and stage count, run as a mismatch sample."""
+    cell = trim.read_trim(SIZING)["fs"][0]
+    plan = trim.read_rings(SIZING)[cell]
+    predicted = json.loads((SIZING / trim.FREQUENCY_FILE).read_text())["points"]["fs"]["hz"]
+    inputs = write_inputs(tmp_path / "inputs", {"fs": (cell, predicted)}, plan.stages)
     folder = tmp_path / "fs_sample"
     folder.mkdir()
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("ring_m2", "delay_cell_m2")))
+    netlist.write_text("".join((ROOT / "cells" / f"{name}.spice").read_text()
+                               for name in (cell.replace("delay_cell_", "ring_"), cell)))
     signoff_environment(monkeypatch, folder, netlist, "1")
 
     assert bench.main(options(inputs)) == 0
@@ -385,9 +393,9 @@ def test_a_sample_at_fs_runs_end_to_end(inputs, tmp_path, monkeypatch, capsys):
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", out))
     assert list(figures) == ["member", "start_ms", "hz", "swing_ratio", "predicted_ratio", "trimmed_hz", "supply_na"]
     values = {name: float(value) for name, value in figures.items()}
-    assert values["member"] == 2
-    assert 200 < values["hz"] < 400 and values["trimmed_hz"] == values["hz"]
-    assert values["predicted_ratio"] == pytest.approx(270.0 / values["hz"], rel=1e-5)
+    assert values["member"] == int(cell.removeprefix("delay_cell_m"))
+    assert 0.67 * predicted < values["hz"] < 1.5 * predicted and values["trimmed_hz"] == values["hz"]
+    assert values["predicted_ratio"] == pytest.approx(predicted / values["hz"], rel=1e-5)
     assert values["swing_ratio"] > 0.5
     assert 1 < values["start_ms"] < 1 + bench.START_TIME * 1e3
     assert values["supply_na"] > 0
