@@ -498,7 +498,6 @@ def choose(problem, f0, margin=PREDICTION_MARGIN, most=MOST_MEMBERS, cap=ENOUGH_
     corners = [point.name for point in problem.points if point.name in problem.corners]
     if not corners:
         raise ColdstartError("no corners to choose members for")
-    names = [point.name for point in problem.points]
     servers = {}
     best = None
     for partition in _partitions(len(corners)):
@@ -512,7 +511,7 @@ def choose(problem, f0, margin=PREDICTION_MARGIN, most=MOST_MEMBERS, cap=ENOUGH_
             runs.append(servers[key])
         if not all(runs):
             continue
-        found = _best_path(problem, corners, partition, runs, cap)
+        found = _best_path(problem, runs, cap)
         if found is None:
             continue
         rank = (len(found[1]), len(partition), -found[2], found[3])
@@ -522,11 +521,11 @@ def choose(problem, f0, margin=PREDICTION_MARGIN, most=MOST_MEMBERS, cap=ENOUGH_
         raise ColdstartError(f"no member set serves every corner with at most {most} members: the candidates that "
                              f"count at neighbouring corners do not link their windows by both margins")
     chosen, misses, least, _ = best[1]
-    path = _path(problem, corners, chosen, cap)[0]
+    path = _path(problem, chosen, cap)[0]
     return Choice(tuple(chosen), tuple(path), least, misses, f0, margin)
 
 
-def _path(problem, corners, runs, cap):
+def _path(problem, runs, cap):
     """Members along every point, the least spare or link on the way, or None where a halfway point has neither
     neighbouring member in its window. Returns (path, least)."""
     names = [point.name for point in problem.points]
@@ -560,7 +559,7 @@ def _path(problem, corners, runs, cap):
     return path, least
 
 
-def _best_path(problem, corners, partition, runs, cap):
+def _best_path(problem, runs, cap):
     """The best run of each part by (misses, least, devices), with the links between neighbouring runs.
 
     A label per candidate of the latest part keeps the front of (misses, least, devices) of the paths that end in
@@ -576,7 +575,7 @@ def _best_path(problem, corners, partition, runs, cap):
                 for misses, least, devices, chosen in fronts:
                     if run.candidate in (earlier.candidate for earlier in chosen):
                         continue
-                    _, linked = _path(problem, corners, [chosen[-1], run], cap)
+                    _, linked = _path(problem, [chosen[-1], run], cap)
                     if linked is None:
                         continue
                     entries.append((misses + len(run.misses), min(least, linked), devices

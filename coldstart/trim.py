@@ -8,7 +8,6 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from . import ColdstartError, balance, cell, members as choice, reports, ring, wiring
 from .cell import CellModel
