@@ -1,13 +1,12 @@
 import dataclasses
 import json
 import math
-import sys
-import re
 import multiprocessing
+import re
+import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
-
 
 from . import ColdstartError, balance, cell, members as choice, reports, ring, wiring
 from .cell import CellModel
