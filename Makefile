@@ -64,10 +64,11 @@ update-cells: schematics wiring plot
 
 # Trim report of the last sizing and signoff runs, committed in doc/trim.md as the record of those runs
 COMMIT = $(shell git rev-parse --short HEAD)
+SIZING_RUN ?= the sizing run of \`make\` at commit $(COMMIT)
+SIGNOFF_RUN ?= \`signoff run signoff/startup_clock.toml\` at the same commit
 trim-report:
 	$(PY) -m coldstart trim-report --sizing build/sizing --signoff build/signoff/startup_clock --out doc/trim.md \
-		--sizing-run "the sizing run of \`make\` at commit $(COMMIT)" \
-		--signoff-run "\`signoff run signoff/startup_clock.toml\` at the same commit"
+		--sizing-run "$(SIZING_RUN)" --signoff-run "$(SIGNOFF_RUN)"
 
 # TESTS AND SIGN-OFF
 test: all

@@ -273,7 +273,7 @@ def trim_report(target, plans, cells, extracted, measured, runs):
         "A candidate counts at a corner where it keeps its balance window with its mismatch margin, meets the "
         "50 mV cell-over-inverter admission and fits a member's share of the block's devices. Its ring is "
         "predicted by the frequency model of coldstart/ring.py at the least odd stage count with no load, on the "
-        "wiring estimated from the extracted cells (cells/wiring.json).",
+        "wiring estimated from the extracted cells (cells/wiring_references.json).",
         "",
         f"The prediction margin m is {margin:g}: every corner must land in the window with each prediction off "
         f"by m either way, so the sizing run places it in the band {target['band'][0]:.4g} to "

@@ -18,13 +18,15 @@ Each member of the ring bank has its own delay cell and plain inverter, named by
 order of the p/n ratio that it serves (m0 for the weakest pfet). `python -m coldstart size` chooses them from
 the device tables and writes doc/balance.md (the study of the gain against the width ratio k at every process
 point, with balance.png) and doc/sizing.md (the members, the trim table and the figures of each predicted
-member). The run of this change chose three members:
+member). The members are chosen for balance and speed together (doc/trim.md). The sizing run of `make test` at
+commit ae11523 chose four:
 
 | member | pull-up | pull-down | k | predicted at |
 | --- | --- | --- | --- | --- |
-| m0 | 4 x 0.42/0.35 um | 7 x 2/0.35 um | 8.33 | sf |
-| m1 | 4 x 0.42/2 um | 7 x 0.42/0.35 um | 1.75 | sf_0.5, ss, ss_0.5, tt, ff_0.5 |
-| m2 | 1 x 0.42/8 um | 8 x 2/0.35 um | 38.1 | ff, fs_0.5, fs |
+| m0 | 2 x 0.42/0.35 um | 1 x 5/0.35 um | 5.95 | sf |
+| m1 | 1 x 0.42/0.35 um | 3 x 5/0.35 um | 35.7 | sf_0.5, ss |
+| m2 | 2 x 0.42/1 um | 1 x 5/0.35 um | 5.95 | ss_0.5, tt, ff_0.5 |
+| m3 | 1 x 0.42/2 um | 14 x 5/0.35 um | 167 | ff, fs_0.5, fs |
 
 A longer pull-up moves the balance point to a smaller k, so the pull-down stays within a few hundred times
 the pull-up (the largest k allowed is 300). A pull-up is 8 um long at most, because the generator taps the
@@ -105,8 +107,8 @@ the lvtn cover and that every finger is drawn once.
 Each member has a ring of its own delay cell (ring_m0 to ring_m2). `python -m coldstart cells` writes its
 schematic to build/cells and `python -m coldstart layout` draws it. Stage i drives n<i+1> from n<i>, and the
 last stage drives n1, which closes the loop. One more delay cell of the same sizing buffers n1 onto `out`, so
-a load on the output does not load a stage. The stage count must be odd and at least 3. Both commands use 5
-stages for every member until the sizing gives each member its own count.
+a load on the output does not load a stage. The stage count must be odd and at least 3. Both commands take each
+member's stage count and stage load from the sizing run's rings.json.
 
 | port | direction | description |
 | --- | --- | --- |
@@ -123,19 +125,20 @@ stage nodes are labelled on their met2, and vdd, vss and out on met1 with pins. 
 checks the netlist for 3, 5 and 7 stages, refuses an even or short count, and checks the labels, the via
 enclosures and that each node's met2 joins its driver to its loads.
 
-The five-stage rings of this change passed drc, lvs and pex in `signoff run signoff/startup_clock.toml --only
-drawn`. The wiring is from `signoff extract`:
+The four rings passed drc, lvs and pex in `signoff run signoff/startup_clock.toml` of `make signoff` at commit
+c910e12. None of them carries a load, because the stage count alone placed every member in the band:
 
-| ring | area (um2) | devices | n1 (fF) | n2 to n5 (fF) | out (fF) |
-| --- | --- | --- | --- | --- | --- |
-| ring_m0 | 728.7 | 330 | 29.10 | 10.23 to 10.24 | 1.72 |
-| ring_m1 | 584.1 | 330 | 27.49 | 9.11 | 0.88 |
-| ring_m2 | 1326.5 | 270 | 31.83 | 11.79 to 11.82 | 1.51 |
+| ring | stages | area (um2) | extracted devices |
+| --- | --- | --- | --- |
+| ring_m0 | 7 | 952.9 | 120 |
+| ring_m1 | 5 | 661.0 | 120 |
+| ring_m2 | 5 | 748.4 | 90 |
+| ring_m3 | 5 | 2397.2 | 450 |
 
-A link adds 0.6 to 0.8 fF to the 9.45, 8.39 and 11.18 fF of one stage output in doc/wiring.md. The feedback
-puts about 19 fF more on n1 than on the other nodes, 12.3 to 13.6 fF of it to vss, because it runs the length
-of the row (78 um on ring_m0). On ring_m0, a feedback track 500 nm further below the rail saved 3.3 fF on n1
-and 140 nm wide met2 throughout saved 0.9 fF, so neither was kept.
+On the five-stage rings of the balance members (commit e992a79), a link added 0.6 to 0.8 fF to one stage
+output, and the feedback put about 19 fF more on n1 than on the other nodes, 12.3 to 13.6 fF of it to vss,
+because it runs the length of the row (78 um on that ring_m0). A feedback track 500 nm further below the rail
+saved 3.3 fF on n1 and 140 nm wide met2 throughout saved 0.9 fF, so neither was kept.
 
 ### Stage loads
 
@@ -153,9 +156,11 @@ The rail's n-tap is the only tap under the loads, so LU.3 limits a load to 20 fi
 8.45 um long for an 8 um finger. The members of this build, 14.3 to 15.6 um wide, take it, and the 8 um wide
 delay cell of the ring tests is refused. The generator refuses either limit with its figures.
 
-`studies/ring_loads.py` writes the rings of the three members and of a member of nine 5 um pull-down fingers
-under four 0.42/0.35 um pull-ups, each with a three-finger load at 5 and 7 stages. All eight passed drc, lvs and
-pex in `signoff run --only drawn` on this change:
+The sizing run takes the longest of 8, 4, 2 and 1 um that the member's cell has room for, and asks the
+generator how many fingers of it fit. Only the 8 um finger has been through drc, lvs and pex so far.
+`studies/ring_loads.py` writes the rings of the three balance members and of a member of nine 5 um pull-down
+fingers under four 0.42/0.35 um pull-ups, each with a three-finger load at 5 and 7 stages. All eight passed drc,
+lvs and pex in `signoff run --only drawn` when the loads were added:
 
 | member | 5 stages (um2) | 7 stages (um2) |
 | --- | --- | --- |
@@ -175,20 +180,20 @@ drew them before it drew loads.
 
 ## Results
 
-Figures from `signoff run signoff/startup_clock.toml` on this change: the gain bench on the extracted cells at
-50 mV, for the member that the trim table predicts at each corner, against the cell model's prediction in
-doc/sizing.md.
+Figures from `signoff run signoff/startup_clock.toml` of `make signoff` at commit c910e12: the gain bench on the
+extracted cells at 50 mV, for the member that the trim table predicts at each corner.
 
-| corner | member | cell over inverter, extracted | cell model |
-| --- | --- | --- | --- |
-| tt | m1 | 1.270 | 1.261 |
-| ss | m1 | 1.319 | 1.316 |
-| ff | m2 | 1.254 | 1.250 |
-| sf | m0 | 1.158 | 1.154 |
-| fs | m2 | 1.129 | 1.122 |
+| corner | member | cell over inverter, extracted |
+| --- | --- | --- |
+| tt | m2 | 1.315 |
+| ss | m1 | 1.359 |
+| ff | m3 | 1.272 |
+| sf | m0 | 1.240 |
+| fs | m3 | 1.135 |
 
-All six cells passed drc, lvs and pex in the same run. Their areas are 117.9, 93.8 and 217.8 um2 for the
-delay cells of m0, m1 and m2, and 29.1, 22.8 and 54.4 um2 for their inverters.
+All eight cells passed drc, lvs and pex in the same run. Their areas are 117.1, 108.3, 122.7 and 393.6 um2 for
+the delay cells of m0 to m3, and 21.7, 31.6, 23.5 and 91.6 um2 for their inverters. doc/sizing.md gives the cell
+model's figure of each.
 
 The extraction row holds the block's extracted frequency within 20% of its schematic.
 `studies/ring_extraction.sh` runs a five-stage ring of one cell at a corner and 100 mV (1 ms supply ramp,

@@ -79,17 +79,18 @@ budget is flagged with the excess, and one more line gives the time of the whole
 
 ## Figures on the member rings
 
-The `make test` signoff run of the rings change (5-stage rings, extracted, 100 fF on out) gave these figures at
-the member ring that the trim table predicts at each corner:
+`signoff run signoff/startup_clock.toml` of `make signoff` at commit c910e12 (extracted rings, 100 fF on out)
+gave these figures at the member ring that the trim table predicts at each corner:
 
 | corner | ring | start (ms) | frequency (Hz) | swing | predicted over measured | extracted over schematic | supply (nA) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | ring_m1 | 3.07 | 310.4 | 0.950 | 1.035 | 0.830 | 0.091 |
-| ss | ring_m1 | 14.0 | 32.1 | 0.970 | 1.035 | 0.831 | 0.0086 |
-| ff | ring_m2 | 4.10 | 332.3 | 0.918 | 1.005 | 0.917 | 0.299 |
-| sf | ring_m0 | 2.03 | 616.0 | 0.907 | 1.014 | 0.905 | 0.454 |
-| fs | ring_m2 | 2.23 | 267.1 | 0.872 | 1.005 | 0.918 | 0.267 |
+| tt | ring_m2 | 2.19 | 559.5 | 0.962 | 1.026 | 0.895 | 0.137 |
+| ss | ring_m1 | 1.66 | 383.1 | 0.967 | 1.018 | 0.932 | 0.262 |
+| ff | ring_m3 | 2.15 | 482.8 | 0.949 | 1.006 | 0.945 | 1.51 |
+| sf | ring_m0 | 2.35 | 516.6 | 0.903 | 1.039 | 0.899 | 0.228 |
+| fs | ring_m3 | 1.65 | 379.3 | 0.885 | 1.002 | 0.945 | 1.34 |
 
-The 40 samples at tt swung 0.893 to 0.977 of the supply. Every transient took 13.1 s or less on one core, inside the
-25 s budget. The trimmed spread is 19.2 (sf over ss), because the members are still chosen for balance alone.
-These rows stand on the member rings, not on the block, which does not exist yet.
+The 40 samples at tt swung 0.897 to 0.982 of the supply. The trimmed spread is 1.48 (tt over fs), against the
+goal of 2, and doc/trim.md sets it beside the tool's figures. The transients of ring_m3, the largest ring (450
+devices), took up to 21.9 s on one core, inside the 25 s budget. The others took 4 s or less. These rows stand
+on the member rings, not on the block, which does not exist yet.
