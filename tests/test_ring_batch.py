@@ -204,7 +204,9 @@ def low_table(conductance=1e-10, capacitance=50e-15):
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_a_ring_that_never_turns_stalls_without_holding_the_batch(order):
+def test_a_ring_that_never_turns_stalls_without_holding_the_batch(order, monkeypatch):
+    # the stand-in ring settles in 788 steps, so a shorter stall limit keeps the test short
+    monkeypatch.setattr(ring, "STALL_STEPS", 1500)
     tables = [tanh_table(3.0), low_table()]
     found = dict(zip(order, ring.oscillate_many([tables[index] for index in order], 5, SUPPLY)))
     assert isinstance(found[0], ring.Oscillation)
