@@ -359,17 +359,17 @@ class Ceiling:
     candidate: object
 
 
-def ceilings(corners, speeds, counts):
-    """The fastest candidate that counts at each corner.
+def ceilings(corners, speeds):
+    """The fastest candidate at each corner.
 
-    speeds maps (candidate, corner) to the predicted frequency at the least stage count with no load, and
-    counts(candidate, corner) says whether a candidate counts there. A corner where none counts is an error.
+    speeds maps (candidate, corner) to the predicted frequency at the least stage count with no load, for the
+    candidates that count there. A corner where none counts is an error.
     """
     found = {}
     for corner in corners:
         best = None
         for (candidate, where), hz in speeds.items():
-            if where != corner or not counts(candidate, corner):
+            if where != corner:
                 continue
             if best is None or hz > best.hz or (hz == best.hz and _order(candidate) < _order(best.candidate)):
                 best = Ceiling(corner, hz, candidate)

@@ -418,9 +418,7 @@ class Speeds:
     choice: object       # members.Choice
     ceilings: dict       # corner -> members.Ceiling
     f0: float
-    lowest: object       # the Ceiling that sets f0
     share: int           # devices of one member's ring
-    counted: dict        # corner -> candidates that count there
 
 
 def _estimate(candidate, coefficients):
@@ -463,17 +461,16 @@ def choose_for_speed(points, pool, windows, admits, least_members, coefficients,
         limit = choice.share(count)
         counted = {pair: hz for pair, hz in speeds.items() if devices[pair[0]] <= limit}
         try:
-            ceilings = choice.ceilings(CORNERS, counted, lambda candidate, corner: True)
+            ceilings = choice.ceilings(CORNERS, counted)
         except ColdstartError:
             break
-        f0, lowest = choice.target(ceilings)
+        f0, _ = choice.target(ceilings)
         problem = choice.Problem(tuple(order), CORNERS, spares, reaches, counted, devices)
         try:
             chosen = choice.choose(problem, f0, most=count)
         except ColdstartError:
             continue
-        found = Speeds(chosen, ceilings, f0, lowest, limit,
-                       {corner: [candidate for candidate, where in counted if where == corner] for corner in CORNERS})
+        found = Speeds(chosen, ceilings, f0, limit)
         if best is None or len(chosen.misses) < len(best.choice.misses):
             best = found
         if not chosen.misses:

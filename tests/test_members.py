@@ -55,20 +55,20 @@ def test_band_and_span_follow_the_margin():
 @pytest.mark.parametrize("fast, slow", [(A, B), (B, A)])
 def test_the_ceiling_is_the_fastest_candidate_that_counts(fast, slow):
     speeds = {(fast, "tt"): 500.0, (slow, "tt"): 300.0}
-    found = members.ceilings(["tt"], speeds, lambda candidate, corner: True)
+    found = members.ceilings(["tt"], speeds)
     assert found["tt"].candidate == fast and found["tt"].hz == 500.0
-    found = members.ceilings(["tt"], speeds, lambda candidate, corner: candidate != fast)
+    found = members.ceilings(["tt"], {pair: hz for pair, hz in speeds.items() if pair[0] != fast})
     assert found["tt"].candidate == slow
 
 
 def test_a_corner_where_nothing_counts_fails():
     with pytest.raises(ColdstartError, match="no candidate counts at ss"):
-        members.ceilings(["tt", "ss"], {(A, "tt"): 500.0}, lambda candidate, corner: True)
+        members.ceilings(["tt", "ss"], {(A, "tt"): 500.0})
 
 
 @pytest.mark.parametrize("first, second", [(300.0, 500.0), (500.0, 300.0)])
 def test_f0_comes_from_the_lowest_ceiling(first, second):
-    found = members.ceilings(["tt", "ss"], {(A, "tt"): first, (A, "ss"): second}, lambda candidate, corner: True)
+    found = members.ceilings(["tt", "ss"], {(A, "tt"): first, (A, "ss"): second})
     f0, lowest = members.target(found, 1.2)
     assert lowest.hz == 300.0 and lowest.corner == ("tt" if first < second else "ss")
     assert f0 == pytest.approx(math.sqrt(2) * 300.0 / 1.2)
