@@ -25,6 +25,15 @@ SIZINGS = {
 }
 
 
+def write_config(out, name, cells):
+    """A signoff configuration of the study's cells under out/signoff, with the locked limits of the project."""
+    limits = Path("..", "..", "..", "signoff", "startup_clock.limits.toml").as_posix()
+    config = [f'include = "{limits}"', "", "[library]", f"cells = {cells!r}".replace("'", '"'),
+              'layout = "gds/{cell}.gds"', 'schematic = "cells/{cell}.spice"', "", "[spice]", 'options = "gmin=1e-15"']
+    netlist.write(out / "signoff" / f"{name}.toml", "\n".join(config) + "\n")
+    print(f"wrote {len(cells)} cells and signoff/{name}.toml under {out}")
+
+
 def main():
     cells = []
     for tag, sizing in SIZINGS.items():
@@ -34,11 +43,7 @@ def main():
         write_cell(OUT / "gds" / f"{sizing.name}.gds", sizing.name, sizing.delay_devices())
         write_cell(OUT / "gds" / f"{inverter}.gds", inverter, sizing.inverter_devices())
         cells += [sizing.name, inverter]
-    limits = Path("..", "..", "..", "signoff", "startup_clock.limits.toml").as_posix()
-    config = [f'include = "{limits}"', "", "[library]", f"cells = {cells!r}".replace("'", '"'),
-              'layout = "gds/{cell}.gds"', 'schematic = "cells/{cell}.spice"', "", "[spice]", 'options = "gmin=1e-15"']
-    netlist.write(OUT / "signoff" / "generator_sizes.toml", "\n".join(config) + "\n")
-    print(f"wrote {len(cells)} cells and signoff/generator_sizes.toml under {OUT}")
+    write_config(OUT, "generator_sizes", cells)
 
 
 if __name__ == "__main__":

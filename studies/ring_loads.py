@@ -9,10 +9,12 @@ sys.path.insert(0, str(ROOT))
 from coldstart import netlist, trim  # noqa: E402
 from coldstart.layout import write_cell, write_ring  # noqa: E402
 from coldstart.sizing import Branch, CellSizing, RingPlan, load_branch  # noqa: E402
+from generator_sizes import write_config  # noqa: E402
 
 OUT = ROOT / "build" / "studies" / "ring_loads"
 
-# The built members, and a member of 5 um pull-down fingers, each with a 3-finger load at 5 and 7 stages
+# The built members, and a member of 5 um pull-down fingers, each with a 3-finger load at 5 and 7 stages, of the
+# longest finger that the member's cell has room for
 FINGERS = 3
 STAGES = (5, 7)
 WIDE = CellSizing("delay_cell_w5n9", Branch(0.42, 4, 0.35), Branch(5.0, 9, 0.35))
@@ -25,17 +27,17 @@ def main():
         netlist.write(OUT / "cells" / f"{sizing.name}.spice", netlist.delay_cell(sizing))
         write_cell(OUT / "gds" / f"{sizing.name}.gds", sizing.name, sizing.delay_devices())
         cells.append(sizing.name)
+        length, most = trim.load_room(sizing)
+        if most < FINGERS:
+            print(f"{sizing.name} has no room for {FINGERS} load fingers")
+            continue
         for stages in STAGES:
-            plan = RingPlan(stages, load_branch(FINGERS))
+            plan = RingPlan(stages, load_branch(FINGERS, length))
             name = sizing.name.replace("delay_cell_", "ring_", 1) + f"_load{FINGERS}_{stages}"
             netlist.write(OUT / "cells" / f"{name}.spice", netlist.ring(sizing, plan, name))
             write_ring(OUT / "gds" / f"{name}.gds", sizing, plan, name)
             cells.append(name)
-    limits = Path("..", "..", "..", "signoff", "startup_clock.limits.toml").as_posix()
-    config = [f'include = "{limits}"', "", "[library]", f"cells = {cells!r}".replace("'", '"'),
-              'layout = "gds/{cell}.gds"', 'schematic = "cells/{cell}.spice"', "", "[spice]", 'options = "gmin=1e-15"']
-    netlist.write(OUT / "signoff" / "ring_loads.toml", "\n".join(config) + "\n")
-    print(f"wrote {len(cells)} cells and signoff/ring_loads.toml under {OUT}")
+    write_config(OUT, "ring_loads", cells)
 
 
 if __name__ == "__main__":

@@ -157,10 +157,13 @@ The rail's n-tap is the only tap under the loads, so LU.3 limits a load to 20 fi
 delay cell of the ring tests is refused. The generator refuses either limit with its figures.
 
 The sizing run takes the longest of 8, 4, 2 and 1 um that the member's cell has room for, and asks the
-generator how many fingers of it fit. Only the 8 um finger has been through drc, lvs and pex so far.
-`studies/ring_loads.py` writes the rings of the three balance members and of a member of nine 5 um pull-down
-fingers under four 0.42/0.35 um pull-ups, each with a three-finger load at 5 and 7 stages. All eight passed drc,
-lvs and pex in `signoff run --only drawn` when the loads were added:
+generator how many fingers of it fit. The 8 and 4 um fingers have been through drc, lvs and pex, and the 2 and
+1 um fingers have not. `studies/ring_loads.py` on the four present members (4 um fingers on m0 to m2, 8 um on
+m3) and the 5 um member below, each with a three-finger load at 5 and 7 stages, passed drc, lvs and pex in
+`signoff run signoff/ring_loads.toml --only drawn` at commit 64ad9c2 (15 of 15 cells).
+When the loads were added, the same study wrote the rings of the three balance members and of a member of nine
+5 um pull-down fingers under four 0.42/0.35 um pull-ups, each with a three-finger load of 8 um fingers at 5 and 7
+stages. All eight passed drc, lvs and pex in `signoff run --only drawn`:
 
 | member | 5 stages (um2) | 7 stages (um2) |
 | --- | --- | --- |
