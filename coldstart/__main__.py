@@ -59,10 +59,11 @@ def main(argv=None):
             from . import trim
             trim.size(arguments.tables, arguments.out, arguments.reports, jobs=arguments.jobs)
         elif arguments.command == "cells":
-            from . import trim, netlist
+            from . import block, trim, netlist
             sizings = trim.read_sizing(arguments.sizing)
             netlist.write_cells(sizings, arguments.out)
             netlist.write_rings(sizings, trim.read_rings(arguments.sizing), arguments.out)
+            block.write_block_netlists(block.read_block(arguments.sizing), arguments.out)
         elif arguments.command == "layout":
             from . import trim, layout as drawing
             sizings = trim.read_sizing(arguments.sizing)
