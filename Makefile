@@ -23,7 +23,7 @@ build/tables/ready: $(VENV)/ready coldstart/tables.py coldstart/mismatch.py cold
 
 # SIZING AND VIEWS
 sizing: build/sizing/cells.json
-build/sizing/cells.json: build/tables/ready cells/wiring_references.json coldstart/trim.py coldstart/members.py coldstart/balance.py coldstart/reports.py coldstart/cell.py coldstart/ring.py coldstart/sizing.py coldstart/wiring.py $(wildcard coldstart/layout/*.py)
+build/sizing/cells.json: build/tables/ready cells/wiring_references.json coldstart/trim.py coldstart/members.py coldstart/select.py coldstart/block.py coldstart/balance.py coldstart/reports.py coldstart/cell.py coldstart/ring.py coldstart/sizing.py coldstart/wiring.py $(wildcard coldstart/layout/*.py)
 	$(PY) -m coldstart size --tables build/tables --out build/sizing --reports build/doc --jobs $(JOBS)
 
 # Balance plot of the sizing run
@@ -32,7 +32,7 @@ build/doc/balance.png: build/sizing/cells.json doc/balance_plot.py
 	$(PY) doc/balance_plot.py --data build/sizing/balance.json --out $@
 
 schematics: build/cells/ready
-build/cells/ready: build/sizing/cells.json coldstart/netlist.py $(wildcard coldstart/layout/*.py)
+build/cells/ready: build/sizing/cells.json coldstart/netlist.py coldstart/block.py $(wildcard coldstart/layout/*.py)
 	$(PY) -m coldstart cells --sizing build/sizing --out build/cells
 	touch $@
 

@@ -54,14 +54,19 @@ class CellModel:
     junctions as they are. The balance study sweeps the width ratio k with it.
     """
 
-    def __init__(self, devices, tables, supply, diffusion=None, pull_down_scale=1.0):
+    def __init__(self, devices, tables, supply, diffusion=None, pull_down_scale=1.0, unknowns=None, fixed=None,
+                 sinks=None):
         self.devices = devices
         self.tables = tables
         self.supply = supply
         if not pull_down_scale > 0:
             raise ColdstartError(f"pull-down scale {pull_down_scale!r} must be above zero")
         self.scale = {"nfet": float(pull_down_scale), "pfet": 1.0}
-        self.unknowns = [node for node in UNKNOWNS if any(node in (d.drain, d.source) for d in devices)]
+        if unknowns is None:
+            unknowns = [node for node in UNKNOWNS if any(node in (d.drain, d.source) for d in devices)]
+        self.unknowns = list(unknowns)
+        self.fixed = dict(fixed or {})  # node: V, beside the rails and the input
+        self.sinks = dict(sinks or {})  # node: A drawn out of it
         self.index = {node: place for place, node in enumerate(self.unknowns)}
         if diffusion is None:
             diffusion = cell_diffusion("model", devices)
@@ -73,7 +78,7 @@ class CellModel:
         The derivatives are the tabulated gm, gds, gmbs and junction conductances, not slopes of the
         interpolated currents, which follow the 5 mV grid of the tables.
         """
-        volts = {SUPPLY: self.supply, GROUND: 0.0, INPUT: vin, **dict(zip(self.unknowns, values))}
+        volts = {SUPPLY: self.supply, GROUND: 0.0, INPUT: vin, **self.fixed, **dict(zip(self.unknowns, values))}
         size = len(self.unknowns)
         net, matrix, drive = np.zeros(size), np.zeros((size, size)), np.zeros(size)
 
@@ -117,6 +122,8 @@ class CellModel:
                 slopes[node] -= conductance
                 slopes[device.body] += conductance
                 add(node, sign * leak, slopes)
+        for node, current in self.sinks.items():
+            add(node, -current, {})
         return net, matrix, drive
 
     def residual(self, vin, values):
@@ -226,7 +233,7 @@ class CellModel:
     # SMALL SIGNAL AT A SOLVED POINT
 
     def voltages(self, vin, values):
-        return {SUPPLY: self.supply, GROUND: 0.0, INPUT: vin, **dict(zip(self.unknowns, values))}
+        return {SUPPLY: self.supply, GROUND: 0.0, INPUT: vin, **self.fixed, **dict(zip(self.unknowns, values))}
 
     def check_solved(self, vin, values):
         """The point as an array, refused unless one Newton step from it moves no node by more than SOLVED_STEP."""

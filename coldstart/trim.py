@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ColdstartError, balance, cell, members as choice, reports, ring, wiring
+from . import ColdstartError, balance, block, cell, members as choice, reports, ring, select, wiring
 from .cell import CellModel
 from .kit import CORNERS, DEVICES, POINTS, split_point
 from .members import Point, spare
@@ -609,6 +609,24 @@ def point_frequencies(predictions, placements, lengths, tables, coefficients, jo
             for prediction, hz in zip(predictions, found)}
 
 
+def _switch_task(task):
+    member, sizing, stages, serving = task
+    return select.size_switch(member, sizing, stages, {point: _tables(point) for point in POINTS}, serving, SUPPLY)
+
+
+def plan_switches(members, predictions, placements, tables, jobs):
+    """Each member's supply switch and select path, sized with its placed ring as load, and the select plan."""
+    serving = {prediction.point.name: prediction.member.name for prediction in predictions}
+    tasks = [(member.name, member.sizing, placements[member.name].stages,
+              {point for point, name in serving.items() if name == member.name}) for member in members]
+    sized = dict(zip((member.name for member in members), run_all(_switch_task, tasks, jobs, tables)))
+    ratios = {member.name: min(prediction.point.ratio for prediction in predictions if prediction.member == member)
+              for member in members}
+    order = sorted(ratios, key=lambda name: (ratios[name], name))
+    return select.plan_block({member.name: member.sizing for member in members}, sized, serving, tables, SUPPLY,
+                             order)
+
+
 def write_trim(predictions, out, speeds=None, placements=None, hz=None):
     hz = hz or {}
     entries = []
@@ -677,6 +695,12 @@ def size(table_folder, out, report_folder, jobs=2, wiring_file=WIRING_ESTIMATE):
         print("coldstart: " + choice.outside_message(corner, hz[corner], speeds.ceilings[corner].hz, speeds.f0),
               file=sys.stderr)
     placed = {name: dataclasses.replace(count, stages=placements[name].stages) for name, count in counts.items()}
+
+    # SUPPLY SWITCHES AND SELECT
+    bank, bank_figures = plan_switches(members, predictions, placements, tables, jobs)
+    if bank_figures["select_miss"]:
+        print(f"coldstart: select: {bank_figures['select_miss']}; the select is built with one node and the clock "
+              f"benches measure its swing", file=sys.stderr)
     loads = {name: load_branch(placement.load, lengths[name]) if placement.load else None
              for name, placement in placements.items()}
 
@@ -685,6 +709,7 @@ def size(table_folder, out, report_folder, jobs=2, wiring_file=WIRING_ESTIMATE):
     write_sizing(members, out)
     write_trim(predictions, out, speeds, placements, hz)
     write_rings(members, placed, out, loads)
+    block.write_block(bank, out, bank_figures)
     _write(out / "balance.json", json.dumps(curve_data(points, scans, low_scans, members, predictions)) + "\n")
     _write(report_folder / "balance.md",
            reports.balance_report(tables["tt"], points, sections, scans, low_scans, balanced, requirement))
