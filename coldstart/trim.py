@@ -188,8 +188,8 @@ def read_sizing(folder):
         raise ColdstartError(f"sizing file {path} is garbled: {error}") from None
 
 
-def read_trim(folder):
-    """{point: (cell, inverter) of the member predicted there} from the trim table."""
+def read_orders(folder):
+    """{point: [cells of the members in the order that the trim table tries them there]}."""
     path, table = _read_json(folder, TRIM_FILE, "trim table")
     try:
         entries = table["points"]
@@ -213,6 +213,8 @@ def read_trim(folder):
                 raise ColdstartError(f"{where} ({point}): '{name}' is not a non-empty list of cell names")
         if len(cells) != len(inverters):
             raise ColdstartError(f"{where} ({point}): {len(cells)} cells in 'order' but {len(inverters)} inverters")
+        if len(set(cells)) != len(cells):
+            raise ColdstartError(f"{where} ({point}): 'order' names a cell twice")
         for cell_name, inverter in zip(cells, inverters):
             try:
                 expected = inverter_of(cell_name)
@@ -220,14 +222,33 @@ def read_trim(folder):
                 raise ColdstartError(f"{where} ({point}): {error}") from None
             if inverter != expected:
                 raise ColdstartError(f"{where} ({point}): {cell_name} is paired with {inverter}, not {expected}")
-        found[point] = (cells[0], inverters[0])
+        found[point] = list(cells)
     return found
+
+
+def read_trim(folder):
+    """{point: (cell, inverter) of the member predicted there} from the trim table."""
+    return {point: (cells[0], inverter_of(cells[0])) for point, cells in read_orders(folder).items()}
 
 
 def _positive(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
         raise ColdstartError(f"{what} {value!r} is not a number above zero")
     return float(value)
+
+
+def read_window(folder):
+    """f0 and the trim window (low, high), Hz, from the trim table."""
+    path, table = _read_json(folder, TRIM_FILE, "trim table")
+    try:
+        f0 = _positive(table["f0"], "f0")
+        low, high = (_positive(value, "window edge") for value in table["window"])
+    except (KeyError, TypeError, ValueError, ColdstartError) as error:
+        raise ColdstartError(f"trim table {path} is garbled: no f0 and window: {error}") from None
+    if not low < f0 < high:
+        raise ColdstartError(f"trim table {path} is garbled: f0 {f0:g} Hz is not inside the window {low:g} to "
+                             f"{high:g} Hz")
+    return f0, (low, high)
 
 
 def read_target(folder):
@@ -388,27 +409,75 @@ def ring_frequencies(cases, tables, jobs=1):
 
 
 def predict_frequency(table_folder, sizing_folder, jobs=1):
-    """Frequency of the ring that the trim table predicts at every point, with the wiring of the extracted cells."""
+    """Frequency of the ring that the trim table predicts at every point, and of every member's ring at every
+    corner, with the wiring of the extracted cells. A ring that the model finds not oscillating has no frequency."""
     sizings = {sizing.name: sizing for sizing, _ in read_sizing(sizing_folder)}
     plans = read_rings(sizing_folder)
     table = read_trim(sizing_folder)
-    cases = []
     for point, (cell_name, _) in table.items():
         if cell_name not in sizings or cell_name not in plans:
             raise ColdstartError(f"the trim table predicts {cell_name} at {point}, which the sizing or rings file "
                                  f"does not hold")
+    missing = [name for name in plans if name not in sizings]
+    if missing:
+        raise ColdstartError(f"the rings file holds {', '.join(missing)}, which the sizing file does not")
+
+    def case(cell_name, point):
         plan = plans[cell_name]
-        cases.append((sizings[cell_name], point, plan.stages, plan.load, ring.stage_wiring(sizing_folder, cell_name)))
-    found = ring_frequencies(cases, load_points(table_folder, list(table)), jobs)
+        return sizings[cell_name], point, plan.stages, plan.load, ring.stage_wiring(sizing_folder, cell_name)
+
+    # SERVING MEMBER AT EVERY POINT, THEN EVERY MEMBER AT EVERY CORNER
+    cases = [case(cell_name, point) for point, (cell_name, _) in table.items()]
+    codes = [case(cell_name, corner) for corner in CORNERS for cell_name in sorted(plans)]
+    found = ring_frequencies(cases + codes, load_points(table_folder, sorted(set(table) | set(CORNERS))), jobs)
+
     points = {}
-    for case, hz in zip(cases, found):
+    for entry, hz in zip(cases, found):
         if isinstance(hz, ColdstartError):
-            raise ColdstartError(f"{ring_name(case[0].name)} at {case[1]}: {hz}")
-        points[case[1]] = {"ring": ring_name(case[0].name), "stages": case[2], "hz": hz}
+            raise ColdstartError(f"{ring_name(entry[0].name)} at {entry[1]}: {hz}")
+        points[entry[1]] = {"ring": ring_name(entry[0].name), "stages": entry[2], "hz": hz}
+    by_corner = {corner: {} for corner in CORNERS}
+    for entry, hz in zip(codes, found[len(cases):]):
+        by_corner[entry[1]][ring_name(entry[0].name)] = None if isinstance(hz, ColdstartError) else hz
+    for corner, (cell_name, _) in table.items():
+        if corner in CORNERS and by_corner[corner][ring_name(cell_name)] != points[corner]["hz"]:
+            raise ColdstartError(f"{ring_name(cell_name)} at {corner}: the ring model gave two frequencies")
+
     data = {"generated_by": "python -m coldstart predict (coldstart/trim.py, coldstart/ring.py)", "supply": SUPPLY,
-            "points": points}
+            "points": points, "codes": by_corner}
     _write_json(sizing_folder, FREQUENCY_FILE, data)
     return points
+
+
+def read_code_frequencies(folder):
+    """{corner: {ring: predicted Hz or None}} of every member's ring at every corner, from the frequency file."""
+    path, data = _read_json(folder, FREQUENCY_FILE, "frequency file")
+    where = f"frequency file {path} is garbled"
+    codes = data.get("codes") if isinstance(data, dict) else None
+    if not isinstance(codes, dict):
+        raise ColdstartError(f"{where}: no 'codes' table of every member's ring at every corner")
+    if set(codes) != set(CORNERS):
+        raise ColdstartError(f"{where}: 'codes' holds {', '.join(sorted(codes)) or 'no corner'}, not the corners "
+                             f"{', '.join(CORNERS)}")
+    found = {}
+    rings = None
+    for corner in CORNERS:
+        entries = codes[corner]
+        if not isinstance(entries, dict) or not entries:
+            raise ColdstartError(f"{where}: 'codes' at {corner} is not a table of rings")
+        if rings is None:
+            rings = set(entries)
+        elif set(entries) != rings:
+            raise ColdstartError(f"{where}: 'codes' at {corner} names other rings than at {CORNERS[0]}")
+        found[corner] = {}
+        for name, hz in entries.items():
+            if not re.fullmatch(r"ring_m\d+", name):
+                raise ColdstartError(f"{where}: {name!r} at {corner} is not the name of a member's ring")
+            try:
+                found[corner][name] = None if hz is None else _positive(hz, f"predicted Hz of {name} at {corner}")
+            except ColdstartError as error:
+                raise ColdstartError(f"{where}: {error}") from None
+    return found
 
 
 # SPEED OF EVERY CANDIDATE

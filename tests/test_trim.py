@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from coldstart import ColdstartError, balance, members, trim
+from coldstart import ColdstartError, balance, kit, members, trim
 from coldstart.balance import Family, Window
 from coldstart.mismatch import load_mismatch
 from coldstart.members import Candidate, Point
@@ -289,3 +289,71 @@ def test_the_gain_bench_refuses_a_reordered_table_before_simulating(tmp_path, mo
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert bench.main(["--trim", str(tmp_path), "--corner", "tt", "--folder", str(tmp_path / "run")]) == 1
     assert "paired with plain_inverter_m0" in capsys.readouterr().err
+
+
+# ORDER, WINDOW AND EVERY CODE'S PREDICTION
+
+def test_the_order_keeps_every_member(tmp_path):
+    (tmp_path / trim.TRIM_FILE).write_text(json.dumps(trim_table(trim_entry())))
+    assert trim.read_orders(tmp_path) == {"tt": ["delay_cell_m1", "delay_cell_m0"]}
+
+
+def test_an_order_that_names_a_cell_twice_fails(tmp_path):
+    (tmp_path / trim.TRIM_FILE).write_text(json.dumps(trim_table(trim_entry(
+        order=("delay_cell_m1", "delay_cell_m1"), inverters=("plain_inverter_m1", "plain_inverter_m1")))))
+    with pytest.raises(ColdstartError, match="'order' names a cell twice"):
+        trim.read_orders(tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"f0": None}, "no f0 and window"),
+    ({"window": [400.0]}, "no f0 and window"),
+    ({"window": [400.0, "wide"]}, "no f0 and window"),
+    ({"f0": 800.0}, "f0 800 Hz is not inside the window"),
+], ids=["no f0", "one edge", "edge not a number", "f0 outside"])
+def test_a_garbled_window_fails(tmp_path, change, message):
+    table = dict(trim_table(trim_entry()), f0=500.0, window=[353.6, 707.1])
+    table.update(change)
+    (tmp_path / trim.TRIM_FILE).write_text(json.dumps(table))
+    with pytest.raises(ColdstartError, match=message):
+        trim.read_window(tmp_path)
+
+
+def code_table(**change):
+    codes = {corner: {"ring_m0": 400.0, "ring_m1": None} for corner in kit.CORNERS}
+    codes.update(change)
+    return {"points": {}, "codes": codes}
+
+
+def test_every_code_prediction_round_trips(tmp_path):
+    (tmp_path / trim.FREQUENCY_FILE).write_text(json.dumps(code_table()))
+    found = trim.read_code_frequencies(tmp_path)
+    assert found == {corner: {"ring_m0": 400.0, "ring_m1": None} for corner in kit.CORNERS}
+
+
+@pytest.mark.parametrize("table, message", [
+    ({"points": {}}, "no 'codes' table"),
+    (code_table(fs=[]), "'codes' at fs is not a table of rings"),
+    (code_table(ss={"ring_m0": 400.0}), "'codes' at ss names other rings than at tt"),
+    (code_table(ff={"ring_m0": 0.0, "ring_m1": None}), "predicted Hz of ring_m0 at ff 0.0 is not a number above zero"),
+    (code_table(sf={"ring_m0": "fast", "ring_m1": None}), "predicted Hz of ring_m0 at sf 'fast'"),
+    (code_table(tt={"ring_mx": 400.0, "ring_m1": None}), "'ring_mx' at tt is not the name of a member's ring"),
+    (dict(code_table(), codes={"tt": {"ring_m0": 400.0}}), "not the corners"),
+], ids=["no codes", "corner not a table", "other rings", "zero", "not a number", "not a ring", "missing corners"])
+def test_a_garbled_code_prediction_fails(tmp_path, table, message):
+    (tmp_path / trim.FREQUENCY_FILE).write_text(json.dumps(table))
+    with pytest.raises(ColdstartError, match=re.escape(message)):
+        trim.read_code_frequencies(tmp_path)
+
+
+def test_a_missing_frequency_file_fails(tmp_path):
+    with pytest.raises(ColdstartError, match="frequency file .* is missing"):
+        trim.read_code_frequencies(tmp_path)
+
+
+def test_the_built_frequency_file_predicts_each_corner_s_member_as_its_points_do():
+    data = json.loads((SIZING / trim.FREQUENCY_FILE).read_text())
+    codes = trim.read_code_frequencies(SIZING)
+    for corner in kit.CORNERS:
+        point = data["points"][corner]
+        assert codes[corner][point["ring"]] == point["hz"]
