@@ -75,8 +75,10 @@ test: all
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-# The clock bench writes the load and transient time of each ngspice session to its own log
+# The clock bench writes the load and transient time of each ngspice session to its own log. The gain bench
+# runs the same trim search, and its selection at tt must equal the clock bench's.
 signoff:
 	status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "clock bench sessions:"; grep -h '^clock:' build/signoff/startup_clock/spec/clock/*/command.log || true; \
+	echo "clock bench sessions:"; grep -h '^\(clock\|search\):' build/signoff/startup_clock/spec/clock/*/command.log || true; \
+	$(PY) benches/same_member.py --run build/signoff/startup_clock --corner tt || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -1,12 +1,10 @@
 import importlib.util
 import json
-import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from coldstart import ColdstartError, netlist, spice, trim, vtc
+from coldstart import ColdstartError, netlist, search, spice, trim, vtc
 from coldstart.sizing import Branch, CellSizing
 from ngspice_sweep import printed
 
@@ -36,11 +34,33 @@ def write_members(folder):
 
 
 def write_trim(folder, predictions):
-    points = [{"point": corner, "ratio": 1.0, "order": [cell], "inverters": [cell.replace("delay_cell", "plain_inverter")],
-               "spares": {}} for corner, cell in predictions.items()]
+    """Trim table and frequency file in which each corner tries its member first, then the others."""
+    members = sorted({cell for cell in predictions.values()})
+    points = []
+    for corner, cell in predictions.items():
+        order = [cell] + [other for other in members if other != cell]
+        points.append({"point": corner, "ratio": 1.0, "order": order, "inverters": [trim.inverter_of(name)
+                                                                                     for name in order],
+                       "spares": {}})
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / trim.TRIM_FILE).write_text(json.dumps({"points": points}))
+    (folder / trim.TRIM_FILE).write_text(json.dumps({"points": points, "f0": 500.0, "window": [353.6, 707.1]}))
+    rings = {cell.replace("delay_cell", "ring"): 500.0 for cell in members}
+    codes = {corner: rings for corner in ("tt", "ss", "ff", "sf", "fs")}
+    (folder / trim.FREQUENCY_FILE).write_text(json.dumps({"points": {}, "codes": codes}))
     return folder
+
+
+def selecting(monkeypatch, member):
+    """The trim search, replaced by one that selects member, or none."""
+    def fake_search(plan, header, netlists, folder, vdd, temperature, seed, name="search"):
+        assert vdd == bench.SEARCH_SUPPLY
+        if member is None:
+            return [search.Trial(plan.codes[0], 0.01, None, None, 0.1)], None
+        code = next(code for code in plan.codes if code.member == member)
+        chosen = search.Trial(code, 0.9, 500.0, None, 0.1)
+        return [chosen], chosen
+
+    monkeypatch.setattr(search, "search", fake_search)
 
 
 def ac_deck(setting, cell_threshold, inverter_threshold):
@@ -74,18 +94,18 @@ def setting(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def table(setting):
-    return write_trim(setting.folder / "trim", {"tt": CELL, "ss": "delay_cell_m0", "ff": "delay_cell_m7"})
+    return write_trim(setting.folder / "trim", {"tt": CELL, "ss": "delay_cell_m0"})
 
 
 def arguments_for(setting, table, folder, *more):
-    found = ["--trim", str(table), "--folder", str(setting.folder / folder), *more]
+    found = ["--sizing", str(table), "--folder", str(setting.folder / folder), *more]
     for path in setting.netlists:
         found += ["--netlist", str(path)]
     return found
 
 
 def test_ac_gain_matches_the_dc_sweep(setting):
-    search_curve, cell_curve, inverter_curve = bench.curves(CELL, INVERTER, setting)
+    cell_curve, inverter_curve = bench.curves(CELL, INVERTER, setting)
     cell, inverter = vtc.measure(*cell_curve), vtc.measure(*inverter_curve)
     text = spice.run(ac_deck(setting, cell.threshold, inverter.threshold), setting.folder, "gain_ac")
 
@@ -101,31 +121,54 @@ def test_ac_gain_matches_the_dc_sweep(setting):
         assert real / crossing.slope == pytest.approx(1.0, abs=TOLERANCE)
 
 
-def test_bench_prints_every_figure_of_the_predicted_member(setting, table, capsys):
+def test_bench_prints_every_figure_of_the_selected_member(setting, table, monkeypatch, capsys):
+    selecting(monkeypatch, 1)
     assert bench.main(arguments_for(setting, table, "bench")) == 0
-    lines = capsys.readouterr().out.splitlines()
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
     names = [line.split(" = ")[0] for line in lines]
-    assert names == ["member", "search_gain", "cell_threshold_mv", "cell_gain", "inverter_threshold_mv",
-                     "inverter_gain", "cell_over_inverter"]
+    assert names == ["member", "cell_threshold_mv", "cell_gain", "inverter_threshold_mv", "inverter_gain",
+                     "cell_over_inverter"]
     values = dict((name, float(line.split(" = ")[1])) for name, line in zip(names, lines))
     assert values["member"] == 1
     assert values["cell_over_inverter"] == pytest.approx(values["cell_gain"] / values["inverter_gain"], rel=1e-4)
 
 
+def test_the_bench_sweeps_the_member_that_the_search_selects(setting, table, monkeypatch):
+    selecting(monkeypatch, 0)
+    swept = []
+    monkeypatch.setattr(bench, "figures", lambda cell, inverter, setting: swept.append((cell, inverter)) or {})
+    assert bench.main(arguments_for(setting, table, "selected")) == 0
+    assert swept == [("delay_cell_m0", "plain_inverter_m0")]
+
+
+def test_no_oscillating_code_fails_the_bench(setting, table, monkeypatch, capsys):
+    selecting(monkeypatch, None)
+    assert bench.main(arguments_for(setting, table, "none")) == 1
+    assert "no code of startup_clock oscillates at tt" in capsys.readouterr().err
+
+
 def test_bench_fails_on_a_missing_netlist(tmp_path, table, capsys):
-    arguments = ["--trim", str(table), "--folder", str(tmp_path), "--netlist", str(tmp_path / "absent.spice")]
+    arguments = ["--sizing", str(table), "--folder", str(tmp_path), "--netlist", str(tmp_path / "absent.spice")]
     assert bench.main(arguments) == 1
     assert "netlist not found" in capsys.readouterr().err
 
 
-def test_bench_fails_on_a_member_missing_from_the_netlists(setting, table, capsys):
-    assert bench.main(arguments_for(setting, table, "unknown", "--corner", "ff")) == 1
+def test_bench_fails_on_a_member_missing_from_the_netlists(setting, tmp_path, monkeypatch, capsys):
+    selecting(monkeypatch, 1)
+    table = write_trim(tmp_path / "trim", {"tt": "delay_cell_m1", "ss": "delay_cell_m0", "ff": "delay_cell_m2"})
+    arguments = ["--sizing", str(table), "--folder", str(tmp_path / "run"), "--corner", "ff"]
+    for path in setting.netlists:
+        arguments += ["--netlist", str(path)]
+    # the ff order tries m2, which the netlists lack, and the fake search selects m1 after it
+    assert bench.main(arguments) == 0
+    selecting(monkeypatch, 2)
+    assert bench.main(arguments) == 1
     assert "gain:" in capsys.readouterr().err
 
 
 def test_bench_fails_on_a_corner_missing_from_the_trim_table(setting, table, capsys):
     assert bench.main(arguments_for(setting, table, "absent", "--corner", "fs")) == 1
-    assert "predicts no member for fs" in capsys.readouterr().err
+    assert "no order of codes at fs" in capsys.readouterr().err
 
 
 def test_bench_fails_on_a_missing_or_garbled_trim_table(setting, tmp_path, capsys):
@@ -148,7 +191,7 @@ def test_bench_fails_on_an_unknown_corner(setting, table, capsys):
 
 def test_bench_refuses_overrides_under_signoff(setting, table, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", str(setting.header))
-    assert bench.main(["--trim", str(table), "--corner", "ss"]) == 1
+    assert bench.main(["--sizing", str(table), "--corner", "ss"]) == 1
     assert "outside signoff" in capsys.readouterr().err
 
 
@@ -160,46 +203,11 @@ def test_bench_fails_on_a_missing_signoff_variable(setting, table, monkeypatch, 
     monkeypatch.setenv("SIGNOFF_DIR", str(setting.folder))
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.delenv(missing)
-    assert bench.main(["--trim", str(table)]) == 1
+    assert bench.main(["--sizing", str(table)]) == 1
     assert missing in capsys.readouterr().err
-
-
-def test_bench_refuses_a_predicted_member_that_does_not_switch(setting, table, capsys):
-    # the sf member at ss, where its pull-down is far too weak
-    assert bench.main(arguments_for(setting, table, "refused", "--corner", "ss")) == 1
-    assert "delay_cell_m0, the member that the trim table predicts at ss, has a gain of" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", ["delay_cell_tt", "delay_cell_m", "m3"])
 def test_a_member_name_without_its_index_fails(name):
     with pytest.raises(ColdstartError, match="does not end in _m"):
         bench.member_index(name)
-
-
-LEAST_GAIN = 1 / math.cos(math.pi / bench.LEAST_STAGES)
-
-
-@pytest.mark.parametrize("gain, expected", [(LEAST_GAIN * 1.001, True), (LEAST_GAIN * 0.999, False)])
-def test_selection_limit(gain, expected):
-    assert bench.selectable(vtc.Crossing(0.05, -gain)) is expected
-
-
-def ramp(gain, threshold=0.05, span=0.1):
-    vin = np.linspace(0.0, span, 101)
-    return vin, np.clip(threshold - gain * (vin - threshold), 0.0, span)
-
-
-@pytest.mark.parametrize("gain, selectable", [(2.5, True), (1.1, False)])
-def test_the_predicted_member_must_meet_equation_one(gain, selectable, monkeypatch):
-    def fake(cell, inverter, setting):
-        return ramp(gain), ramp(gain / 2, 0.025, 0.05), ramp(1.0, 0.025, 0.05)
-
-    monkeypatch.setattr(bench, "curves", fake)
-    setting = bench.Setting(None, None, (), VDD, "tt")
-    if selectable:
-        values = bench.figures("delay_cell_m3", "plain_inverter_m3", setting)
-        assert values["member"] == 3 and values["search_gain"] == pytest.approx(gain)
-        assert values["cell_over_inverter"] == pytest.approx(gain / 2)
-    else:
-        with pytest.raises(ColdstartError, match="under the 1.24 that a 5-stage ring needs"):
-            bench.figures("delay_cell_m3", "plain_inverter_m3", setting)

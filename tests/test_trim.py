@@ -286,8 +286,9 @@ def test_the_gain_bench_refuses_a_reordered_table_before_simulating(tmp_path, mo
         raise AssertionError("ngspice ran on a garbled trim table")
 
     monkeypatch.setattr(bench.spice, "run", no_simulation)
+    monkeypatch.setattr(bench.search, "Session", no_simulation)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    assert bench.main(["--trim", str(tmp_path), "--corner", "tt", "--folder", str(tmp_path / "run")]) == 1
+    assert bench.main(["--sizing", str(tmp_path), "--corner", "tt", "--folder", str(tmp_path / "run")]) == 1
     assert "paired with plain_inverter_m0" in capsys.readouterr().err
 
 

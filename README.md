@@ -41,8 +41,9 @@ clock bench's figures of the signoff run.
 | path | contents |
 | --- | --- |
 | coldstart/ | the sizing tool (`python -m coldstart tables`, `size`, `cells`, `layout`, `wiring`, `wiring-references`, `predict`, `trim-report`); coldstart/members.py chooses the members and places their rings (doc/trim.md), coldstart/ring.py holds the stage count and the frequency model (doc/ring.md) |
-| benches/gain.py | the gain bench that signoff runs at every corner, on the member that the trim table (build/sizing/trim.json) predicts there |
-| benches/clock.py | the clock bench: start, frequency, swing and supply current of the member ring that the trim table predicts at each point, from a supply ramp (doc/clock.md) |
+| benches/gain.py | the gain bench that signoff runs at every corner, on the member that the trim search of the block selects at 100 mV |
+| benches/clock.py | the clock bench: trim search of the startup_clock block from a supply ramp, then start, frequency, swing and supply current at the selected code (doc/clock.md) |
+| benches/same_member.py | run by `make signoff`: the gain and clock benches select one member at tt |
 | cells/ | the generated schematics (committed) |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | studies/ | short studies behind design decisions: the member supply switch, the extracted ring against its schematic, and cells of other sizes from the layout generator |

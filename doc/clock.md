@@ -1,83 +1,92 @@
 # Clock bench
 
 benches/clock.py is the command bench behind the oscillation, prediction, extraction, trim and supply current
-rows. It runs one ring at each point from a supply ramp and measures its start, frequency, swing and current in
-Python (coldstart/waveform.py).
+rows. It runs the trim search on the whole startup_clock block at each point and judges the block at the code
+that the search selects. The search is coldstart/search.py, which the gain bench runs as well, and the
+waveforms are measured in Python (coldstart/waveform.py).
 
-Until the bank exists, the bench runs, at each point, the member ring that the tool's trim table
-(build/sizing/trim.json) gives for the corner, alone. It does not yet run the bank, its supply switches or its
-output select, and it does not search the trim codes. The selected code is therefore the predicted one, and a
-member that fails at its corner fails the row rather than passing the search on to the next code.
+## Trim search
+
+The codes are tried in the order that the trim table (build/sizing/trim.json) gives for the corner, member
+delay_cell_mK being code K. Every code runs in one interactive ngspice session (`ngspice -p`), so the block is
+loaded once per point. The selected code is:
+
+- the first code whose clk swings at least half the supply and whose frequency lies in the trim window of
+  trim.json, where the search stops;
+- otherwise the oscillating code nearest f0 on a log scale (the earlier one on a tie);
+- otherwise none. The bench then prints only swing_ratio, from the first code's run, so the oscillation row
+  fails and the other rows have no figure.
+
+A code oscillates where clk has crossed the start band and run 20 periods (see Figures). A code that has not
+is given the clk swing over the last three periods of its run. A code is set by alterparam on its select levels
+and `reset`. Note that `reset` expands the subcircuits again and drops the save list, so every transient
+re-issues its save. Each reset is timed like a load.
 
 ## Deck
 
-Each run is one ngspice session on one thread with these parts:
-
 - the signoff header (or, outside signoff, the kit header of coldstart/kit.py), then the netlists;
-- a supply that ramps from 0 to SIGNOFF_VDD in 1 ms, and no other source of voltage;
-- the ring instance `xring vdd 0 out ring_mK`, with 100 fF from out to ground for the charge pump's clock input;
-- a kick on the first stage node (xring.n1), a Gaussian trrandom current that takes a new value once per
-  predicted period, with a standard deviation of sqrt(kT C) times the predicted frequency for C = 10 fF (each
-  value alone would move 10 fF by one kT/C standard deviation in a period);
-- a transient with a largest step of 1/25 of the predicted period, which saves only out, n1 to nn and the supply
-  current, and writes them with wrdata.
+- a supply that ramps from 0 to SIGNOFF_VDD in 1 ms, and one source per select line that ramps with it to its
+  level, `{level_sel_nK}` or `{level_selK}` (vdd or 0);
+- the block instance `xblock vdd 0 clk sel_n0 .. sel_n3 sel0 .. sel3 startup_clock`, with 100 fF on clk;
+- a kick on n1 of every member, a Gaussian trrandom current that takes a new value once per predicted period of
+  that member, with a standard deviation of sqrt(kT C) times its predicted frequency for C = 10 fF. A member
+  that the tool predicts no frequency for is kicked at f0;
+- for each code, a transient with a largest step of 1/25 of the code's predicted period (f0 where it has none),
+  which saves only clk and the supply current.
 
-No node is forced, so there is no .ic, .nodeset or uic. ngspice has no device noise, and a ring that is
-symmetric enough can rest at its metastable point without the kick. The kick is seeded by `.option seed` from
-SIGNOFF_SEED, ahead of the header, because ngspice takes the first seed option of a deck. trrandom repeats for a
-seed, where trnoise does not. The member rings of this release start from the ramp alone: at tt, ring_m1 started
-at 2.38 ms both with the kick and without it (one run each, on its extracted delay cells).
+The kick node is `xblock.xring_mK.n1` on the schematic and `xblock.xring_mK_n1` on the flat extraction. The
+bench reads which of the two the block's netlist holds, and fails where it holds neither. No node is forced, so
+there is no .ic, .nodeset or uic. The kick is seeded by `.option seed` from SIGNOFF_SEED, ahead of the header,
+because ngspice takes the first seed option of a deck.
 
-The run lasts the ramp, 20 ms for the start and 1.5 times 21 predicted periods, because a ring that meets the
-prediction row can be 1.5 times slower than predicted. A run that still ends with fewer than 20 periods after
-the start is repeated once, up to 1.5 times 21 of the measured periods after the start, and the bench says so.
+The run lasts the ramp, 20 ms for the start and 1.5 times 21 predicted periods. A code that ends with fewer than
+20 periods after its start runs once more in the same session, up to 1.5 times 21 of the measured periods, and
+a code still short after that counts as not oscillating.
 
 ## Figures
 
 | figure | definition |
 | --- | --- |
-| member | index K of the ring_mK that ran |
-| start_ms | first time after the ramp at which out has swung from below 37.5% to above 62.5% of the supply, or back |
-| hz, trimmed_hz | ten over the time of the last ten periods of out, between rising crossings of mid-supply |
-| swing_ratio | highest less lowest level of out between the fourth-last and the last rising crossing, over the supply |
-| predicted_ratio | frequency of frequency.json at the point over hz |
-| supply_na | mean current from the supply over the last ten periods |
-| extracted_ratio | hz over the hz of the same deck on the schematic ring and delay cell, at the corners only |
+| member | selected code K |
+| start_ms | first time after the ramp at which clk has swung from below 37.5% to above 62.5% of the supply, or back |
+| hz, trimmed_hz | ten over the time of the last ten periods of clk, between rising crossings of mid-supply |
+| swing_ratio | highest less lowest level of clk between the fourth-last and the last rising crossing, over the supply |
+| predicted_ratio | the code's frequency in frequency.json ("codes") over hz, absent where the tool predicts none |
+| supply_na | mean current from vdd over the last ten periods, unselected switches included |
+| extracted_ratio | hz over the hz of the selected code in a second session on the schematic block, corners only |
 
-A rising crossing counts only once out has been below 37.5% of the supply since the one before, so noise about
-mid-supply counts once. The run must hold at least 20 periods after the start. A missing or garbled waveform
-file, a waveform that ends before the run, a ring that never swings across the start band, or a failed ngspice
-run makes the bench exit with 1.
+A missing or garbled trim table, frequency file, netlist or waveform, an ngspice error, or a session that
+exceeds 30 minutes for one command makes the bench exit with 1.
 
 ## Corners and samples
 
-signoff sets SIGNOFF_SEED to the sample number in a mismatch sample and leaves it empty at a corner, and its
-header then holds `.option seed=1` and MC_MM_SWITCH=0. In a sample the header holds `.option seed=N` with the
-same N and MC_MM_SWITCH=1, and the run folder ends in tt_sample_N. The bench takes an empty SIGNOFF_SEED as a
-corner, kicks it with seed 1 and reruns it on the schematic. A sample has no schematic rerun, since the
-extraction row has no samples. SIGNOFF_NETLIST is one file that holds every cell of the bench's cell list.
+signoff leaves SIGNOFF_SEED empty at a corner and sets it to the sample number in a mismatch sample. A sample
+runs the search inside its own session and has no schematic rerun. Under signoff, SIGNOFF_NETLIST holds the
+block with its hierarchy. The schematic rerun takes each netlist (startup_clock, member_supply_switch_mK,
+ring_mK, delay_cell_mK) from the first --schematic folder that holds it.
 
 ## Running it
 
-Under signoff the bench reads the trim table, rings.json and frequency.json from the paths on its command line,
-and the schematics for the rerun from cells/ (or --schematic). Outside signoff it takes the same options and
-these:
-
-    build/venv/bin/python benches/clock.py --corner ss --netlist ring_m1.spice --netlist delay_cell_m1.spice
+    build/venv/bin/python benches/clock.py --corner fs
+    signoff sim signoff/startup_clock.toml clock --corner tt --schematic --samples 0 -j 1
 
 | option | default |
 | --- | --- |
+| --sizing | build/sizing |
+| --schematic | cells, then build/cells |
 | --corner | tt |
 | --vdd | 0.1 |
-| --netlist | the member's ring and delay cell from the schematic folder |
+| --netlist | the schematic block |
 | --folder | build/clock/CORNER |
 | --seed | 1 |
 
-Each session prints a line that starts with `clock:` and gives its wall time, the ngspice load time (netlist
-loading and subcircuit expansion, which holds the parsing time that ngspice also prints), the transient time and its time points. A transient over the 25 s
-budget is flagged with the excess, and one more line gives the time of the whole bench.
+Every session prints lines that start with `search:`: the load, each reset and each transient, with wall time,
+ngspice's own time and the transient's time points. ngspice adds its transient times up until a reset, so each
+transient's time is the difference of two rusage readings. A transient over the 25 s budget is flagged.
 
 ## Figures on the member rings
+
+These figures came from the earlier bench, which ran the predicted member ring alone.
 
 `signoff run signoff/startup_clock.toml` of `make signoff` at commit c910e12 (extracted rings, 100 fF on out)
 gave these figures at the member ring that the trim table predicts at each corner:
