@@ -65,10 +65,16 @@ def main(argv=None):
             netlist.write_rings(sizings, trim.read_rings(arguments.sizing), arguments.out)
             block.write_block_netlists(block.read_block(arguments.sizing), arguments.out)
         elif arguments.command == "layout":
-            from . import trim, layout as drawing
+            from . import block, trim, layout as drawing
+            from .layout.block import write_block
+            from .layout.switch import write_switches
             sizings = trim.read_sizing(arguments.sizing)
+            plans = trim.read_rings(arguments.sizing)
+            plan = block.read_block(arguments.sizing)
             drawing.write_cells(sizings, arguments.out)
-            drawing.write_rings(sizings, trim.read_rings(arguments.sizing), arguments.out)
+            drawing.write_rings(sizings, plans, arguments.out)
+            write_switches(plan, arguments.out)
+            write_block(f"{arguments.out}/{block.BLOCK}.gds", plan, {sizing.name: sizing for sizing, _ in sizings}, plans)
         elif arguments.command == "predict":
             from . import trim
             trim.predict_frequency(arguments.tables, arguments.sizing, arguments.jobs)
