@@ -13,7 +13,9 @@ TABLES = ROOT / "build" / "tables"
 SIZING = ROOT / "build" / "sizing"
 CASES = ROOT / "tests" / "cases" / "cell_model_cases.csv"
 SUPPLIES = (0.1, 0.05)
-COMMITTED_CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.spice") if not path.stem.startswith("ring_"))
+COMMITTED_CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.spice")
+                         if path.stem.startswith(("delay_cell_", "plain_inverter_")))
+COMMITTED_SWITCHES = sorted(path.stem for path in (ROOT / "cells").glob("member_supply_switch_*.spice"))
 COMMITTED_RINGS = sorted(path.stem for path in (ROOT / "cells").glob("ring_*.spice"))
 JOBS = 2
 

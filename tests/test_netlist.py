@@ -7,7 +7,7 @@ import pytest
 from coldstart import netlist
 from coldstart.layout import rules, write_cell
 from coldstart.sizing import Branch, CellSizing
-from conftest import COMMITTED_CELLS, ROOT
+from conftest import COMMITTED_CELLS, COMMITTED_SWITCHES, ROOT
 
 SIZING = CellSizing("delay_cell_x", Branch(0.42, 2, 4.0), Branch(1.0, 3, 0.35))
 INSTANCE = re.compile(r"^X(M\d)(?:_(\d+))? (\S+) (\S+) (\S+) (\S+) (\S+)((?: \w+=\S+)*)$")
@@ -74,7 +74,7 @@ def junction_sums(path):
     return sums
 
 
-@pytest.mark.parametrize("cell", COMMITTED_CELLS)
+@pytest.mark.parametrize("cell", COMMITTED_CELLS + COMMITTED_SWITCHES)
 def test_schematic_junctions_match_the_extraction_per_net(cell):
     extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not extracted.is_file():
