@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from coldstart import ColdstartError, trim
+from coldstart import ColdstartError, block, trim
 from coldstart.kit import CORNERS
 from coldstart.sizing import ring_name
 from conftest import ROOT, SIZING, SUPPLIES, built_members
@@ -35,7 +35,8 @@ def test_the_signoff_configuration_names_every_member():
     members = trim.read_sizing(SIZING)
     names = [name for sizing, inverter in members for name in (sizing.name, inverter)]
     rings = [ring_name(sizing.name) for sizing, _ in members]
-    assert sorted(configuration["library"]["cells"]) == sorted(names + rings)
+    blocks = block.cell_names(block.read_block(SIZING))
+    assert sorted(configuration["library"]["cells"]) == sorted(names + rings + blocks)
     bench = next(entry for entry in configuration["bench"] if entry["name"] == "gain")
     assert sorted(bench["cell"]) == sorted(names)
     clock = next(entry for entry in configuration["bench"] if entry["name"] == "clock")
