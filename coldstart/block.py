@@ -5,7 +5,7 @@ from pathlib import Path
 from . import ColdstartError
 from .layout.plan import load_diffusion
 from .netlist import GENERATOR, instance_lines, write
-from .sizing import GROUND, OUTPUT, SUPPLY, Device, check_size, ring_name
+from .sizing import GROUND, OUTPUT, SUPPLY, Device, ring_name
 
 BLOCK_FILE = "block.json"
 BLOCK = "startup_clock"
@@ -15,6 +15,9 @@ CLOCK = "clk"
 # at all nine process points, and one finger width keeps the pfet ratios off the corner (design review R13).
 FINGER_WIDTH = 0.42
 FINGER_LENGTH = 0.35
+# The select devices follow the member's class. A 0.35 um lvt pfet passes a quarter of its on current when off at
+# fs, where a 1 um one passes a ninth, and the nfet holds about 19 at every corner. Sizes are those the tables hold.
+PATH_SIZES = {"pfet": ((FINGER_WIDTH,), (0.35, 1.0, 2.0)), "nfet": ((0.42, 1.0, 2.0, 5.0), (0.35,))}
 
 # Nets of the member supply switch
 RAIL = "rail"            # the member's switched supply
@@ -33,6 +36,9 @@ class Switch:
     clamp: int
     path: int
     headers: int = 1
+    path_kind: str = "pfet"              # of the two select devices in series
+    path_width: float = FINGER_WIDTH     # um, of one select finger
+    path_length: float = FINGER_LENGTH   # um
 
     def __post_init__(self):
         for what in ("header", "clamp", "path"):
@@ -43,7 +49,14 @@ class Switch:
         if self.headers not in (1, 2):
             raise ColdstartError(f"switch of {self.member}: {self.headers!r} headers, where 1 or 2 are built")
         ring_name(self.member)
-        check_size(f"switch of {self.member}", FINGER_WIDTH, 1, FINGER_LENGTH)
+        if self.path_kind not in PATH_SIZES:
+            raise ColdstartError(f"switch of {self.member}: select device {self.path_kind!r} is not one of "
+                                 f"{', '.join(PATH_SIZES)}")
+        widths, lengths = PATH_SIZES[self.path_kind]
+        for what, value, allowed in (("width", self.path_width, widths), ("length", self.path_length, lengths)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value not in allowed:
+                raise ColdstartError(f"switch of {self.member}: select {self.path_kind} {what} {value!r} um is not one "
+                                     f"of {', '.join(f'{size:g}' for size in allowed)} um")
 
     @property
     def cell(self):
@@ -64,9 +77,13 @@ class Switch:
             found = [pfet("MH1", self.header, MIDDLE, SELECT_N, SUPPLY),
                      pfet("MC1", self.clamp, GROUND, SELECT, MIDDLE),
                      pfet("MH", self.header, RAIL, SELECT_N, MIDDLE)]
-        return found + [pfet("MC", self.clamp, GROUND, SELECT, RAIL),
-                        pfet("MP1", self.path, PATH_MIDDLE, SELECT_N, OUTPUT),
-                        pfet("MP2", self.path, CLOCK, SELECT_N, PATH_MIDDLE)]
+        if self.path_kind == "pfet":
+            gate, body = SELECT_N, SUPPLY
+        else:
+            gate, body = SELECT, GROUND
+        select = [Device(name, self.path_kind, self.path_width, self.path, self.path_length, drain, gate, source, body)
+                  for name, drain, source in (("MP1", PATH_MIDDLE, OUTPUT), ("MP2", CLOCK, PATH_MIDDLE))]
+        return found + [pfet("MC", self.clamp, GROUND, SELECT, RAIL)] + select
 
     @property
     def device_count(self):
@@ -98,6 +115,9 @@ class Block:
         count = len(self.switches)
         return ((SUPPLY, GROUND, CLOCK) + tuple(f"{SELECT_N}{index}" for index in range(count))
                 + tuple(f"{SELECT}{index}" for index in range(count)))
+
+
+SWITCH_FIELDS = {"member", "header", "clamp", "path", "headers", "path_kind", "path_width", "path_length"}
 
 
 def member_index(cell):
@@ -146,8 +166,8 @@ def read_block(folder):
             raise ColdstartError("'switches' is not a list")
         switches = []
         for entry in entries:
-            if not isinstance(entry, dict) or set(entry) != {"member", "header", "clamp", "path", "headers"}:
-                raise ColdstartError(f"switch {entry!r} is not a member with header, clamp, path and headers")
+            if not isinstance(entry, dict) or set(entry) != SWITCH_FIELDS:
+                raise ColdstartError(f"switch {entry!r} does not hold exactly {', '.join(sorted(SWITCH_FIELDS))}")
             switches.append(Switch(**entry))
         groups = table["groups"]
         if not isinstance(groups, list):

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import ColdstartError
-from .block import CLOCK, PATH_MIDDLE, RAIL, MIDDLE, SELECT, SELECT_N, Block, Switch, member_index, switch_netlist
+from .block import (CLOCK, MIDDLE, PATH_MIDDLE, PATH_SIZES, RAIL, SELECT, SELECT_N, Block, Switch, member_index,
+                    switch_netlist)
 from .cell import CellModel, NoCrossing
 from .layout.plan import cell_diffusion, load_diffusion
 from .sizing import GROUND, INPUT, NODE_A, NODE_B, OUTPUT, SUPPLY
@@ -14,7 +15,12 @@ SELECTED_LEVEL = 0.9     # of vdd, the least supply a selected member may keep
 RESTING_GAIN = 1.0       # an unselected member's cell gain stays under this
 LEAST_SWING = 0.6        # of vdd, clk's DC swing at every point
 MOST_FINGERS = 96        # header or clamp fingers that the search tries
-MOST_PATH_FINGERS = 4
+PATH_FINGERS = (1, 2, 3, 4, 6, 8)   # counts of select fingers that the search tries
+EDGE_SHARE = 0.3         # of the period, the longest the selected path may take to move clk by half the supply
+PATH_LEAST_PFET = 1.0    # um, the shortest select pfet; shorter ones leak too much at fs
+BUFFER_BOUND = 1.2       # of the buffer-limited edge, where the path stops being the limit
+SWING_STEP = 1e-3        # of vdd, the least gain in the worst swing that moves the path search
+CLOCK_LOAD = 100e-15     # F on clk, the charge pump's clock input
 MOST_PATHS = 16          # paths per select node that the P search tries
 RING_ITERATIONS = 6      # passes between the selected level and the ring's current
 RING_SETTLED = 1e-6      # V
@@ -273,10 +279,10 @@ class Path:
     copies: int = 1      # equal paths in parallel
 
 
-def _path_devices(path, index, tables, high):
+def _path_devices(path, index, tables, vdd, high):
     """Devices, junction shares, fixed nets and unknowns of one path and its buffer. A selected buffer's input sits
     at vss (high) or at its rail, and an unselected one's at the cell's threshold."""
-    nets = {OUTPUT: f"out{index}", PATH_MIDDLE: f"path{index}", SELECT_N: f"sel_n{index}"}
+    nets = {OUTPUT: f"out{index}", PATH_MIDDLE: f"path{index}", SELECT_N: f"sel_n{index}", SELECT: f"sel{index}"}
     select = [dataclasses.replace(device, fingers=device.fingers * path.copies)
               for device in path.switch.devices() if device.name.startswith("MP")]
     select = _renamed(select, nets, f"P{index}")
@@ -294,7 +300,8 @@ def _path_devices(path, index, tables, high):
         level = 0.0 if high else path.supply
     else:
         level, _ = CellModel(buffer, tables, path.supply).threshold()
-    fixed = {f"sel_n{index}": 0.0 if path.selected else None, f"in{index}": level, f"rail{index}": path.supply}
+    fixed = {f"sel_n{index}": 0.0 if path.selected else vdd, f"sel{index}": vdd if path.selected else 0.0,
+             f"in{index}": level, f"rail{index}": path.supply}
     return select + renamed, diffusion, fixed, [f"path{index}", f"out{index}", f"a{index}", f"b{index}"]
 
 
@@ -305,10 +312,10 @@ def clock_level(paths, tables, vdd, high):
         raise ColdstartError(f"select node: {sum(path.selected for path in paths)} selected paths, where one is needed")
     devices, diffusion, fixed, unknowns = [], {}, {}, [CLOCK]
     for index, path in enumerate(paths):
-        found, shares, levels, nodes = _path_devices(path, index, tables, high)
+        found, shares, levels, nodes = _path_devices(path, index, tables, vdd, high)
         devices += found
         diffusion.update(shares)
-        fixed.update({node: vdd if level is None else level for node, level in levels.items()})
+        fixed.update(levels)
         unknowns += nodes
     model = _network(devices, diffusion, tables, vdd, unknowns, fixed)
     start = np.full(len(unknowns), vdd / 2)
@@ -319,6 +326,92 @@ def clock_swing(paths, tables, vdd):
     high = clock_level(paths, tables, vdd, True)
     low = clock_level(paths, tables, vdd, False)
     return (high - low) / vdd, high, low
+
+
+def device_current(model, device, volts):
+    """A from drain to source of one device at the given node voltages, channel only."""
+    sign = select_sign(device.kind)
+    table = model.tables[device.kind]
+    drain, gate, source, body = (volts[device.drain], volts[device.gate], volts[device.source], volts[device.body])
+    current = table.id(sign * (gate - source), sign * (drain - source), sign * (source - body), length=device.length,
+                       finger_width=device.finger_width)
+    return sign * device.fingers * current
+
+
+def select_sign(kind):
+    return 1.0 if kind == "nfet" else -1.0
+
+
+def edge_time(path, tables, vdd, rising):
+    """s for the selected path to move the clock load by half the supply from mid-level, with clk held there."""
+    found, shares, levels, nodes = _path_devices(path, 0, tables, vdd, high=rising)
+    fixed = {**levels, CLOCK: vdd / 2}
+    model = _network(found, shares, tables, vdd, nodes, fixed)
+    values = _solve(model, np.full(len(nodes), vdd / 2), f"edge of {path.switch.member}")
+    volts = model.voltages(0.0, values)
+    last = next(device for device in found if CLOCK in (device.drain, device.source))
+    current = device_current(model, last, volts)
+    into_clock = -current if last.drain == CLOCK else current
+    if (into_clock > 0) != rising:
+        return math.inf
+    return CLOCK_LOAD * (vdd / 2) / abs(into_clock)
+
+
+def path_options(kind):
+    widths, lengths = PATH_SIZES[kind]
+    return [(kind, width, length) for width in widths for length in lengths]
+
+
+def _slowest_edge(switch, sizing, serving, levels, tables, hz, vdd):
+    """(share of the period, point) of the slowest edge of the selected path over the points the member serves."""
+    return max((edge_time(Path(switch, sizing, levels[point].selected, True), tables[point], vdd, rising) * hz[point],
+                point) for point in serving for rising in (True, False))
+
+
+def path_choices(switch, sizing, serving, levels, tables, hz, vdd):
+    """Every select path of the member whose slowest edge is within its bound, and whether the member's buffer sets
+    that bound. The bound is EDGE_SHARE of the period where some path meets it, else BUFFER_BOUND times the
+    fastest edge that any path gives, since the member's own buffer is then the limit."""
+    options = [dataclasses.replace(switch, path=fingers, path_kind=kind, path_width=width, path_length=length)
+               for kind, width, length in path_options("pfet") + path_options("nfet")
+               if (kind == "pfet" and length >= PATH_LEAST_PFET) or (kind == "nfet" and width == max(PATH_SIZES["nfet"][0]))
+               for fingers in PATH_FINGERS]
+    slowest = {option: _slowest_edge(option, sizing, serving, levels, tables, hz, vdd)[0] for option in options}
+    fastest = min(slowest.values())
+    limited = fastest > EDGE_SHARE
+    bound = BUFFER_BOUND * fastest if limited else EDGE_SHARE
+    return [option for option in options if slowest[option] <= bound], limited
+
+
+def _fewest(choices):
+    return min(choices, key=lambda option: (option.path, option.path_kind != "pfet", option.path_length))
+
+
+def _worst_swing(members, switches, levels, serving, sizings, tables, vdd):
+    return min(found[0] for found in _block_swings(members, switches, levels, serving, sizings, tables, vdd).values())
+
+
+def choose_paths(members, switches, sizings, levels, serving, tables, hz, vdd, worst=None):
+    """Select paths of every member. From the fewest fingers within each member's edge bound, each member in turn
+    takes the path that most raises the worst DC swing of clk over the points. worst, where given, maps a list of
+    path choices ({member: Switch}) to their worst swings, and may run them in parallel."""
+    if worst is None:
+        def worst(trials):
+            return [_worst_swing(members, trial, levels, serving, sizings, tables, vdd) for trial in trials]
+    choices, limited = {}, []
+    for member in members:
+        where = sorted(point for point, name in serving.items() if name == member)
+        choices[member], slow = path_choices(switches[member], sizings[member], where, levels[member], tables, hz, vdd)
+        if slow:
+            limited.append(member)
+    chosen = {member: _fewest(choices[member]) for member in members}
+    best = worst([chosen])[0]
+    for member in members:
+        trials = [{**chosen, member: option} for option in choices[member] if option != chosen[member]]
+        for trial, found in zip(trials, worst(trials)):
+            if found > best + SWING_STEP:
+                chosen, best = trial, found
+    return chosen, limited
 
 
 def paths_per_node(serving, levels, sizings, switches, tables, vdd, most=MOST_PATHS):
@@ -359,21 +452,17 @@ def groups(order, most):
 
 # THE WHOLE PLAN
 
-def plan_block(sizings, sized, serving, tables, vdd, balance_order):
+def plan_block(sizings, sized, serving, tables, vdd, balance_order, hz, worst=None):
     """The Block and its figures. sizings are by member, sized maps each member to its size_switch result, serving
-    maps each point to its member, tables are by point and balance_order lists the members from the pull-down
-    strong end to the pull-up strong one."""
+    maps each point to its member, tables are by point, balance_order lists the members from the pull-down strong
+    end to the pull-up strong one, hz is the predicted frequency at each point and worst is as choose_paths takes it."""
     members = sorted(sizings, key=member_index)
     switches = {member: sized[member][0] for member in members}
     levels = {member: sized[member][1] for member in members}
 
-    # Path fingers: the count with the largest worst swing over the points, fewest fingers on a tie
-    swings = {}
-    for fingers in range(1, MOST_PATH_FINGERS + 1):
-        trial = {name: dataclasses.replace(switch, path=fingers) for name, switch in switches.items()}
-        swings[fingers] = _block_swings(members, trial, levels, serving, sizings, tables, vdd)
-    path = max(swings, key=lambda fingers: (round(min(found[0] for found in swings[fingers].values()), 4), -fingers))
-    switches = {name: dataclasses.replace(switch, path=path) for name, switch in switches.items()}
+    # SELECT PATHS
+    switches, limited = choose_paths(members, switches, sizings, levels, serving, tables, hz, vdd, worst)
+    swings = _block_swings(members, switches, levels, serving, sizings, tables, vdd)
 
     # A select that no grouping can serve is built flat and reported, so that the benches measure what it gives
     most = paths_per_node(serving, levels, sizings, switches, tables, vdd)
@@ -385,15 +474,22 @@ def plan_block(sizings, sized, serving, tables, vdd, balance_order):
     figures = {
         "select_miss": miss,
         "paths_per_node": most,
-        "path_fingers": path,
+        "buffer_limited": limited,
+        "edges": {point: edges(switches[member], sizings[member], levels[member][point], tables[point], vdd)
+                  for point, member in serving.items()},
         "switches": {member: {point: dataclasses.asdict(found) for point, found in levels[member].items()}
                      for member in members},
         "header_area_um2": {member: switch_area(switches[member]) for member in members},
         "clock": {point: {"member": serving[point], "swing": found[0], "high": found[1], "low": found[2]}
-                  for point, found in swings[path].items()},
+                  for point, found in swings.items()},
         "current": block_current(members, serving, levels),
     }
     return block, figures
+
+
+def edges(switch, sizing, levels, tables, vdd):
+    selected = Path(switch, sizing, levels.selected, True)
+    return {"rise": edge_time(selected, tables, vdd, True), "fall": edge_time(selected, tables, vdd, False)}
 
 
 def _block_swings(members, switches, levels, serving, sizings, tables, vdd):

@@ -683,7 +683,13 @@ def _switch_task(task):
     return select.size_switch(member, sizing, stages, {point: _tables(point) for point in POINTS}, serving, SUPPLY)
 
 
-def plan_switches(members, predictions, placements, tables, jobs):
+def _swing_task(task):
+    members, trial, levels, serving, sizings = task
+    return select._worst_swing(members, trial, levels, serving, sizings, {point: _tables(point) for point in serving},
+                               SUPPLY)
+
+
+def plan_switches(members, predictions, placements, hz, tables, jobs):
     """Each member's supply switch and select path, sized with its placed ring as load, and the select plan."""
     serving = {prediction.point.name: prediction.member.name for prediction in predictions}
     tasks = [(member.name, member.sizing, placements[member.name].stages,
@@ -692,8 +698,14 @@ def plan_switches(members, predictions, placements, tables, jobs):
     ratios = {member.name: min(prediction.point.ratio for prediction in predictions if prediction.member == member)
               for member in members}
     order = sorted(ratios, key=lambda name: (ratios[name], name))
-    return select.plan_block({member.name: member.sizing for member in members}, sized, serving, tables, SUPPLY,
-                             order)
+    sizings = {member.name: member.sizing for member in members}
+    names = sorted(sizings, key=block.member_index)
+    levels = {name: found[1] for name, found in sized.items()}
+
+    def worst(trials):
+        return run_all(_swing_task, [(names, trial, levels, serving, sizings) for trial in trials], jobs, tables)
+
+    return select.plan_block(sizings, sized, serving, tables, SUPPLY, order, hz, worst)
 
 
 def write_trim(predictions, out, speeds=None, placements=None, hz=None):
@@ -766,7 +778,8 @@ def size(table_folder, out, report_folder, jobs=2, wiring_file=WIRING_ESTIMATE):
     placed = {name: dataclasses.replace(count, stages=placements[name].stages) for name, count in counts.items()}
 
     # SUPPLY SWITCHES AND SELECT
-    bank, bank_figures = plan_switches(members, predictions, placements, tables, jobs)
+    edge_hz = {point: found or speeds.f0 * choice.WINDOW for point, found in hz.items()}
+    bank, bank_figures = plan_switches(members, predictions, placements, edge_hz, tables, jobs)
     if bank_figures["select_miss"]:
         print(f"coldstart: select: {bank_figures['select_miss']}; the select is built with one node and the clock "
               f"benches measure its swing", file=sys.stderr)
