@@ -262,11 +262,150 @@ on schematic rings with no wiring, at 27 C.
        must keep the members' wells apart.
      - The bank layout and its LVS (block, not built yet).
 
+Fifth round: the supply switch and the select as sized
+------------------------------------------------------
+
+The tool's first sizing of the switches and the select (pfet headers and clamps with the ring's rest as load, two
+0.42/0.35 um pfets per path) was reviewed before anything was drawn, from the specification and the changed plan.
+The reviewer ran about 160 ngspice 45 decks at 27 C: operating points of the whole bank at nine process points,
+the unselected members' rest and gain, and 50 ms transients with 100 fF on clk at sf, tt and fs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covering test or run
+   * - S1
+     - The clk swing collapses as the tool's DC check said, and the leak of the unselected 0.35 um pfet paths
+       is the cause. The DC swing was 0.017 at fs, 0.163 at ff and 0.243 at tt, and the transients gave 0.009
+       (fs) and 0.233 (tt). One path alone swings 0.72 at fs. Forcing the unselected outputs to 0 or 35 mV
+       does not help, so a lower rest cannot.
+     - high
+     - The select path follows the member's class (sixth round). The tool's DC check drives the path choice.
+     - ``tests/test_select_ngspice.py`` (clk's DC levels at fs against an operating point) and the clock
+       bench at the five corners on the extracted block.
+   * - S2
+     - At sf the two-pfet path cannot slew 100 fF. clk swung 0.128 in a transient while out_m0 swung 0.80,
+       because one 0.42/0.35 pfet carries 14.4 pA at sf. The DC check cannot see it.
+     - high
+     - The tool bounds the time that the selected path takes to move clk by half the supply at the
+       member's points (0.3 of the period, or 1.2 times the member's buffer-limited edge where no path does
+       better).
+     - ``tests/test_select.py`` and the edge figures in ``build/sizing/block.json``; the oscillation row at
+       sf.
+   * - S3
+     - None of a stronger buffer, longer path pfets, a transmission gate or a mixed select reached 0.6 of the
+       supply at every point, because a pfet path is 1,450 times weaker on at sf than it leaks off at fs.
+     - high
+     - The class-path select of the sixth round was built as the best found. A select that puts no
+       unselected path on clk was not simulated.
+     - The oscillation row, open in ``signoff/pending`` with its measured worst figure.
+   * - S4
+     - The m3 cell is skewed at fs. Its threshold is 0.8 of its rail and its low output 18 mV, which caps the
+       swing even with one path (0.69 in a transient).
+     - medium
+     - Not fixed in this issue. The member choice keeps m3 at its balance.
+     - The oscillation row at fs.
+   * - S5
+     - The unselected m3 ring near ff has a cell gain of 1.01 to 1.04 on its 44 mV rest in ngspice, where
+       the tool's table model gave 0.69.
+     - medium
+     - Not fixed. The tool's rest check is against its own model, which reads low here.
+     - Listed as a weakness. The clock bench at ff measures the block with m3 selected, so this case is not
+       judged.
+   * - S6
+     - The tool's DC levels read high at sf (0.74 to 0.75 against 0.68 in ngspice).
+     - low
+     - The one-point check compares clk's levels at fs, not at sf.
+     - ``tests/test_select_ngspice.py`` at fs.
+   * - S7
+     - The unselected switches leak 1.63 uA from vdd at fs (m0 alone 1.19 uA), 447 nA at ff and 25.5 nA at
+       tt, against the tool's 1.6 uA at fs.
+     - low
+     - None. The supply-current row is a stretch row.
+     - The tool's current figures in ``build/sizing/block.json`` and the supply-current row.
+   * - S8
+     - The committed switch netlists still held the placeholder sizes.
+     - low
+     - The committed schematics are rebuilt from the sizing run.
+     - The rebuilt check of ``cells/*.spice`` in ``signoff run``.
+
+Sixth round: the select by member class
+---------------------------------------
+
+The select path was changed to follow the member's class (two series 5/0.35 um nfets on sel where a pfet path
+of 1 um or more cannot slew the clock load, else two series 0.42/1 um pfets on sel_n), and the change was
+reviewed from the specification and the changed plan. The reviewer ran ngspice 45 at 27 C on schematics with the
+proposed sizes (m0 one nfet finger, m1 two, m2 one pfet finger, m3 two), DC at nine points and 60 ms transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - covering test or run
+   * - T1
+     - A 0.42/1 um pfet path cannot pull clk's 100 fF low in half a period at tt. The DC swing was 0.59 but
+       the transient 0.27, because the pfet passing a low loses its gate drive.
+     - high
+     - The tool's edge bound sizes every path at the member's points with clk at half the supply, where the
+       pass device has lost that drive, and m2 now takes six nfet fingers.
+     - The edge figures of the sizing run and the oscillation row at tt.
+   * - T2
+     - With two nfet fingers the ss path passes a high too slowly (DC 0.82, transient 0.45).
+     - high
+     - As T1. m1 takes six fingers.
+     - The oscillation row at ss.
+   * - T3
+     - At sf an unselected nfet path (m1) sets the high level, and the selected nfet passes its high with
+       little gate drive (DC 0.53, transient 0.45; 0.46 with a 3-sigma shift).
+     - high
+     - Not fixed. The tool's path search reaches 0.41 at sf in its DC model with the wider paths that T1 and
+       T2 need.
+     - The oscillation row at sf, open in ``signoff/pending``.
+   * - T4
+     - The ss/tt halfway point swings 0.45 at DC with m2 selected.
+     - high
+     - The halfway points are figures, not rows (F2). The tool reports their DC swing.
+     - The clock figures in ``build/sizing/block.json``.
+   * - T5
+     - A 3-sigma mismatch of the pfet path at tt takes the DC swing to 0.30.
+     - high
+     - m2 takes an nfet path, whose sigma is 12.4 mV against 50.4 mV for the 0.42/1 um pfet.
+     - The mismatch row at tt (issue of the block over process and mismatch).
+   * - T6
+     - Halfway points fall outside the trim window, and m3 ran 341 Hz at fs with 100 fF on clk, just under
+       the window.
+     - high
+     - The search falls back to the oscillating code nearest f0. The switch drop is not yet in the
+       frequency model.
+     - The trimmed_spread goal and the prediction row on the extracted block.
+   * - T7
+     - Each buffer alone on 100 fF swings 0.77 to 0.89, so a select that keeps pass devices off the load node
+       should do better.
+     - medium
+     - Not built. It needs a shared driver whose threshold lies inside the select node's levels at every
+       corner, which was not shown.
+     - Listed as the next step of the select in the closing report of the issue.
+   * - T8
+     - The committed switch netlists did not match the plan.
+     - medium
+     - As S8.
+     - As S8.
+
 Notes on C1
 -----------
 
 The study runs a 1/0.35 um pfet header against a clamp of 0.01 to 30,000 times its width, at the five
-corners, with no ring load and gmin = 1e-15 (``studies/run_study.sh``, ngspice 45). With an nfet clamp, the
+corners, with no ring load and gmin = 1e-15 (ngspice 45, a study since replaced by
+``studies/member_supply_switch.py``, which runs the sized switches with their rings as load, doc/switch.md). With an nfet clamp, the
 member's supply stays at 0.9 of vdd or more when it is selected at sf only while the clamp is under 10 times
 the header, and at fs an unselected member still rests at 0.19 of vdd with a clamp of 30,000 times the header,
 the widest in the study. With a pfet clamp of 3 times the header, the selected supply is 0.79 to 0.92 of vdd
