@@ -4,9 +4,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/startup_clock.toml
 
-.PHONY: all venv tables sizing plot schematics layout wiring predict update-cells trim-report test signoff
+.PHONY: all venv tables sizing plot schematics layout wiring predict block-report update-cells trim-report test signoff
 
-all: layout wiring plot predict
+all: layout wiring plot predict block-report
 
 # ENVIRONMENT
 venv: $(VENV)/ready
@@ -53,14 +53,19 @@ predict: build/sizing/frequency.json
 build/sizing/frequency.json: build/doc/wiring.md coldstart/ring.py coldstart/trim.py
 	$(PY) -m coldstart predict --tables build/tables --sizing build/sizing --jobs $(JOBS)
 
+# SWITCHES, SELECT AND SIZE OF THE EXTRACTED BLOCK, WITH THE MEASURED LOAD TIME OF ONE SESSION
+block-report: build/doc/block.md
+build/doc/block.md: build/doc/wiring.md coldstart/bank_report.py coldstart/load_time.py
+	$(PY) -m coldstart block-report --sizing build/sizing --extracted build/extracted --out $@
+
 # Copy the generated schematics, wiring data, reports and plot over the committed ones. The sizing run
 # estimates the wiring of its candidates from cells/wiring_references.json, which keeps every extracted member.
-update-cells: schematics wiring plot
+update-cells: schematics wiring plot block-report
 	rm -f cells/*.spice
 	cp build/cells/*.spice cells/
 	cp build/sizing/wiring.json cells/wiring.json
 	$(PY) -m coldstart wiring-references --data build/sizing/wiring.json --references cells/wiring_references.json
-	cp build/doc/sizing.md build/doc/balance.md build/doc/balance.png build/doc/wiring.md doc/
+	cp build/doc/sizing.md build/doc/balance.md build/doc/balance.png build/doc/wiring.md build/doc/block.md doc/
 
 # Trim report of the last sizing and signoff runs, committed in doc/trim.md as the record of those runs
 COMMIT = $(shell git rev-parse --short HEAD)

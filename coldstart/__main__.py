@@ -43,6 +43,13 @@ def main(argv=None):
     references.add_argument("--data", default="build/sizing/wiring.json")
     references.add_argument("--references", default="cells/wiring_references.json")
 
+    bank = commands.add_parser("block-report", help="switch, select and size report of the block (doc/block.md), and "
+                                                    "the measured load time of its extracted netlist")
+    bank.add_argument("--sizing", default="build/sizing")
+    bank.add_argument("--extracted", default="build/extracted")
+    bank.add_argument("--out", default="build/doc/block.md")
+    bank.add_argument("--run", default="the sizing run of `make`", help="name of the sizing run, for the report")
+
     report = commands.add_parser("trim-report", help="the trim report of a sizing run and a signoff run (doc/trim.md)")
     report.add_argument("--sizing", default="build/sizing")
     report.add_argument("--signoff", default="build/signoff/startup_clock")
@@ -81,6 +88,25 @@ def main(argv=None):
         elif arguments.command == "wiring-references":
             from . import wiring as module
             module.merge_references(arguments.data, arguments.references)
+        elif arguments.command == "block-report":
+            import json
+            from pathlib import Path
+            from . import bank_report, block, load_time, members
+            from .netlist import write
+            plan = block.read_block(arguments.sizing)
+            table = json.loads((Path(arguments.sizing) / block.BLOCK_FILE).read_text())
+            if "figures" not in table:
+                raise ColdstartError(f"block plan in {arguments.sizing} has no figures: run python -m coldstart size")
+            netlist = Path(arguments.extracted) / f"{block.BLOCK}.spice"
+            if not netlist.is_file():
+                raise ColdstartError(f"extracted block {netlist} is missing: run signoff extract first")
+            devices = load_time.extracted_devices(netlist)
+            loading, expansion = load_time.session_load(netlist, block.BLOCK, plan.ports, Path(arguments.out).parent)
+            print(f"coldstart: {block.BLOCK} extracted holds {devices} devices against {members.BLOCK_DEVICES}; one "
+                  f"session loaded in {loading + expansion:.1f} s ({loading:.1f} s loading with the kit's models, "
+                  f"{expansion:.1f} s expansion), against {load_time.load_seconds(devices):.0f} s expected")
+            write(arguments.out, bank_report.block_report(table, devices, members.BLOCK_DEVICES,
+                                                     load_time.load_seconds(devices), arguments.run))
         elif arguments.command == "trim-report":
             from . import trim
             from .netlist import write

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 from . import ColdstartError
@@ -110,3 +111,27 @@ def extracted_devices(netlist_path):
         raise ColdstartError(f"device count: every subcircuit of {path} is instantiated by another, so it has no "
                              f"top cell")
     return sum(count(name, str(path)) for name in tops)
+
+
+# MEASURED SESSION LOAD
+
+LOAD_PATTERNS = {"loading": re.compile(r"Netlist loading time\s*=\s*(\S+)"),
+                 "expansion": re.compile(r"Subckt and Param expansion time\s*=\s*(\S+)")}
+
+
+def session_load(netlist_path, cell, ports, folder, supply=0.1):
+    """(loading, expansion) seconds of one ngspice session that loads the netlist and instantiates cell on a supply
+    with every other port grounded, with no analysis. Loading includes the kit's model section."""
+    from . import kit, spice
+    connections = " ".join("vdd" if port == "vdd" else "0" if port in ("vss", "gnd") else f"n_{port}" for port in ports)
+    lines = [f"* session load of {cell}", *kit.deck_header("tt"), f".include {Path(netlist_path).resolve()}",
+             f"vdd vdd 0 {supply!r}", f"xblock {connections} {cell}",
+             ".control", "set num_threads=1", "rusage all", "quit", ".endc", ".end"]
+    text = spice.run("\n".join(lines) + "\n", folder, f"session_load_{cell}", timeout=1200)
+    found = []
+    for key, pattern in LOAD_PATTERNS.items():
+        match = pattern.search(text)
+        if not match:
+            raise ColdstartError(f"session load of {cell}: ngspice printed no {key} time")
+        found.append(float(match.group(1)))
+    return tuple(found)

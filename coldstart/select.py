@@ -478,6 +478,7 @@ def plan_block(sizings, sized, serving, tables, vdd, balance_order, hz, worst=No
         "buffer_limited": limited,
         "edges": {point: edges(switches[member], sizings[member], levels[member][point], tables[point], vdd)
                   for point, member in serving.items()},
+        "edge_shares": {},
         "switches": {member: {point: dataclasses.asdict(found) for point, found in levels[member].items()}
                      for member in members},
         "header_area_um2": {member: switch_area(switches[member]) for member in members},
@@ -485,6 +486,8 @@ def plan_block(sizings, sized, serving, tables, vdd, balance_order, hz, worst=No
                   for point, found in swings.items()},
         "current": block_current(members, serving, levels),
     }
+    figures["edge_shares"] = {point: {edge: seconds * hz[point] for edge, seconds in found.items()}
+                              for point, found in figures["edges"].items()}
     return block, figures
 
 
@@ -574,5 +577,3 @@ def select_deck(block, sizings, plans, selected, corner, vdd):
                          else f"ein{index}_{level} in{index}_{level} 0 {rail} 0 1")
     lines += [".control", "set num_threads=1", "op", "print " + " ".join(printed), ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-

@@ -1,4 +1,5 @@
 # Usage: build/venv/bin/python studies/session_load.py [copies], after make wiring
+import re
 import sys
 import time
 from pathlib import Path
@@ -6,10 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.clock import SESSION_TIMES  # noqa: E402
 from coldstart import kit, load_time, spice  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
+PATTERNS = {**load_time.LOAD_PATTERNS, "parsing": re.compile(r"Netlist parsing time\s*=\s*(\S+)")}
 OUT = ROOT / "build" / "studies" / "session_load"
 RINGS = ("ring_m0", "ring_m1", "ring_m2")
 COPIES = 2          # two copies of the three rings hold 1,860 devices
@@ -34,7 +35,7 @@ def deck(copies):
 def times(text):
     found = {}
     for key in ("loading", "expansion", "parsing"):
-        match = SESSION_TIMES[key].search(text)
+        match = PATTERNS[key].search(text)
         if not match:
             raise SystemExit(f"session load: ngspice printed no {key} time")
         found[key] = float(match.group(1))
