@@ -4,13 +4,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import ColdstartError, kit
-from .block import (CLOCK, MIDDLE, PATH_MIDDLE, PATH_SIZES, RAIL, SELECT, SELECT_N, Block, Switch, member_index,
-                    switch_netlist)
+from . import ColdstartError
+from .block import CLOCK, MIDDLE, PATH_MIDDLE, PATH_SIZES, RAIL, SELECT, SELECT_N, Block, Switch, member_index
 from .cell import CellModel, NoCrossing
 from .layout.plan import cell_diffusion, load_diffusion
-from .netlist import delay_cell, ring
-from .sizing import GROUND, INPUT, NODE_A, NODE_B, OUTPUT, SUPPLY, ring_name
+from .sizing import GROUND, INPUT, NODE_A, NODE_B, OUTPUT, SUPPLY
 
 SELECTED_LEVEL = 0.9     # of vdd, the least supply a selected member may keep
 RESTING_GAIN = 1.0       # an unselected member's cell gain stays under this
@@ -522,58 +520,3 @@ def block_current(members, serving, levels):
         found[point] = {"member": member, "ring": ring, "leak": leak, "total": ring + leak}
     return found
 
-
-# OPERATING POINTS IN NGSPICE
-# The one-point checks and the switch study run these decks. The switch and the ring come from the netlist writer,
-# one instance per finger.
-
-STATES = {True: "on", False: "off"}
-
-
-def _switch_line(switch, tag, rail, out, clock, selected):
-    return (f"xswitch{tag} vdd 0 {'0' if selected else 'vdd'} {'vdd' if selected else '0'} {rail} {out} {clock} "
-            f"{switch.cell}")
-
-
-def switch_deck(switch, sizing, plan, corner, vdd):
-    """The member's switch in both states, each copy with its own ring and buffer as load, printing v(rail_on)
-    and v(rail_off)."""
-    name = ring_name(sizing.name)
-    lines = [f"* {switch.cell} in both states at {corner}, {vdd * 1e3:g} mV, with {name} as load",
-             *kit.deck_header(corner), *switch_netlist(switch).splitlines(), *delay_cell(sizing).splitlines(),
-             *ring(sizing, plan).splitlines(), f"vdd vdd 0 {vdd!r}"]
-    for selected, state in STATES.items():
-        lines += [f"xring_{state} rail_{state} 0 out_{state} {name}",
-                  _switch_line(switch, f"_{state}", f"rail_{state}", f"out_{state}", f"clk_{state}", selected),
-                  f"cclk_{state} clk_{state} 0 100f"]
-    lines += [".control", "set num_threads=1", "op", "print v(rail_on) v(rail_off)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def select_deck(block, sizings, plans, selected, corner, vdd):
-    """The block's select at DC in two copies, clk high (the selected buffer's input at vss) and clk low (its
-    input at its rail). In each, every member's ring rests as (stages) cells with input tied to output, the
-    selected buffer's input is forced and every unselected buffer takes its ring's rest. clk has no DC load.
-    Prints v(clk_high), v(clk_low) and every rail of both."""
-    lines = [f"* select of {block.members[selected]} at {corner}, both clock levels", *kit.deck_header(corner)]
-    for switch in block.switches:
-        lines += switch_netlist(switch).splitlines() + delay_cell(sizings[switch.member]).splitlines()
-    lines.append(f"vdd vdd 0 {vdd!r}")
-    printed = []
-    for level in ("high", "low"):
-        clock = f"clk_{level}"
-        printed.append(f"v({clock})")
-        for index, switch in enumerate(block.switches):
-            cell, stages = switch.member, plans[switch.member].stages
-            rail, out, rest = f"rail{index}_{level}", f"out{index}_{level}", f"rest{index}_{level}"
-            printed.append(f"v({rail})")
-            lines.append(_switch_line(switch, f"{index}_{level}", rail, out, clock, index == selected))
-            lines.append(f"xrest{index}_{level} {rest} {rest} {rail} 0 {cell} m={stages}")
-            if index != selected:
-                lines.append(f"xbuffer{index}_{level} {rest} {out} {rail} 0 {cell}")
-                continue
-            lines.append(f"xbuffer{index}_{level} in{index}_{level} {out} {rail} 0 {cell}")
-            lines.append(f"vin{index}_{level} in{index}_{level} 0 0" if level == "high"
-                         else f"ein{index}_{level} in{index}_{level} 0 {rail} 0 1")
-    lines += [".control", "set num_threads=1", "op", "print " + " ".join(printed), ".endc", ".end"]
-    return "\n".join(lines) + "\n"

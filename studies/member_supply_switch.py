@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from coldstart import block, select, spice, trim  # noqa: E402
+from coldstart import block, operating_points, select, spice, trim  # noqa: E402
 from coldstart.kit import CORNERS  # noqa: E402
 from coldstart.netlist import write  # noqa: E402
 
@@ -27,7 +27,7 @@ def rails(text, name):
 def run(case):
     switch, sizing, plan, corner, work = case
     name = f"{switch.cell}_{corner}"
-    return rails(spice.run(select.switch_deck(switch, sizing, plan, corner, VDD), work, name), name)
+    return rails(spice.run(operating_points.switch_deck(switch, sizing, plan, corner, VDD), work, name), name)
 
 
 def tool_level(switch, sizing, stages, tables, selected):

@@ -191,3 +191,129 @@ def test_block_netlist_joins_each_ring_to_its_switch():
     assert lines[2] == ".subckt startup_clock vdd vss clk sel_n0 sel_n1 sel_n2 sel_n3 sel0 sel1 sel2 sel3"
     assert "xring_m2 rail_m2 vss out_m2 ring_m2" in lines
     assert "xswitch_m2 vdd vss sel_n2 sel2 rail_m2 out_m2 clk member_supply_switch_m2" in lines
+
+
+# SELECT PATH CHOICE
+
+def fake_edges(monkeypatch, shares):
+    """_slowest_edge from a table of (kind, fingers): share of the period."""
+    def slowest(switch, sizing, serving, levels, tables, hz, vdd):
+        return shares.get((switch.path_kind, switch.path), 10.0), "tt"
+    monkeypatch.setattr(select, "_slowest_edge", slowest)
+
+
+def test_paths_within_the_edge_share_are_kept_and_one_just_past_is_not(monkeypatch):
+    fake_edges(monkeypatch, {("pfet", 2): select.EDGE_SHARE - 1e-6, ("nfet", 3): select.EDGE_SHARE + 1e-6})
+    choices, limited = select.path_choices(Switch(MEMBERS[0], 1, 1, 1), None, ["tt"], {}, {}, {}, VDD)
+    assert not limited
+    assert {(found.path_kind, found.path) for found in choices} == {("pfet", 2)}
+
+
+def test_a_buffer_limited_member_keeps_paths_within_the_bound_of_its_fastest_edge(monkeypatch):
+    fastest = 2 * select.EDGE_SHARE
+    fake_edges(monkeypatch, {("nfet", 8): fastest, ("nfet", 6): select.BUFFER_BOUND * fastest - 1e-6,
+                             ("nfet", 4): select.BUFFER_BOUND * fastest + 1e-6})
+    choices, limited = select.path_choices(Switch(MEMBERS[0], 1, 1, 1), None, ["tt"], {}, {}, {}, VDD)
+    assert limited
+    assert {found.path for found in choices} == {6, 8}
+
+
+def test_path_choices_are_the_table_sizes_only(monkeypatch):
+    fake_edges(monkeypatch, {})
+    seen = []
+    monkeypatch.setattr(select, "_slowest_edge",
+                        lambda switch, *rest: (seen.append(switch) or 0.0, "tt"))
+    select.path_choices(Switch(MEMBERS[0], 1, 1, 1), None, ["tt"], {}, {}, {}, VDD)
+    assert {(found.path_kind, found.path_width, found.path_length) for found in seen} == {
+        ("pfet", 0.42, 1.0), ("pfet", 0.42, 2.0), ("nfet", 5.0, 0.35)}
+    assert {found.path for found in seen} == set(select.PATH_FINGERS)
+
+
+def test_fewest_fingers_first_and_a_pfet_on_a_tie():
+    options = [Switch(MEMBERS[0], 1, 1, 3, path_kind="nfet", path_width=5.0),
+               Switch(MEMBERS[0], 1, 1, 2, path_kind="nfet", path_width=5.0),
+               Switch(MEMBERS[0], 1, 1, 2, path_length=1.0)]
+    assert select._fewest(options) == options[2]
+    assert select._fewest(list(reversed(options))) == options[2]
+
+
+@pytest.mark.parametrize("better", [0, 1])
+def test_path_search_takes_the_option_that_raises_the_worst_swing(monkeypatch, better):
+    options = [Switch(MEMBERS[0], 1, 1, fingers, path_kind="nfet", path_width=5.0) for fingers in (1, 2, 3)]
+    monkeypatch.setattr(select, "path_choices", lambda switch, *rest: (options, False))
+    rank = {1: 0.40, 2: 0.55 if better == 0 else 0.50, 3: 0.50 if better == 0 else 0.55}
+
+    def worst(trials):
+        return [rank[trial[MEMBERS[0]].path] for trial in trials]
+    chosen, limited = select.choose_paths([MEMBERS[0]], {MEMBERS[0]: options[0]}, {MEMBERS[0]: None},
+                                          {MEMBERS[0]: {}}, {"tt": MEMBERS[0]}, {}, {}, VDD, worst)
+    assert chosen[MEMBERS[0]].path == (2 if better == 0 else 3)
+    assert limited == []
+
+
+def test_path_search_keeps_the_fewest_fingers_where_nothing_gains_a_step(monkeypatch):
+    options = [Switch(MEMBERS[0], 1, 1, fingers, path_kind="nfet", path_width=5.0) for fingers in (1, 2)]
+    monkeypatch.setattr(select, "path_choices", lambda switch, *rest: (options, True))
+
+    def worst(trials):
+        return [0.5 + (select.SWING_STEP / 2 if trial[MEMBERS[0]].path == 2 else 0) for trial in trials]
+    chosen, limited = select.choose_paths([MEMBERS[0]], {MEMBERS[0]: options[0]}, {MEMBERS[0]: None},
+                                          {MEMBERS[0]: {}}, {"tt": MEMBERS[0]}, {}, {}, VDD, worst)
+    assert chosen[MEMBERS[0]].path == 1 and limited == [MEMBERS[0]]
+
+
+@pytest.mark.parametrize("change", [
+    {"path_kind": "nokind"},
+    {"path_kind": "nfet", "path_width": 5.0, "path_length": 1.0},
+    {"path_kind": "pfet", "path_width": 5.0},
+    {"path_kind": "pfet", "path_length": 4.0},
+    {"path_length": True},
+])
+def test_a_select_path_outside_the_tables_is_refused(change):
+    with pytest.raises(ColdstartError, match="select"):
+        Switch(MEMBERS[0], 1, 1, 1, **change)
+
+
+def test_nfet_path_is_gated_by_sel_with_its_body_on_vss():
+    devices = [device for device in Switch(MEMBERS[0], 1, 1, 2, path_kind="nfet", path_width=5.0).devices()
+               if device.name.startswith("MP")]
+    assert {(device.kind, device.gate, device.body, device.finger_width, device.fingers) for device in devices} == {
+        ("nfet", "sel", "vss", 5.0, 2)}
+
+
+def test_edge_time_is_infinite_where_the_path_pushes_the_wrong_way(monkeypatch):
+    monkeypatch.setattr(select, "device_current", lambda *rest: 1e-12)
+    monkeypatch.setattr(select, "_solve", lambda model, start, what: start)
+    monkeypatch.setattr(select, "_path_devices", lambda path, index, tables, vdd, high: (
+        [Switch(MEMBERS[0], 1, 1, 1).devices()[-1]], {}, {"sel_n": 0.0, "path": 0.05, "vdd": VDD}, []))
+    monkeypatch.setattr(select, "_network", lambda *rest: type("Model", (), {
+        "voltages": lambda self, vin, values: {}})())
+    path = select.Path(Switch(MEMBERS[0], 1, 1, 1), None, 0.09, True)
+    # MP2 has clk on its drain, so a positive drain-to-source current leaves clk
+    assert select.edge_time(path, None, VDD, rising=True) == math.inf
+    assert select.edge_time(path, None, VDD, rising=False) == pytest.approx(
+        select.CLOCK_LOAD * VDD / 2 / 1e-12, rel=1e-12)
+
+
+# BLOCK REPORT AND SESSION LOAD
+
+def test_session_load_fails_where_ngspice_prints_no_time(monkeypatch, tmp_path):
+    from coldstart import load_time, spice
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, timeout=0: "Netlist loading time = 10.2\n")
+    with pytest.raises(ColdstartError, match="no expansion time"):
+        load_time.session_load(tmp_path / "block.spice", "startup_clock", ("vdd", "vss", "clk"), tmp_path)
+
+
+def test_session_load_reads_both_times(monkeypatch, tmp_path):
+    from coldstart import load_time, spice
+    text = "Netlist loading time = 10.5\nSubckt and Param expansion time = 24.75\n"
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, timeout=0: text)
+    assert load_time.session_load(tmp_path / "block.spice", "startup_clock", ("vdd", "vss"), tmp_path) == (10.5, 24.75)
+
+
+def test_block_report_refuses_a_plan_without_figures(tmp_path, capsys):
+    from coldstart.__main__ import main
+    block.write_block(Block(tuple(Switch(name, 2, 1, 1) for name in MEMBERS)), tmp_path)
+    assert main(["block-report", "--sizing", str(tmp_path), "--extracted", str(tmp_path),
+                 "--out", str(tmp_path / "block.md")]) == 1
+    assert "has no figures" in capsys.readouterr().err

@@ -7,8 +7,9 @@ from 100 mV on sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt. The 
 from batch ngspice sweeps over the kit corners and the process points between them, chooses the members of the
 ring bank for balance and speed together (one delay cell of its own p/n balance each, serving neighbouring corners),
 sets the trim target f0 from the corners' ceilings, brings each member's ring into the trim window by its stage
-count and a fixed load on every stage node, predicts its frequency, writes the schematics and draws the layouts with
-gdstk.
+count and a fixed load on every stage node, predicts its frequency, sizes each member's supply switch and select
+path, writes the schematics and draws the layouts with gdstk. The block, startup_clock, holds every member ring
+behind its own supply switch, and each member's buffer reaches clk through its select path.
 
 ## Commands
 
@@ -16,11 +17,11 @@ On a fresh machine, two commands do everything:
 
 | command | what it does |
 | --- | --- |
-| `make` | creates a virtual environment under build/venv with the packages of requirements.txt, then builds the device tables and the mismatch table, the sizing with its reports (build/sizing with the ring stage counts in rings.json, build/doc/balance.md and sizing.md, and the plot build/doc/balance.png), the schematics of the cells and rings (build/cells) and the layouts (build/gds), extracts the layouts with `signoff extract`, reports the wiring capacitance of each net (build/doc/wiring.md) and predicts the frequency of each predicted ring on that wiring (build/sizing/frequency.json) |
+| `make` | creates a virtual environment under build/venv with the packages of requirements.txt, then builds the device tables and the mismatch table, the sizing with its reports (build/sizing with the ring stage counts in rings.json, build/doc/balance.md and sizing.md, and the plot build/doc/balance.png), the schematics of the cells and rings (build/cells) and the layouts (build/gds), extracts the layouts with `signoff extract`, reports the wiring capacitance of each net (build/doc/wiring.md), predicts the frequency of each predicted ring on that wiring (build/sizing/frequency.json), and reports the switches, the select and the extracted block's size (build/doc/block.md), printing the measured load time of one ngspice session of the extracted block |
 | `make test` | runs our tests (pytest), then `signoff run signoff/startup_clock.toml` on the whole design, then prints the clock bench's session times and signoff/pending |
 
 `make update-cells` copies the generated schematics, reports and plot over the committed ones in cells/ and
-doc/ (balance.md, balance.png, sizing.md and wiring.md). The committed files must equal the built ones, which
+doc/ (balance.md, balance.png, sizing.md, wiring.md and block.md). The committed files must equal the built ones, which
 signoff checks. It also adds the extracted member cells to cells/wiring_references.json, from which the sizing run
 estimates the wiring of cells that are not drawn yet. doc/balance_plot.py draws the plot from
 build/sizing/balance.json. `make trim-report`, after `make test`, writes doc/trim.md from the sizing run and the
@@ -40,13 +41,13 @@ clock bench's figures of the signoff run.
 
 | path | contents |
 | --- | --- |
-| coldstart/ | the sizing tool (`python -m coldstart tables`, `size`, `cells`, `layout`, `wiring`, `wiring-references`, `predict`, `trim-report`); coldstart/members.py chooses the members and places their rings (doc/trim.md), coldstart/ring.py holds the stage count and the frequency model (doc/ring.md) |
+| coldstart/ | the sizing tool (`python -m coldstart tables`, `size`, `cells`, `layout`, `wiring`, `wiring-references`, `predict`, `block-report`, `trim-report`); coldstart/members.py chooses the members and places their rings (doc/trim.md), coldstart/ring.py holds the stage count and the frequency model (doc/ring.md), coldstart/select.py sizes the supply switches and select paths (doc/block.md) |
 | benches/gain.py | the gain bench that signoff runs at every corner, on the member that the trim search of the block selects at 100 mV |
 | benches/clock.py | the clock bench: trim search of the startup_clock block from a supply ramp, then start, frequency, swing and supply current at the selected code (doc/clock.md) |
 | benches/same_member.py | run by `make signoff`: the gain and clock benches select one member at tt |
 | cells/ | the generated schematics (committed) |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
-| studies/ | short studies behind design decisions: the member supply switch, the extracted ring against its schematic, and cells of other sizes from the layout generator |
+| studies/ | short studies behind design decisions: the sized member supply switches in both states at the five corners (doc/switch.md), the extracted ring against its schematic, the session load time, and cells of other sizes from the layout generator |
 | doc/ | the design review, the cell report, the ring model, load time and clock bench notes, the generated balance study with its plot, the generated sizing and wiring reports, and the trim report of the last signoff run |
 | tests/ | our tests; tests/cases holds inputs written here, tests/faults the deliberate test bugs of the signoff fault entries, and files taken from elsewhere go in tests/fixtures (there are none yet) |
 
