@@ -26,7 +26,7 @@ def built():
 
 
 @pytest.fixture(scope="module")
-def operating_points(built, tmp_path_factory):
+def spice_points(built, tmp_path_factory):
     """ngspice output of the switch decks at sf and fs, the select deck at fs and the edge decks at tt, JOBS runs
     at a time. The kit's models take about 10 s to load in each run, and the fs switch deck expands two rings of
     450 devices."""
@@ -63,14 +63,14 @@ def operating_point(text, name, *vectors):
 # SUPPLY SWITCH, BOTH STATES, WITH THE RING AS LOAD
 
 @pytest.mark.parametrize("corner", ["sf", "fs"])
-def test_switch_rail_matches_ngspice(built, operating_points, corner):
+def test_switch_rail_matches_ngspice(built, spice_points, corner):
     sizings, plans, serving, plan = built
     member = serving[corner]
     switch = next(found for found in plan.switches if found.member == member)
     sizing, stages = sizings[member], plans[member].stages
     tables = trim.load_corner(TABLES, corner)
 
-    found = operating_point(operating_points[f"switch_{corner}"], f"switch_{corner}", "v(rail_on)", "v(rail_off)",
+    found = operating_point(spice_points[f"switch_{corner}"], f"switch_{corner}", "v(rail_on)", "v(rail_off)",
                             "i(vdd_off)")
     selected = select.selected_level(switch, select.DrawCurve(sizing, stages, tables, VDD), tables, VDD)[0]
     unloaded = select.resting(switch, sizing, tables, VDD)[0]
@@ -87,14 +87,14 @@ def test_switch_rail_matches_ngspice(built, operating_points, corner):
 
 # CLOCK'S DC LEVELS AT FS
 
-def test_clock_levels_at_fs_match_ngspice(built, operating_points):
+def test_clock_levels_at_fs_match_ngspice(built, spice_points):
     sizings, plans, serving, plan = built
     member = serving["fs"]
     selected = plan.members.index(member)
     count = len(plan.switches)
     names = [f"v(clk_{level})" for level in ("high", "low")]
     names += [f"v(rail{index}_{level})" for level in ("high", "low") for index in range(count)]
-    found = operating_point(operating_points["select_fs"], "select_fs", *names)
+    found = operating_point(spice_points["select_fs"], "select_fs", *names)
 
     # The tool solves the select on the rails that ngspice found, so only the select itself is compared
     tables = trim.load_corner(TABLES, "fs")
@@ -110,11 +110,11 @@ def test_clock_levels_at_fs_match_ngspice(built, operating_points):
 # SELECTED PATH INTO CLK AT HALF THE SUPPLY, AT TT
 
 @pytest.mark.parametrize("rising", [True, False])
-def test_edge_current_at_tt_matches_ngspice(built, operating_points, rising):
+def test_edge_current_at_tt_matches_ngspice(built, spice_points, rising):
     sizings, plans, serving, plan = built
     switch = next(found for found in plan.switches if found.member == serving["tt"])
     name = f"edge_tt_{'rise' if rising else 'fall'}"
-    found = operating_point(operating_points[name], name, "v(rail)", "i(vclk)")
+    found = operating_point(spice_points[name], name, "v(rail)", "i(vclk)")
     tables = trim.load_corner(TABLES, "tt")
     path = select.Path(switch, sizings[switch.member], found["v(rail)"], True)
     seconds = select.edge_time(path, tables, VDD, rising)
