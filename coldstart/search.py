@@ -434,12 +434,21 @@ def describe(trial, plan):
     return text + ", outside the window" if trial.swing >= LEAST_SWING else text + ", swing under half the supply"
 
 
+def trial_order(plan):
+    """The codes that the ring model predicts to oscillate at the point, in the trim table's order, then the rest."""
+    return [code for code in plan.codes if code.predicted] + [code for code in plan.codes if not code.predicted]
+
+
 def search(plan, header, netlists, folder, vdd, temperature, seed, name="search"):
-    """Trials in the trim table's order up to the first in the window, in one session, and the selected one
-    (None where no code oscillates)."""
+    """Trials up to the first in the window, in one session, and the selected one (None where no code
+    oscillates). A code that the ring model predicts not to oscillate is tried only where no predicted code
+    oscillated, since each trial costs a transient of the whole block."""
     trials = []
-    with open_session(deck(plan, plan.codes[0], header, netlists, vdd, temperature, seed), folder, name) as session:
-        for index, code in enumerate(plan.codes):
+    order = trial_order(plan)
+    with open_session(deck(plan, order[0], header, netlists, vdd, temperature, seed), folder, name) as session:
+        for index, code in enumerate(order):
+            if not code.predicted and any(trial.hz is not None and trial.code.predicted for trial in trials):
+                break
             if index:
                 select_code(session, code, plan.members, vdd)
             trial = try_code(session, code, vdd, f"{name}_m{code.member}")

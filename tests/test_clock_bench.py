@@ -281,8 +281,9 @@ def test_a_small_block_searches_two_codes_in_one_session(tmp_path, monkeypatch, 
     text += (ROOT / "cells" / "delay_cell_m2.spice").read_text() + (ROOT / "cells" / "delay_cell_m0.spice").read_text()
     netlist.write_text(text)
     predicted = json.loads((ROOT / "build" / "sizing" / trim.FREQUENCY_FILE).read_text())["codes"]["tt"]["ring_m2"]
+    # Both codes carry a prediction, so the search keeps the table's order and tries member 1 first
     sizing = write_sizing(tmp_path / "sizing", order=["delay_cell_m1", "delay_cell_m0"],
-                          codes={"ring_m0": predicted, "ring_m1": None}, f0=F0, window=WINDOW)
+                          codes={"ring_m0": predicted, "ring_m1": F0}, f0=F0, window=WINDOW)
     plan = search.read_plan("tt", sizing)
     header = bench.local_header(folder, "tt")
 

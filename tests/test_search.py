@@ -112,20 +112,34 @@ def run_search(monkeypatch, tmp_path, results):
 def test_the_search_stops_at_the_first_code_in_the_window(monkeypatch, tmp_path, capsys):
     results = {2: (0.3, 600.0), 3: (0.8, 450.0), 1: (0.9, 500.0), 0: (0.0, None)}
     trials, selected, resets, tried = run_search(monkeypatch, tmp_path, results)
-    assert tried == [2, 3] and resets == [3]
-    assert selected.code.member == 3
+    assert tried == [2, 1] and resets == [1]
+    assert selected.code.member == 1
     out = capsys.readouterr().out
     assert "tried member 2: swing 0.3, 600 Hz, swing under half the supply" in out
-    assert "tried member 3: swing 0.8, 450 Hz, in the window" in out
-    assert "selected member 3 at tt" in out
+    assert "tried member 1: swing 0.9, 500 Hz, in the window" in out
+    assert "selected member 1 at tt" in out
 
 
-def test_a_search_with_no_code_in_the_window_tries_every_code(monkeypatch, tmp_path):
-    results = {2: (0.9, 2000.0), 3: (0.9, 150.0), 1: (0.0, None), 0: (0.0, None)}
+def test_predicted_codes_come_first_in_the_trim_table_order(tmp_path):
+    plan = search.read_plan("tt", write_sizing(tmp_path / "sizing"))
+    assert [code.member for code in search.trial_order(plan)] == [2, 1, 3, 0]
+
+
+def test_codes_predicted_not_to_oscillate_are_left_once_a_predicted_code_oscillates(monkeypatch, tmp_path):
+    results = {2: (0.9, 2000.0), 1: (0.9, 150.0), 3: (0.9, 480.0), 0: (0.0, None)}
     trials, selected, resets, tried = run_search(monkeypatch, tmp_path, results)
-    assert tried == [2, 3, 1, 0] and resets == [3, 1, 0]
+    assert tried == [2, 1] and resets == [1]
     # 2000 Hz is a factor 4.09 over f0, 150 Hz a factor 3.33 under it
-    assert selected.code.member == 3
+    assert selected.code.member == 1
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_search_with_no_predicted_code_oscillating_tries_every_code(monkeypatch, tmp_path, reverse):
+    far, near = (0.9, 2000.0), (0.9, 150.0)
+    results = {2: (0.2, None), 1: (0.0, None), 3: near if reverse else far, 0: far if reverse else near}
+    trials, selected, resets, tried = run_search(monkeypatch, tmp_path, results)
+    assert tried == [2, 1, 3, 0] and resets == [1, 3, 0]
+    assert selected.code.member == (3 if reverse else 0)
 
 
 def test_a_search_where_no_code_oscillates_selects_nothing(monkeypatch, tmp_path, capsys):

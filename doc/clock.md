@@ -8,7 +8,9 @@ waveforms are measured in Python (coldstart/waveform.py).
 ## Trim search
 
 The codes are tried in the order that the trim table (build/sizing/trim.json) gives for the corner, member
-delay_cell_mK being code K. Every code runs in one interactive ngspice session (`ngspice -p`), so the block is
+delay_cell_mK being code K. A code that the ring model predicts not to oscillate at the point (no frequency in
+frequency.json's codes) moves to the end, and it is tried only where no predicted code oscillated. Each trial is a
+transient of the whole block, and at tt on the extracted block a code that stays at rest still took 24 to 27 s. Every code runs in one interactive ngspice session (`ngspice -p`), so the block is
 loaded once per point. The selected code is:
 
 - the first code whose clk swings at least half the supply and whose frequency lies in the trim window of
