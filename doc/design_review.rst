@@ -21,8 +21,9 @@ in ``signoff/pending``.
      - high
      - Only the selected member is powered. A header and a clamp per member hold an unselected member's
        supply and output at vss, and each output reaches clk through two series pfets gated by sel_n.
-     - The clock bench with the real buffers and the 100 fF load, and the oscillation row (ring bank, not
-       built yet).
+     - The clock bench on the extracted startup_clock with the real buffers and the 100 fF load. The row is
+       met at ff (0.582) and fs (0.647) and open at sf (0.240), tt (0.324) and ss (0.388), for the reasons in
+       doc/select.md.
    * - R2
      - Equation 1 of the cold-start paper predicts about half the real ring frequency (ratios of 0.39 to 0.58
        against ngspice).
@@ -38,9 +39,9 @@ in ``signoff/pending``.
      - high
      - The gain bench is a command. It takes the member for the point and sweeps only that member's cell
        and its plain inverter at SIGNOFF_VDD.
-     - The ``gain`` bench. It now takes the one drawn member (tt class) only where that member's cell
-       meets equation 1 for a five-stage ring at 100 mV, and fails where none does. It moves to the trim
-       search once the ring bank exists, with a test that its choice equals the clock bench's.
+     - The ``gain`` bench runs the clock bench's trim search (coldstart/search.py) on the extracted block, and
+       ``benches/same_member.py`` checks after ``signoff run`` that both select one member at tt (member 2 in
+       the run at commit 6df3bde).
    * - R4
      - Without device noise a short symmetric ring may sit at its metastable point for seconds of simulated
        time, so start-up is not tested and run length has no bound.
@@ -65,15 +66,17 @@ in ``signoff/pending``.
        and a ``spec:oscillation`` entry once that row is met. Every member output is labelled.
      - The ``even_stage_count`` fault entry, whose patch gives every ring an even count and whose own test
        (``tests/test_ring_stages.py``) fails on the built ring netlists, is caught in the faults check. The
-       ``spec:oscillation`` entry comes with the block (``signoff/pending``).
+       ``even_stage_count_block`` entry rebuilds the block from the patched tool, and signoff reports that it
+       can catch nothing while ``spec:oscillation`` fails without it, so it is pending.
    * - R7
      - The clock bench needs far more transients than first counted (about 230 at K = 5).
      - high
      - One ngspice session per point with alterparam and reset, a search that starts at the predicted code,
        no schematic rerun in mismatch samples, and 25 s per transient.
-     - The clock bench prints the load and transient time of every session, and ``make test`` lists them
-       after signoff. On the member rings every transient took 13.1 s or less. The search with alterparam and reset
-       comes with the block.
+     - The search runs in one session per point with alterparam and reset, and codes that the ring model
+       predicts not to oscillate run only where no predicted code did. ``make test`` lists every session's load
+       and transient time. On the extracted block (955 devices) a load took 4.5 to 7.3 s under signoff, and
+       one transient 24 to 84 s on a loaded machine, over the 25 s budget.
    * - R8
      - A table grid that stops at -50 mV misses the off devices of the cell, which sit near -85 to -92 mV of
        gate drive.
@@ -91,7 +94,7 @@ in ``signoff/pending``.
      - The on/off ratio of one device at 100 mV is only 5 to 13, lower than first assumed.
      - medium
      - The plan uses 5 to 13, and the select is sized on the worst case.
-     - The R1 bench (not built yet).
+     - Covered by the R1 bench, and the one-point checks of the select in ``tests/test_select_ngspice.py``.
    * - C1
      - A pfet header with an nfet clamp is an inverter from sel_n to the member's supply, so it follows the
        same p/n spread as the ring. No clamp-to-header ratio both powers the member at sf and holds it off at
@@ -99,8 +102,9 @@ in ``signoff/pending``.
      - high
      - The clamp is not an nfet. A pfet clamp on a second, complementary strap keeps the ratio within one
        device type. Both select states are to be checked at all five corners with the ring load.
-     - ``studies/member_supply_switch.sp`` (no ring load) shows the case. The member supply switch is not
-       built yet and stays in ``signoff/pending``.
+     - ``studies/member_supply_switch.py`` runs each sized pfet switch in both states at the five corners with
+       its ring and buffer as load (doc/switch.md, within 0.009 of vdd of the tool). ``tests/test_select_ngspice.py``
+       checks both states at sf and fs against the tool, and the block passes drc, lvs and pex.
    * - R11
      - At fs an off lvt pfet still passes about a fifth of its on current, so every unselected path pulls clk
        towards its resting level. With two series 1/0.35 um pfets per path and the unselected paths at 35 mV,
@@ -111,8 +115,9 @@ in ``signoff/pending``.
        least 0.6 of the supply at every corner, from the real resting levels, the selected member's real
        supply and the real buffer levels. Where K is larger than P, the members are grouped by balance class,
        and each group's select node drives a group buffer on its own group switch.
-     - The tool's DC swing check at every corner for the chosen K and grouping, compared at one point with an
-       ngspice operating point, and the clock bench at fs on the extracted block (select, not built yet).
+     - The tool's DC check at nine points (doc/block.md, P = 1, so no grouping serves and the select is built
+       with one node), compared with ngspice operating points at fs in ``tests/test_select_ngspice.py``, and
+       the clock bench at fs on the extracted block (0.647).
    * - R12
      - The two-header switch reaches 0.9 of vdd at fs only with very wide headers, and then still rests well
        above vss. With no ring load, 2 um headers give 0.78 to 0.82 of vdd for any clamp from 0.42 to 2 um,
@@ -120,8 +125,8 @@ in ``signoff/pending``.
      - medium
      - The tool reports the header area, the resting level and the selected level of every switch at every
        corner, and P is set on the level that the switch really reaches.
-     - The switch study rerun with the ring and the buffer as load at the five corners (member supply switch,
-       not built yet).
+     - doc/switch.md (the switch study with the ring and buffer as load) and doc/block.md. No member needs the
+       two-header switch.
    * - R13
      - The argument that two pfets keep their ratio over the corners holds only for equal finger widths. With
        no load the unselected level spans 0.34 to 0.36 of vdd for a 1/1 um switch, but 0.42 to 0.59 for
@@ -130,8 +135,8 @@ in ``signoff/pending``.
      - The header, the clamps and the path pfets share one finger width, and their ratios are set by finger
        count. Every study of the switch and the select is netlisted by our netlist writer, one instance per
        finger.
-     - The switch study rerun with the writer's instances at the five corners (member supply switch, not
-       built yet).
+     - Header and clamp are 0.42/0.35 um fingers; the select devices now follow the member's class
+       (doc/select.md). The switch study and the one-point checks use the writer's instances.
    * - R14
      - An unselected switch leaks from vdd to vss all the time, and at fs this leakage dwarfs what a header
        carries for its selected member. A 1:1 switch leaks 21.7 nA per um of header at fs, against 11.2 pA per
@@ -139,8 +144,9 @@ in ``signoff/pending``.
      - medium
      - The tool adds the leakage of every unselected switch at every corner to the block current and to its
        supply_na prediction.
-     - The supply-current row at fs on the whole bank, compared with the tool's prediction (bank, not built
-       yet).
+     - The tool's block current (doc/block.md) against the supply-current row on the extracted block: 25.2
+       and 25.5 nA at tt, 434 and 447 nA at ff, 1.58 and 1.63 uA at fs. ``tests/test_select_ngspice.py``
+       compares one switch's leak with ngspice at sf and fs.
 
 Third round: members for one frequency
 --------------------------------------
