@@ -38,6 +38,6 @@ def test_the_signoff_configuration_names_every_member():
     blocks = block.cell_names(block.read_block(SIZING))
     assert sorted(configuration["library"]["cells"]) == sorted(names + rings + blocks)
     bench = next(entry for entry in configuration["bench"] if entry["name"] == "gain")
-    assert sorted(bench["cell"]) == sorted(names)
+    assert sorted(bench["cell"]) == sorted(names + [block.BLOCK])
     clock = next(entry for entry in configuration["bench"] if entry["name"] == "clock")
-    assert sorted(clock["cell"]) == sorted(rings + [sizing.name for sizing, _ in members])
+    assert clock["cell"] == block.BLOCK

@@ -426,9 +426,20 @@ def test_sweeps_set_the_small_gmin(deck, point):
     assert f".option {SIMULATOR_OPTIONS}" in text.splitlines()
 
 
-@pytest.mark.parametrize("study", ["member_supply_switch.sp", "ring_extraction.sp"])
-def test_study_sets_the_small_gmin(study):
-    assert f".option {SIMULATOR_OPTIONS}" in (ROOT / "studies" / study).read_text().splitlines()
+def test_study_sets_the_small_gmin():
+    assert f".option {SIMULATOR_OPTIONS}" in (ROOT / "studies" / "ring_extraction.sp").read_text().splitlines()
+
+
+def test_switch_and_select_decks_set_the_small_gmin():
+    from coldstart import operating_points
+    from coldstart.block import Block, Switch
+    from coldstart.sizing import Branch, CellSizing, RingPlan
+    sizing = CellSizing("delay_cell_m0", Branch(0.42, 1, 0.35), Branch(0.42, 1, 0.35))
+    switch, plan = Switch("delay_cell_m0", 1, 1, 1), RingPlan(5)
+    decks = [operating_points.switch_deck(switch, sizing, plan, "fs", 0.1),
+             operating_points.edge_deck(switch, sizing, plan, "tt", 0.1, True),
+             operating_points.select_deck(Block((switch,)), {sizing.name: sizing}, {sizing.name: plan}, 0, "fs", 0.1)]
+    assert all(f".option {SIMULATOR_OPTIONS}" in deck.splitlines() for deck in decks)
 
 
 @pytest.mark.parametrize("section", ["nokit_mm", "sf_0.5_mm", "sf_0.3", "nokit"])
