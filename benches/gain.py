@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from coldstart import ColdstartError, kit, search, spice, trim, vtc  # noqa: E402
-from coldstart.block import BLOCK  # noqa: E402
+from coldstart.block import BLOCK, member_index  # noqa: E402
 
 STEPS = 1000
 SEARCH_SUPPLY = 0.1          # V, the clock bench's supply, where the trim search runs
@@ -121,13 +121,6 @@ def selected(setting, sizing):
         raise ColdstartError(f"no code of {BLOCK} oscillates at {setting.process}, so no delay cell is selected")
     cell = f"{trim.CELL_PREFIX}{chosen.code.member}"
     return cell, trim.inverter_of(cell)
-
-
-def member_index(cell):
-    prefix, _, index = cell.rpartition("_m")
-    if not prefix or not index.isdigit():
-        raise ColdstartError(f"member name {cell!r} does not end in _m and its index")
-    return int(index)
 
 
 def seed_of(text):

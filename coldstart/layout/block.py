@@ -1,5 +1,4 @@
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import gdstk
 
@@ -7,7 +6,7 @@ from .. import ColdstartError
 from ..block import BLOCK, CLOCK, RAIL, SELECT, SELECT_N, output_net, rail_net
 from ..sizing import GROUND, OUTPUT, SUPPLY, ring_plan
 from . import rules
-from .cells import draw_cell
+from .cells import draw_cell, save
 from .devices import Shapes
 from .ring import ACROSS, ALONG, HALF_VIA, draw_ring, pin_box, via_landing, wire_boxes
 from .switch import draw_switch
@@ -196,12 +195,4 @@ def draw_block(block, sizings, plans):
 
 def write_block(path, block, sizings, plans):
     """Write startup_clock with its rings and switches as subcells to the GDS file path, and return that path."""
-    layout = draw_block(block, sizings, plans)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(layout.cell, *layout.cell.dependencies(True))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    spare = path.with_name(path.name + ".tmp")
-    library.write_gds(spare)
-    spare.replace(path)
-    return path
+    return save(path, draw_block(block, sizings, plans).cell)

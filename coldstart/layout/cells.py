@@ -376,9 +376,10 @@ def write_cell(path, name, devices, ports=PORTS):
 
 
 def save(path, cell):
-    """Write cell as the only top cell of the GDS file path, through a temporary name."""
+    """Write cell, with the cells it references, as the only top cell of the GDS file path, through a temporary
+    name."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
+    library.add(cell, *cell.dependencies(True))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     spare = path.with_name(path.name + ".tmp")
