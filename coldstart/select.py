@@ -58,10 +58,6 @@ def _diffusion(devices, shares):
     return {device.name: shares(device) for device in devices}
 
 
-def _switch_shares(device):
-    return load_diffusion(device)
-
-
 def _network(devices, diffusion, tables, vdd, unknowns, fixed, sinks=None):
     return CellModel(devices, tables, vdd, diffusion=diffusion, unknowns=unknowns, fixed=fixed, sinks=sinks)
 
@@ -78,16 +74,8 @@ def _solve(model, start, what):
 def cell_draw(model, level, values):
     """A, from the cell's supply into its pull-ups at a solved point."""
     volts = model.voltages(level, values)
-    total = 0.0
-    for device in model.devices:
-        if device.kind != "pfet" or device.source != SUPPLY:
-            continue
-        table = model.tables["pfet"]
-        current = table.id(volts[device.source] - volts[device.gate], volts[device.source] - volts[device.drain],
-                           volts[device.body] - volts[device.source], length=device.length,
-                           finger_width=device.finger_width)
-        total += device.fingers * current
-    return total
+    return -sum(device_current(model, device, volts) for device in model.devices
+                if device.kind == "pfet" and device.source == SUPPLY)
 
 
 def ring_draw(sizing, stages, tables, supply):
@@ -124,7 +112,7 @@ def _switch_network(switch, tables, vdd, selected, sink=0.0):
     devices = [device for device in switch.devices() if device.name.startswith(("MH", "MC"))]
     unknowns = [RAIL] + ([MIDDLE] if switch.headers == 2 else [])
     fixed = {SELECT_N: 0.0 if selected else vdd, SELECT: vdd if selected else 0.0}
-    return _network(devices, _diffusion(devices, _switch_shares), tables, vdd, unknowns, fixed, {RAIL: sink})
+    return _network(devices, _diffusion(devices, load_diffusion), tables, vdd, unknowns, fixed, {RAIL: sink})
 
 
 def rail_level(switch, tables, vdd, selected, sink=0.0):
@@ -139,10 +127,7 @@ def switch_leak(switch, tables, vdd, values):
     model = _switch_network(switch, tables, vdd, False)
     volts = model.voltages(0.0, values)
     first = next(device for device in model.devices if device.source == SUPPLY)
-    table = tables["pfet"]
-    current = table.id(volts[SUPPLY] - volts[first.gate], volts[SUPPLY] - volts[first.drain], 0.0,
-                       length=first.length, finger_width=first.finger_width)
-    return first.fingers * current
+    return -device_current(model, first, volts)
 
 
 def selected_level(switch, curve, tables, vdd):
@@ -173,7 +158,7 @@ def loaded_rest(switch, sizing, stages, tables, vdd, start):
         model = _switch_network(switch, tables, vdd, False, ring_draw(sizing, stages, tables, level))
         values = np.full(len(model.unknowns), level)
         if switch.headers == 2:
-            inner = _network(model.devices, _diffusion(model.devices, _switch_shares), tables, vdd, [MIDDLE],
+            inner = _network(model.devices, _diffusion(model.devices, load_diffusion), tables, vdd, [MIDDLE],
                              {**model.fixed, RAIL: level},
                              model.sinks)
             values[1] = _solve(inner, [level], f"switch of {switch.member}, middle node")[0]
@@ -285,7 +270,7 @@ def _path_devices(path, index, tables, vdd, high):
     select = [dataclasses.replace(device, fingers=device.fingers * path.copies)
               for device in path.switch.devices() if device.name.startswith("MP")]
     select = _renamed(select, nets, f"P{index}")
-    diffusion = _diffusion(select, _switch_shares)
+    diffusion = _diffusion(select, load_diffusion)
 
     buffer = path.sizing.delay_devices()
     shares = cell_diffusion(path.sizing.name, buffer)
