@@ -439,7 +439,8 @@ def groups(order, most):
 def plan_block(sizings, sized, serving, tables, vdd, balance_order, hz, worst=None):
     """The Block and its figures. sizings are by member, sized maps each member to its size_switch result, serving
     maps each point to its member, tables are by point, balance_order lists the members from the pull-down strong
-    end to the pull-up strong one, hz is the predicted frequency at each point and worst is as choose_paths takes it."""
+    end to the pull-up strong one, hz is the predicted frequency at each point and worst is as choose_paths takes
+    it."""
     members = sorted(sizings, key=member_index)
     switches = {member: sized[member][0] for member in members}
     levels = {member: sized[member][1] for member in members}
@@ -455,13 +456,15 @@ def plan_block(sizings, sized, serving, tables, vdd, balance_order, hz, worst=No
     except Unreachable as error:
         grouped, miss = (), str(error)
     block = Block(tuple(switches[member] for member in members), grouped)
+    seconds = {point: edges(switches[member], sizings[member], levels[member][point], tables[point], vdd)
+               for point, member in serving.items()}
     figures = {
         "select_miss": miss,
         "paths_per_node": most,
         "buffer_limited": limited,
-        "edges": {point: edges(switches[member], sizings[member], levels[member][point], tables[point], vdd)
-                  for point, member in serving.items()},
-        "edge_shares": {},
+        "edges": seconds,
+        "edge_shares": {point: {edge: time * hz[point] for edge, time in found.items()}
+                        for point, found in seconds.items()},
         "switches": {member: {point: dataclasses.asdict(found) for point, found in levels[member].items()}
                      for member in members},
         "header_area_um2": {member: switch_area(switches[member]) for member in members},
@@ -469,8 +472,6 @@ def plan_block(sizings, sized, serving, tables, vdd, balance_order, hz, worst=No
                   for point, found in swings.items()},
         "current": block_current(members, serving, levels),
     }
-    figures["edge_shares"] = {point: {edge: seconds * hz[point] for edge, seconds in found.items()}
-                              for point, found in figures["edges"].items()}
     return block, figures
 
 

@@ -195,6 +195,17 @@ def test_select_lines_reach_the_gates_of_their_devices(path_switch):
         assert {column.device.gate for column in layout.columns if column.device.kind == "nfet"} == {plan.SELECT}
 
 
+def assert_refused(change, message):
+    """The change is refused when the plan is made, and again by the generator when it is forced onto a plan."""
+    with pytest.raises(ColdstartError, match=message):
+        dataclasses.replace(Switch("delay_cell_m0", 2, 1, 1), **change)
+    changed = Switch("delay_cell_m0", 2, 1, 1)
+    for name, value in change.items():
+        object.__setattr__(changed, name, value)
+    with pytest.raises(ColdstartError, match=message):
+        draw_switch(changed)
+
+
 PATH_CHANGES = [{"path_kind": "nmos"}, {"path_kind": "nfet", "path_width": 3.0},
                 {"path_kind": "nfet", "path_width": 5.0, "path_length": 1.0}, {"path_width": 5.0},
                 {"path_length": 0.5}, {"path_length": True}, {"path_width": "0.42"}]
@@ -202,13 +213,7 @@ PATH_CHANGES = [{"path_kind": "nmos"}, {"path_kind": "nfet", "path_width": 3.0},
 
 @pytest.mark.parametrize("change", PATH_CHANGES)
 def test_bad_path_kind_or_size_is_refused(change):
-    with pytest.raises(ColdstartError, match="switch of delay_cell_m0: select"):
-        dataclasses.replace(Switch("delay_cell_m0", 2, 1, 1), **change)
-    changed = Switch("delay_cell_m0", 2, 1, 1)
-    for name, value in change.items():
-        object.__setattr__(changed, name, value)
-    with pytest.raises(ColdstartError, match="switch of delay_cell_m0: select"):
-        draw_switch(changed)
+    assert_refused(change, "switch of delay_cell_m0: select")
 
 
 def test_switch_writes_one_top_cell(tmp_path):
@@ -219,13 +224,7 @@ def test_switch_writes_one_top_cell(tmp_path):
 
 @pytest.mark.parametrize("change", [{"header": 0}, {"clamp": -1}, {"path": 1.5}, {"headers": 3}, {"header": True}])
 def test_bad_count_is_refused(change):
-    with pytest.raises(ColdstartError, match="switch of delay_cell_m0"):
-        dataclasses.replace(Switch("delay_cell_m0", 2, 1, 1), **change)
-    changed = Switch("delay_cell_m0", 2, 1, 1)
-    for name, value in change.items():
-        object.__setattr__(changed, name, value)
-    with pytest.raises(ColdstartError, match="switch of delay_cell_m0"):
-        draw_switch(changed)
+    assert_refused(change, "switch of delay_cell_m0")
 
 
 def test_switch_of_no_switch_is_refused():
