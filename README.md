@@ -3,7 +3,12 @@
 `coldstart` sizes the start-up clock of a thermoelectric cold-start chip on SkyWater sky130. The clock is a
 ring oscillator of stacked-inverter delay cells ("Integrated Cold Start of a Boost Converter at 57 mV Using
 Cross-Coupled Complementary Charge Pumps and Ultra-Low-Voltage Ring Oscillator", Section III-B) that runs
-from 100 mV on sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt. The tool builds device tables
+from 100 mV on sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt. Every figure of the clock is taken
+at 100 mV and 27 C, and no other supply or temperature is specified. A small sag below 100 mV takes the
+swing under half the supply at ff and fs, the corners that meet the oscillation row at 100 mV, and a deeper one
+stops the ring at fs. The trim code is chosen at 27 C. With that code held, the frequency rises many-fold
+from a cold die to a warm one, and at ff the swing falls under half the supply as the die warms. These cases come
+from runs of the extracted block outside our benches, which run 100 mV and 27 C only. The tool builds device tables
 from batch ngspice sweeps over the kit corners and the process points between them, chooses the members of the
 ring bank for balance and speed together (one delay cell of its own p/n balance each, serving neighbouring corners),
 sets the trim target f0 from the corners' ceilings, brings each member's ring into the trim window by its stage
